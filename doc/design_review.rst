@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed once before design work began. Each finding below is a failing case with the test or run
+that covers it. A finding whose part is not built yet names the part that brings its test, and its rows stand in
+``signoff/pending`` until then.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A 125 uA pulse is counted about 300 ps before its peak, so a counter that matches counts only after the
+       peak gives the count to the previous pulse (missed 8, extra 8 on the alternating train).
+     - high
+     - The stimulus list carries each pulse's crossing of the reference current. A count belongs to pulse k from
+       crossing k to crossing k+1, and the delay is signed.
+     - Not built yet: edge counter cases (a count 100 ps before a 125 uA peak, a count just before a 5 uA
+       crossing) and ``alt125`` at ff_cold come with the channel schematic.
+   * - R2
+     - At 1.14 V no simple link from the conveyor to the decision stage meets headroom, threshold, count and delay
+       together. A 290 ohm load turns 2.5 uA into 0.56 mV.
+     - high
+     - The channel study closes the link on paper with the kit's figures before layout.
+     - Not built yet: the channel study's 40-seed threshold at every corner, ``pulse5u`` at ss_hot and VBC at
+       1.25 mA at ss_cold.
+   * - R3
+     - The kit draws the npn13G2 area factor once per instance with 10 % sigma, whatever Nx is, so a bias set by
+       an area ratio carries about 14 uA sigma per conveyor.
+     - high
+     - No compared current is set by an npn13G2 area ratio. An npn13G2 whose area matters is built from separate
+       instances. ``NpnArray`` places every unit as an instance of its own (Nx = 1).
+     - Partly built: ``gw_npn_1x8`` has nine separate units, and LVS matches them one by one. The 40-seed Monte
+       Carlo of the bare conveyors and the ``iref_mismatch`` row come later.
+   * - R4
+     - Halving Q2's area moves the end-point linearity figure by less than 0.1 % and the threshold by 0.5 to
+       1.0 uA.
+     - high
+     - Both fault entries stay. An entry that does not catch is listed with its clean and patched figures.
+     - Not built yet: ``signoff run signoff/channel.toml --only faults`` on the first conveyor.
+   * - R5
+     - The threshold row ran at the typical corner only, while the 5 uA pulse reaches the collector at 3.94 uA
+       at ss_hot.
+     - high
+     - The threshold row runs its 40 seeds at all four corners, and the count margin is budgeted against the
+       attenuated peak.
+     - Not built yet: ``pulse5u`` at ss_hot with the bench's reference raised by the 3 sigma budget.
+   * - R6
+     - Under a layout fault only labelled nets can be probed, so a bench that probes an inner net ends in an
+       ngspice error.
+     - medium
+     - Every inner net that a bench probes is labelled in the top cell, and the transfer row probes Q1's
+       collector current by device.
+     - Not built yet: ``signoff extract`` and ``--only lvs`` on the channel layout.
+   * - R7
+     - The line row drove the reference to 1.08 V, below the supply range.
+     - medium
+     - The line row sweeps the supply over 1.14 V to 1.26 V.
+     - Not built yet: the ``line`` bench at ss_cold and ss_hot.
+   * - R8
+     - A ``VREF`` buffer that stays off after power-up, or rings with the channels' decoupling, passed every row.
+     - medium
+     - Rows ``vref_load_step`` and ``system_startup``.
+     - Not built yet: a scratch copy without the buffer's start-up path must fail ``system_startup``.
+   * - R9
+     - Start-up was checked from clean ramps only, and hot only at ss, where leakage is not largest.
+     - medium
+     - Both ramp rows run at -40 C and 125 C at every corner, and ``startup_dip`` reads ``IREF`` after a dip.
+     - Not built yet: a one-shot start-up in a scratch copy must fail ``startup_dip``.
+   * - R10
+     - At ss_cold no flat ``VREF`` keeps the emitter sink saturated at full input and VBC under 0.3 V.
+     - medium
+     - The channel study writes a criterion for the sink and may choose a ``VREF`` that falls with temperature.
+     - Not built yet: a DC bench at ss_cold printing the sink's current and drain capacitance at rest and at
+       full input, and VBC at 1.25 mA.
+   * - R11
+     - The CI time budget had no arithmetic.
+     - low
+     - A step cap per bench, a step plan for the start-up benches, and measured minutes in
+       ``doc/reports/ci_time.rst``.
+     - Each ``signoff run`` is timed by ``make signoff``. The primitives' minutes are in
+       ``doc/reports/ci_time.rst``.
+   * - R12
+     - A threshold sweep to 6 uA gives no value for a sample or fault that moves the threshold further.
+     - low
+     - The sweep runs to 12 uA, and a sample that never switches fails the row.
+     - Not built yet: the threshold bench with the reference at 11 uA.
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan and the specification. Neither part exists yet, so neither case has
+been simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - rule for the design
+     - test or run
+   * - S1
+     - A Banba core has a second bad state besides zero current. With both amplifier inputs near 0.4 V at -40 C
+       the npn13G2s are off and the parallel resistors carry all the current, so the amplifier's offset decides
+       the state. A start-up that releases once any current flows can hold ``IREF`` near 1 uA.
+     - The start-up releases only when the npn13G2 branches conduct.
+     - Not built yet: the three start-up benches run with the amplifier's 3 sigma offset in both signs, as the
+       project row ``startup_offset`` of ``signoff/bandgap.toml``.
+   * - S2
+     - A count is any rising edge of ``OUT`` through half the supply, so a runt that reaches 0.62 V on a 1.14 V
+       supply scores as a count that no counter after the channel would see.
+     - ``OUT`` must reach 80 % of the supply, and fall to 20 % between counts, for a minimum width. A pulse
+       whose count does not is scored as missed; every mid-supply edge still counts for ``extra``.
+     - Not built yet: the project row ``out_levels`` of ``signoff/channel.toml``, measured by the edge counter.

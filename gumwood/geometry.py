@@ -1,0 +1,341 @@
+import math
+from collections import Counter
+from dataclasses import dataclass
+from functools import cached_property
+from pathlib import Path
+
+import klayout.db as db
+
+from gumwood.kit import Kit
+
+TOLERANCE_NM = {"centroid": 10}
+
+# the npn13G2 collector bar is centred this far above its emitter window's centre
+COLLECTOR_OFFSET_NM = 1130
+
+WIRING = (
+    ("Metal1.drawing", "Via1.drawing", "Metal2.drawing"),
+    ("Metal2.drawing", "Via2.drawing", "Metal3.drawing"),
+    ("Metal3.drawing", "Via3.drawing", "Metal4.drawing"),
+)
+LABELS = {
+    "Metal1.drawing": "Metal1.text",
+    "Metal2.drawing": "Metal2.text",
+    "Metal3.drawing": "Metal3.text",
+    "Metal4.drawing": "Metal4.text",
+}
+DEVICE_LAYERS = ("GatPoly.drawing", "EmWind.drawing", "MIM.drawing", "PolyRes.drawing")
+RING_KINDS = ("substrate", "nwell")
+
+
+class GeometryError(Exception):
+    pass
+
+
+@dataclass
+class Finding:
+    check: str
+    passed: bool
+    text: str
+
+
+@dataclass(frozen=True)
+class Unit:
+    x: int
+    y: int
+    net: str
+
+
+class Drawing:
+    def __init__(self, path, layout, cell, kit):
+        self.path = Path(path)
+        self.layout = layout
+        self.cell = cell
+        self.kit = kit
+
+    @property
+    def name(self):
+        return f"{self.path.name}:{self.cell.name}"
+
+    def shapes(self, layer):
+        index = self.layout.find_layer(*self.kit.layer(layer))
+        if index is None:
+            return None
+        return self.cell.begin_shapes_rec(index)
+
+    def region(self, layer):
+        """The layer flattened and merged."""
+        shapes = self.shapes(layer)
+        return db.Region(shapes).merged() if shapes is not None else db.Region()
+
+    def texts(self, layer):
+        shapes = self.shapes(layer)
+        return db.Texts(shapes) if shapes is not None else db.Texts()
+
+    @cached_property
+    def _nets(self):
+        extractor = db.LayoutToNetlist(self.cell.name, self.layout.dbu)
+        conductors = {}
+        for layer in dict.fromkeys(name for step in WIRING for name in step):
+            conductors[layer] = self.region(layer)
+            extractor.register(conductors[layer], layer)
+            extractor.connect(conductors[layer])
+        for lower, cut, upper in WIRING:
+            extractor.connect(conductors[lower], conductors[cut])
+            extractor.connect(conductors[cut], conductors[upper])
+
+        # labels name the nets they sit on
+        for metal, text in LABELS.items():
+            labels = self.texts(text)
+            extractor.register(labels, text)
+            extractor.connect(conductors[metal], labels)
+
+        extractor.extract_netlist()
+        return extractor, conductors
+
+    def net_at(self, x, y, layer="Metal1.drawing"):
+        """Name of the net on the layer at (x, y): None if nothing is drawn there, "" if unlabelled."""
+        extractor, conductors = self._nets
+        net = extractor.probe_net(conductors[layer], db.Point(x, y))
+        if net is None:
+            return None
+        return net.name or ""
+
+
+def read(path, cell=None, kit=None):
+    path = Path(path)
+    if not path.is_file():
+        raise GeometryError(f"{path}: no such GDS file")
+    if path.stat().st_size == 0:
+        raise GeometryError(f"{path}: the file is empty")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GeometryError(f"{path}: not a readable layout ({error})") from error
+
+    # geometry is compared in integer nm
+    if not math.isclose(layout.dbu, 0.001):
+        layout.transform(db.ICplxTrans(layout.dbu / 0.001))
+        layout.dbu = 0.001
+
+    if cell is None:
+        tops = layout.top_cells()
+        if not tops:
+            raise GeometryError(f"{path}: the layout has no cells")
+        if len(tops) > 1:
+            names = ", ".join(sorted(top.name for top in tops))
+            raise GeometryError(f"{path}: several top cells ({names}); name the one to check")
+        found = tops[0]
+    else:
+        found = layout.cell(cell)
+        if found is None:
+            raise GeometryError(f"{path}: no cell named {cell}")
+    if found.bbox().empty():
+        raise GeometryError(f"{path}: cell {found.name} has no shapes")
+    return Drawing(path, layout, found, kit or Kit())
+
+
+def npn_units(drawing):
+    windows = drawing.region("EmWind.drawing")
+    if windows.is_empty():
+        raise GeometryError(f"{drawing.name}: no emitter windows on EmWind.drawing")
+
+    units = []
+    for window in windows.each():
+        x, y = window.bbox().center().x, window.bbox().center().y
+        net = drawing.net_at(x, y + COLLECTOR_OFFSET_NM)
+        if net is None:
+            raise GeometryError(
+                f"{drawing.name}: no Metal1 collector bar at {_at(x, y + COLLECTOR_OFFSET_NM)} "
+                f"above the emitter window at {_at(x, y)}")
+        if not net:
+            raise GeometryError(
+                f"{drawing.name}: the collector of the unit at {_at(x, y)} is on a net with no label")
+        units.append(Unit(x, y, net))
+    return sorted(units, key=lambda unit: (unit.y, unit.x))
+
+
+def centre(units):
+    """Centre of the bounding box of the unit centres."""
+    if not units:
+        raise GeometryError("no units to place")
+    xs = [unit.x for unit in units]
+    ys = [unit.y for unit in units]
+    return (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2
+
+
+def centroid(units, net):
+    members = [unit for unit in units if unit.net == net]
+    if not members:
+        raise GeometryError(f"group {net} has no unit")
+    return (sum(unit.x for unit in members) / len(members),
+            sum(unit.y for unit in members) / len(members))
+
+
+def centroid_check(units, groups=None, dummy="VSS", tolerance=TOLERANCE_NM["centroid"]):
+    """Each group's centroid against the array centre; groups default to every net but the dummy's."""
+    middle = centre(units)
+    if groups is None:
+        groups = sorted({unit.net for unit in units} - {dummy})
+    if not groups:
+        raise GeometryError("no groups to check")
+
+    offsets = {}
+    for group in groups:
+        x, y = centroid(units, group)
+        offsets[group] = math.hypot(x - middle[0], y - middle[1])
+    worst = max(offsets, key=offsets.get)
+
+    if offsets[worst] <= tolerance:
+        return Finding("centroid", True,
+                       f"worst group {worst}: centroid {offsets[worst]:.1f} nm from the array centre, "
+                       f"within {tolerance} nm")
+    return Finding("centroid", False,
+                   f"group {worst} centroid is {offsets[worst]:.1f} nm from the array centre "
+                   f"{_at(*middle)}, over the {tolerance} nm tolerance")
+
+
+def dummy_check(units, dummy="VSS"):
+    if not units:
+        raise GeometryError("no units to place")
+    columns = sorted({unit.x for unit in units})
+    rows = sorted({unit.y for unit in units})
+    size = f"{len(columns)} x {len(rows)}"
+
+    # full grid
+    taken = Counter((unit.x, unit.y) for unit in units)
+    missing = [_at(x, y) for y in rows for x in columns if (x, y) not in taken]
+    doubled = [_at(*position) for position, count in taken.items() if count > 1]
+    if missing or doubled:
+        problems = []
+        if missing:
+            problems.append(f"no unit at {_listed(missing)}")
+        if doubled:
+            problems.append(f"several units at {_listed(doubled)}")
+        return Finding("dummies", False, f"not a full {size} grid: {'; '.join(problems)}")
+    if len(columns) < 3 or len(rows) < 3:
+        return Finding("dummies", False, f"a {size} grid has no inner positions")
+
+    # one ring of dummies
+    nets = {(unit.x, unit.y): unit.net for unit in units}
+    edge_wrong, inner_wrong = [], []
+    for (x, y), net in sorted(nets.items(), key=lambda item: (item[0][1], item[0][0])):
+        on_edge = x in (columns[0], columns[-1]) or y in (rows[0], rows[-1])
+        if on_edge and net != dummy:
+            edge_wrong.append(f"{_at(x, y)} holds {net}")
+        if not on_edge and net == dummy:
+            inner_wrong.append(_at(x, y))
+    problems = []
+    if edge_wrong:
+        problems.append(f"edge position without a dummy: {_listed(edge_wrong)}")
+    if inner_wrong:
+        problems.append(f"inner position holds a dummy: {_listed(inner_wrong)}")
+    if problems:
+        return Finding("dummies", False, "; ".join(problems))
+    inner = (len(columns) - 2) * (len(rows) - 2)
+    return Finding("dummies", True,
+                   f"{size} grid, a dummy on each of {len(units) - inner} edge positions and none inside")
+
+
+def ring_check(drawing, kind):
+    if kind not in RING_KINDS:
+        raise ValueError(f"ring kind {kind!r} is not one of {', '.join(RING_KINDS)}")
+    diffusion = list(drawing.region("Activ.drawing").each())
+    others = {layer: drawing.region(layer) for layer in DEVICE_LAYERS}
+
+    # the ring is the outermost Activ polygon with a hole, or an open one wrapped around the rest
+    candidates = [polygon for polygon in diffusion
+                  if polygon.holes() or _wraps(polygon, _devices(polygon, diffusion, others))]
+    if not candidates:
+        raise GeometryError(
+            f"no guard ring found in {drawing.name}: no Activ polygon has a hole or wraps the devices")
+    ring = max(candidates, key=lambda polygon: polygon.bbox().area())
+    devices = _devices(ring, diffusion, others)
+    diffusion = _region([ring])
+
+    problems = []
+    if ring.holes() == 0:
+        problems.append("ring is open (the outermost Activ polygon has no hole)")
+    elif ring.holes() > 1:
+        problems.append(f"ring diffusion has {ring.holes()} holes")
+
+    # implant and well
+    implant = drawing.region("pSD.drawing")
+    well = drawing.region("NWell.drawing")
+    if kind == "substrate":
+        if not (diffusion - implant).is_empty():
+            problems.append("ring diffusion is not all under pSD")
+        if not (diffusion & well).is_empty():
+            problems.append("ring diffusion overlaps NWell")
+    else:
+        if not (diffusion - well).is_empty():
+            problems.append("ring diffusion is not all inside NWell")
+        if not (diffusion & implant).is_empty():
+            problems.append("ring diffusion is under pSD")
+
+    # strap
+    straps = list(drawing.region("Metal1.drawing").overlapping(diffusion).each())
+    if not straps:
+        problems.append("no Metal1 strap over the ring")
+    elif len(straps) > 1:
+        problems.append(f"{len(straps)} Metal1 polygons over the ring, not one strap")
+    elif straps[0].holes() == 0:
+        problems.append("strap is cut (the Metal1 strap has no hole)")
+    elif straps[0].holes() > 1:
+        problems.append(f"strap has {straps[0].holes()} holes")
+
+    # devices inside the holes of diffusion and strap
+    inside = _holes(ring)
+    if len(straps) == 1 and straps[0].holes():
+        inside &= _holes(straps[0])
+    if ring.holes():
+        for layer, region in devices.items():
+            outside = region.not_inside(inside)
+            if not outside.is_empty():
+                count = outside.count()
+                problems.append(f"device outside the ring: {count} {layer} shape{'s' * (count > 1)}, "
+                                f"first at {next(outside.each()).bbox()}")
+
+    if problems:
+        return Finding("ring", False, f"{kind} guard ring: {'; '.join(problems)}")
+    count = sum(region.count() for region in devices.values())
+    return Finding("ring", True, f"{kind} guard ring closed, strap closed, {count} device shapes inside")
+
+
+def _region(polygons):
+    region = db.Region()
+    for polygon in polygons:
+        region.insert(polygon)
+    return region
+
+
+def _holes(polygon):
+    return _region(db.Polygon(list(polygon.each_point_hole(i))) for i in range(polygon.holes()))
+
+
+def _devices(ring, diffusion, others):
+    return {"Activ.drawing": _region(polygon for polygon in diffusion if polygon != ring), **others}
+
+
+def _wraps(polygon, devices):
+    """An open ring: its box holds every device shape and it touches none."""
+    shapes = _region(shape for region in devices.values() for shape in region.each())
+    if shapes.is_empty():
+        return False
+    return shapes.bbox().inside(polygon.bbox()) and shapes.interacting(_region([polygon])).is_empty()
+
+
+def _at(x, y):
+    return f"({_nm(x)}, {_nm(y)})"
+
+
+def _nm(value):
+    return f"{value:.0f}" if float(value).is_integer() else f"{value:.1f}"
+
+
+def _listed(items, limit=6):
+    if len(items) <= limit:
+        return ", ".join(items)
+    return f"{', '.join(items[:limit])} and {len(items) - limit} more"

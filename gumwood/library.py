@@ -1,0 +1,12 @@
+from .primitives.npn_array import NpnArray
+from .primitives.rings import GuardRing
+
+
+def cells(kit=None):
+    """The primitives' test cells, as signed off in signoff/primitives.toml."""
+    return [
+        NpnArray("gw_npn_1x1", ratio=(1, 1), kit=kit),
+        NpnArray("gw_npn_1x8", ratio=(1, 8), kit=kit),
+        GuardRing("gw_ring_sub", "substrate", kit=kit),
+        GuardRing("gw_ring_nwell", "nwell", kit=kit),
+    ]

@@ -1,0 +1,163 @@
+from dataclasses import dataclass
+
+from .. import geometry
+from ..devices import Device
+from .base import BuildError, Canvas, Primitive
+from .rings import draw_ring
+
+# npn13G2 (Nx = 1) as the PCell draws it, in nm from the emitter's centre
+RING_X, RING_BOTTOM, RING_TOP, RING_WIDTH = 3150, -3130, 3580, 500
+SELECT_X, SELECT_BOTTOM, SELECT_TOP = 3350, -3330, 3780
+COLLECTOR_BAR = (1010, 1250)
+BASE_BAR = (-1260, -1020)
+EMITTER_METAL2 = (-925, -785, 925, 770)
+
+# neighbours share their substrate ring bars
+PITCH_X = 2 * RING_X - RING_WIDTH
+PITCH_Y = RING_TOP - RING_BOTTOM - RING_WIDTH
+
+# Metal3 tracks of a row, (bottom, top) from the emitter's centre
+TRACK_WIDTH = 300
+EMITTER_TRACK = (-150, 150)
+UPPER_TRACKS = ((1500, 1800), (2100, 2400), (2700, 3000))
+LOWER_TRACKS = ((-1800, -1500), (-2400, -2100))
+
+VIA = 290  # a via region: one 190 nm cut with 50 nm of metal on every side
+STUB = 300
+TRUNK_WIDTH, TRUNK_PITCH = 300, 700
+PAD = 400  # metal around a via stack, for the minimum area
+
+
+@dataclass(frozen=True)
+class Slot:
+    row: int
+    column: int
+    group: int  # 0 for a dummy
+
+
+def pattern_for(ratio):
+    """The core of a 1:N array: a cross-quad for 1:1, the single unit in the centre of a square for 1:N."""
+    unit, many = ratio
+    if (unit, many) == (1, 1):
+        return ["12", "21"]
+    side = round((unit + many) ** 0.5)
+    if unit == 1 and side * side == 1 + many and side % 2:
+        rows = [["2"] * side for _ in range(side)]
+        rows[side // 2][side // 2] = "1"
+        return ["".join(row) for row in rows]
+    raise BuildError(f"no common-centroid pattern for {unit}:{many}; give the pattern")
+
+
+class NpnArray(Primitive):
+    """npn13G2 units in common centroid with one ring of dummies, inside a substrate guard ring.
+
+    Ports are C1 B1 C2 B2 E VSS: collector and base of each group, the common emitter, and the ring with
+    the dummies and the substrate.
+    """
+
+    spice_template = "npn_array.spice.j2"
+    groups = (1, 2)
+
+    def __init__(self, name, ratio=(1, 8), pattern=None, kit=None):
+        super().__init__(name, kit)
+        self.ratio = tuple(ratio)
+        self.pattern = list(pattern or pattern_for(self.ratio))
+        counts = [sum(row.count(str(group)) for row in self.pattern) for group in self.groups]
+        if len({len(row) for row in self.pattern}) != 1 or set("".join(self.pattern)) - {"1", "2"}:
+            raise BuildError(f"pattern {self.pattern} is not a rectangle of groups 1 and 2")
+        if counts[0] * self.ratio[1] != counts[1] * self.ratio[0]:
+            raise BuildError(f"pattern {self.pattern} holds {counts[0]}:{counts[1]}, not {self.ratio[0]}:{self.ratio[1]}")
+        self.unit = Device.of("npn13G2", Nx=1)
+
+    @property
+    def ports(self):
+        return ["C1", "B1", "C2", "B2", "E", "VSS"]
+
+    def slots(self):
+        """The core with one ring of dummies around it, row 0 at the bottom."""
+        core = [[int(group) for group in row] for row in reversed(self.pattern)]
+        width = len(core[0]) + 2
+        rows = [[0] * width] + [[0, *row, 0] for row in core] + [[0] * width]
+        return [Slot(row, column, group) for row, groups in enumerate(rows) for column, group in enumerate(groups)]
+
+    def spice_context(self):
+        units = [slot for slot in self.slots() if slot.group]
+        return {"units": units, "dummies": [slot for slot in self.slots() if not slot.group]}
+
+    def canvas(self):
+        canvas = Canvas()
+        slots = self.slots()
+        rows = max(slot.row for slot in slots) + 1
+        columns = max(slot.column for slot in slots) + 1
+        tracks = {"C1": UPPER_TRACKS[0], "C2": UPPER_TRACKS[1], "VSS": UPPER_TRACKS[2],
+                  "B1": LOWER_TRACKS[0], "B2": LOWER_TRACKS[1], "E": EMITTER_TRACK}
+        nets = list(tracks)
+        right = (columns - 1) * PITCH_X + SELECT_X
+        trunks = {net: right + 600 + TRUNK_WIDTH // 2 + index * TRUNK_PITCH for index, net in enumerate(nets)}
+        track_end = trunks[nets[-1]] + TRUNK_WIDTH // 2
+
+        for slot in slots:
+            x, y = slot.column * PITCH_X, slot.row * PITCH_Y
+            name = f"XQ{slot.row}_{slot.column}" if slot.group else f"XD{slot.row}_{slot.column}"
+            canvas.place(self.unit, name, x, y)
+            if slot.group:
+                self._wire_unit(canvas, x, y, tracks[f"C{slot.group}"], tracks[f"B{slot.group}"])
+            else:
+                self._wire_dummy(canvas, x, y, tracks["VSS"])
+
+        # tracks along each row, trunks at the right
+        left = -PITCH_X // 2
+        for row in range(rows):
+            y = row * PITCH_Y
+            for net, (bottom, top) in tracks.items():
+                canvas.paint("metal3", left, y + bottom, track_end, y + top)
+                centre = trunks[net]
+                self._via(canvas, "via3", centre, y + (bottom + top) // 2)
+        ring = draw_ring(canvas, "substrate", (-SELECT_X, SELECT_BOTTOM, track_end, (rows - 1) * PITCH_Y + SELECT_TOP))
+        strap = ring.strap_centre("bottom")
+        for net, centre in trunks.items():
+            bottom = strap if net == "VSS" else min(tracks[net])
+            top = (rows - 1) * PITCH_Y + max(tracks[net])
+            canvas.paint("metal4", centre - TRUNK_WIDTH // 2, bottom - VIA // 2, centre + TRUNK_WIDTH // 2, top)
+            canvas.label(net, "metal4", centre, top - TRUNK_WIDTH // 2)
+
+        # the ring joins VSS through a via stack on its bottom strap
+        centre = trunks["VSS"]
+        for via, metal in (("via1", "metal2"), ("via2", "metal3"), ("via3", None)):
+            self._via(canvas, via, centre, strap)
+            if metal:
+                canvas.paint(metal, centre - PAD // 2, strap - PAD // 2, centre + PAD // 2, strap + PAD // 2)
+        return canvas
+
+    @staticmethod
+    def _via(canvas, via, x, y):
+        canvas.paint(via, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+    def _wire_unit(self, canvas, x, y, collector_track, base_track):
+        # collector up, base down, each on a Metal2 stub to its own track
+        via_bottom, via_top = COLLECTOR_BAR[0] + 20, COLLECTOR_BAR[1] - 20
+        canvas.paint("via1", x - VIA // 2, y + via_bottom, x + VIA // 2, y + via_top)
+        canvas.paint("metal2", x - STUB // 2, y + via_bottom, x + STUB // 2, y + collector_track[1])
+        self._via(canvas, "via2", x, y + sum(collector_track) // 2)
+
+        via_bottom, via_top = BASE_BAR[0] + 20, BASE_BAR[1] - 20
+        canvas.paint("via1", x - VIA // 2, y + via_bottom, x + VIA // 2, y + via_top)
+        canvas.paint("metal2", x - STUB // 2, y + base_track[0], x + STUB // 2, y + via_top)
+        self._via(canvas, "via2", x, y + sum(base_track) // 2)
+
+        for offset in (-600, 0, 600):
+            self._via(canvas, "via2", x + offset, y + sum(EMITTER_TRACK) // 2)
+
+    def _wire_dummy(self, canvas, x, y, vss_track):
+        # collector, base and emitter on one Metal2 spine to the VSS track
+        for bar in (COLLECTOR_BAR, BASE_BAR):
+            canvas.paint("via1", x - VIA // 2, y + bar[0] + 20, x + VIA // 2, y + bar[1] - 20)
+        canvas.paint("metal2", x - STUB // 2, y + BASE_BAR[0] + 20, x + STUB // 2, y + vss_track[1])
+        self._via(canvas, "via2", x, y + sum(vss_track) // 2)
+
+    def check(self, gds):
+        drawing = geometry.read(gds)
+        units = geometry.npn_units(drawing)
+        return [geometry.centroid_check(units, ["C1", "C2"]),
+                geometry.dummy_check(units),
+                geometry.ring_check(drawing, "substrate")]

@@ -1,0 +1,74 @@
+import pytest
+
+from gumwood import devices, geometry
+from gumwood.kit import Kit, KitError
+from gumwood import library
+from gumwood.primitives.base import BuildError
+from gumwood.primitives.npn_array import PITCH_X, PITCH_Y, NpnArray, pattern_for
+from gumwood.primitives.rings import GuardRing
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    cells = library.cells()
+    devices.export({device for cell in cells for device in cell.devices()}, folder / "devices")
+    return {cell.name: (cell, cell.draw(folder / "devices", folder / "gds", folder / "magic")) for cell in cells}
+
+
+def test_built_cells_pass_their_checks(built):
+    for name, (cell, gds) in built.items():
+        for finding in cell.check(gds):
+            assert finding.passed, f"{name} {finding.check}: {finding.text}"
+
+
+def test_single_unit_sits_in_the_centre_of_the_1x8_array(built):
+    cell, gds = built["gw_npn_1x8"]
+    units = geometry.npn_units(geometry.read(gds))
+
+    # 5 x 5 positions from the origin, so the centre is two pitches in from the corner unit
+    assert geometry.centre(units) == (2 * PITCH_X, 2 * PITCH_Y) == (11600, 12420)
+    assert [(unit.x, unit.y) for unit in units if unit.net == "C1"] == [(11600, 12420)]
+    assert sum(unit.net == "C2" for unit in units) == 8
+    assert sum(unit.net == "VSS" for unit in units) == 16
+
+
+def test_emitter_area_of_the_1x8_array(built):
+    cell, gds = built["gw_npn_1x8"]
+    windows = geometry.read(gds).region("EmWind.drawing")
+
+    # 25 units of one 0.07 um x 0.9 um emitter each
+    assert windows.area() == 25 * 70 * 900
+
+
+def test_netlist_holds_every_unit_and_dummy():
+    text = NpnArray("gw_npn_1x8", ratio=(1, 8)).spice()
+    assert text.startswith(".subckt gw_npn_1x8 C1 B1 C2 B2 E VSS\n")
+    assert text.count(" C1 B1 E VSS npn13G2 Nx=1") == 1
+    assert text.count(" C2 B2 E VSS npn13G2 Nx=1") == 8
+    assert text.count("VSS VSS VSS VSS npn13G2 Nx=1") == 16
+    assert " m=" not in text
+
+
+def test_patterns():
+    assert pattern_for((1, 1)) == ["12", "21"]
+    assert pattern_for((1, 8)) == ["222", "212", "222"]
+    with pytest.raises(BuildError, match="no common-centroid pattern for 1:5"):
+        pattern_for((1, 5))
+    with pytest.raises(BuildError, match="holds 1:3, not 1:8"):
+        NpnArray("bad", ratio=(1, 8), pattern=["22", "12"])
+
+
+def test_check_of_a_missing_layout_fails(tmp_path):
+    with pytest.raises(geometry.GeometryError, match="no such GDS file"):
+        NpnArray("gw_npn_1x8").check(tmp_path / "gw_npn_1x8.gds")
+
+
+def test_unknown_ring_kind():
+    with pytest.raises(BuildError, match="not 'deep'"):
+        GuardRing("gw_ring", "deep")
+
+
+def test_primitive_on_an_unknown_kit():
+    with pytest.raises(KitError, match="nokit"):
+        NpnArray("gw_npn_1x8", kit=Kit("nokit"))

@@ -1,0 +1,47 @@
+# gumwood-cells
+
+gumwood-cells is a Python library of analog layout primitives for IHP SG13G2, and the photon-counting receiver
+front end that is built from them. Each primitive writes its SPICE subcircuit from a Jinja2 template, a Magic Tcl
+script that places the kit's own SG13_dev device cells and draws the wiring, dummies and guard rings, and a
+geometry check that reads the GDS and proves the matching structure is really drawn.
+
+| primitive | class | test cells |
+|---|---|---|
+| matched npn13G2 array, common centroid, one ring of dummies, substrate guard ring | `NpnArray` | `gw_npn_1x1` (cross-quad), `gw_npn_1x8` (3 x 3 core, single unit in the centre) |
+| guard ring, substrate (ptap) or n-well (ntap), closed Metal1 strap | `GuardRing` | `gw_ring_sub` (around an npn13G2), `gw_ring_nwell` (around a PMOS) |
+
+The MOS mirror, cross-coupled pair, rppd pair and cap_cmim array follow, then the counting channel and the
+reference. Open work is listed in `signoff/pending`.
+
+## Use
+
+On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, and ngspice, Magic, KLayout and OpenVAF on the path:
+
+    make          # exports the device cells, writes netlists, layouts and benches into build/
+    make test     # make, then pytest, then signoff run on every configuration
+
+`.ci/run` installs the Python packages into `.venv` and runs `make test`. `make check` runs the geometry checks on
+the built cells, and `make npn-study` the study behind `doc/reports/npn_ratio.rst`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what the project has built: the kit's DRC and LVS,
+extraction, and the benches on the extracted netlists at every corner of the locked specification in
+`signoff/*.limits.toml`. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`, and is not a sign-off.
+
+## Example
+
+```python
+from gumwood import devices
+from gumwood.primitives.npn_array import NpnArray
+
+array = NpnArray("my_npn_1x8", ratio=(1, 8))
+devices.export(array.devices(), "build/devices")
+array.write_spice("build/spice")
+gds = array.draw("build/devices", "build/gds", "build/magic")
+for finding in array.check(gds):
+    print(finding.check, finding.passed, finding.text)
+```
+
+`doc/` holds the design review table (`doc/design_review.rst`) and short reports.
