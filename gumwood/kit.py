@@ -13,7 +13,7 @@ RULES = (
     "pSD.b", "pSD.c", "pSD.d",
     "NW.a", "NW.b", "NW.c", "NW.e",
     "M1.a", "M1.b",
-    "Mn.a", "Mn.b", "Mn.c1",
+    "Mn.a", "Mn.b", "Mn.c", "Mn.c1", "Mn.d",
     "V1.a", "V1.b", "V1.c1",
     "Vn.a", "Vn.b", "Vn.c1",
 )
@@ -91,5 +91,6 @@ class Kit:
         return found
 
     def rule(self, name):
-        """A rule value in nm."""
-        return round(self.rules[name] * 1000)
+        """A rule value in nm (um2 for an area rule)."""
+        value = self.rules[name]
+        return value if name.endswith(".d") else round(value * 1000)

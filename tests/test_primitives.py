@@ -72,3 +72,29 @@ def test_unknown_ring_kind():
 def test_primitive_on_an_unknown_kit():
     with pytest.raises(KitError, match="nokit"):
         NpnArray("gw_npn_1x8", kit=Kit("nokit"))
+
+
+def test_device_facts_match_the_kit_pcell(built, tmp_path):
+    from gumwood.primitives import npn_array
+
+    path = devices.export([npn_array.Device.of("npn13G2", Nx=1)], tmp_path)
+    drawing = geometry.read(next(iter(path.values())))
+    box = drawing.region("Activ.drawing").bbox()
+    assert (box.left, box.bottom, box.right, box.top) == (
+        -npn_array.RING_X, npn_array.RING_BOTTOM, npn_array.RING_X, npn_array.RING_TOP)
+    select = drawing.region("pSD.drawing").bbox()
+    assert (select.left, select.bottom, select.top) == (-npn_array.SELECT_X, npn_array.SELECT_BOTTOM, npn_array.SELECT_TOP)
+
+    pins = sorted(drawing.region("Metal1.pin").each(), key=lambda pin: pin.bbox().bottom)
+    assert (pins[0].bbox().bottom, pins[0].bbox().top) == npn_array.BASE_BAR
+    assert (pins[1].bbox().bottom, pins[1].bbox().top) == npn_array.COLLECTOR_BAR
+    emitter = drawing.region("Metal2.drawing").bbox()
+    assert (emitter.left, emitter.bottom, emitter.right, emitter.top) == npn_array.EMITTER_METAL2
+
+
+def test_tracks_closer_than_the_rule_are_refused(monkeypatch):
+    from gumwood.primitives import npn_array
+
+    monkeypatch.setitem(npn_array.TRACKS, "C2", npn_array.TRACKS["C1"] + 500)
+    with pytest.raises(BuildError, match=r"the space between Metal3 tracks is 200, below Mn.b \(210\)"):
+        NpnArray("gw_npn_1x8")

@@ -102,6 +102,11 @@ class Primitive:
         return TEMPLATES.get_template(self.magic_template).render(
             name=self.name, canvas=self.canvas(), device_folder=Path(device_folder).resolve(), gds=Path(gds).resolve())
 
+    def require(self, value, rule, what):
+        """Refuse a drawn size below the kit's rule value."""
+        if value < self.kit.rule(rule):
+            raise BuildError(f"{self.name}: {what} is {value}, below {rule} ({self.kit.rule(rule)})")
+
     def check(self, gds):
         """[geometry.Finding]; raises geometry.GeometryError where the layout can't be judged."""
         raise NotImplementedError

@@ -16,16 +16,13 @@ EMITTER_METAL2 = (-925, -785, 925, 770)
 PITCH_X = 2 * RING_X - RING_WIDTH
 PITCH_Y = RING_TOP - RING_BOTTOM - RING_WIDTH
 
-# Metal3 tracks of a row, (bottom, top) from the emitter's centre
-TRACK_WIDTH = 300
-EMITTER_TRACK = (-150, 150)
-UPPER_TRACKS = ((1500, 1800), (2100, 2400), (2700, 3000))
-LOWER_TRACKS = ((-1800, -1500), (-2400, -2100))
+# centre lines of a row's Metal3 tracks, from the emitter's centre
+TRACKS = {"C1": 1650, "C2": 2250, "VSS": 2850, "B1": -1650, "B2": -2250, "E": 0}
+EMITTER_VIAS = (-600, 0, 600)
+TRUNK_SPACE = 400
 
-VIA = 290  # a via region: one 190 nm cut with 50 nm of metal on every side
-STUB = 300
-TRUNK_WIDTH, TRUNK_PITCH = 300, 700
-PAD = 400  # metal around a via stack, for the minimum area
+# Magic's squares-grid border around a via cut
+MAGIC_BORDER = 5
 
 
 @dataclass(frozen=True)
@@ -69,6 +66,21 @@ class NpnArray(Primitive):
             raise BuildError(f"pattern {self.pattern} holds {counts[0]}:{counts[1]}, not {self.ratio[0]}:{self.ratio[1]}")
         self.unit = Device.of("npn13G2", Nx=1)
 
+        # a via region holds one cut with the endcap enclosure on every side
+        self.via = self.kit.rule("V1.a") + 2 * self.kit.rule("V1.c1")
+        self.wire = self.via + 2 * self.kit.rule("Mn.c")
+        self.pad = -(-round(self.kit.rule("Mn.d") ** 0.5 * 1000) // 10) * 10
+        self._check_rules()
+
+    def _check_rules(self):
+        centres = sorted([*TRACKS.values(), *(centre + PITCH_Y for centre in TRACKS.values())])
+        gaps = [upper - lower - self.wire for lower, upper in zip(centres, centres[1:])]
+        self.require(min(gaps), "Mn.b", "the space between Metal3 tracks")
+        self.require(COLLECTOR_BAR[0] - EMITTER_METAL2[3], "Mn.b", "the space from a collector stub to the emitter")
+        self.require(EMITTER_METAL2[1] - BASE_BAR[1], "Mn.b", "the space from a base stub to the emitter")
+        self.require(TRUNK_SPACE, "Mn.b", "the space between Metal4 trunks")
+        self.require(COLLECTOR_BAR[1] - COLLECTOR_BAR[0] - 2 * MAGIC_BORDER, "V1.a", "a via cut in the collector bar")
+
     @property
     def ports(self):
         return ["C1", "B1", "C2", "B2", "E", "VSS"]
@@ -89,12 +101,12 @@ class NpnArray(Primitive):
         slots = self.slots()
         rows = max(slot.row for slot in slots) + 1
         columns = max(slot.column for slot in slots) + 1
-        tracks = {"C1": UPPER_TRACKS[0], "C2": UPPER_TRACKS[1], "VSS": UPPER_TRACKS[2],
-                  "B1": LOWER_TRACKS[0], "B2": LOWER_TRACKS[1], "E": EMITTER_TRACK}
+        half = self.wire // 2
+        tracks = {net: (centre - half, centre + half) for net, centre in TRACKS.items()}
         nets = list(tracks)
         right = (columns - 1) * PITCH_X + SELECT_X
-        trunks = {net: right + 600 + TRUNK_WIDTH // 2 + index * TRUNK_PITCH for index, net in enumerate(nets)}
-        track_end = trunks[nets[-1]] + TRUNK_WIDTH // 2
+        trunks = {net: right + TRUNK_SPACE + half + index * (self.wire + TRUNK_SPACE) for index, net in enumerate(nets)}
+        track_end = trunks[nets[-1]] + half
 
         for slot in slots:
             x, y = slot.column * PITCH_X, slot.row * PITCH_Y
@@ -113,46 +125,51 @@ class NpnArray(Primitive):
                 canvas.paint("metal3", left, y + bottom, track_end, y + top)
                 centre = trunks[net]
                 self._via(canvas, "via3", centre, y + (bottom + top) // 2)
-        ring = draw_ring(canvas, "substrate", (-SELECT_X, SELECT_BOTTOM, track_end, (rows - 1) * PITCH_Y + SELECT_TOP))
+        ring = draw_ring(self, canvas, "substrate", (-SELECT_X, SELECT_BOTTOM, track_end, (rows - 1) * PITCH_Y + SELECT_TOP))
         strap = ring.strap_centre("bottom")
         for net, centre in trunks.items():
             bottom = strap if net == "VSS" else min(tracks[net])
             top = (rows - 1) * PITCH_Y + max(tracks[net])
-            canvas.paint("metal4", centre - TRUNK_WIDTH // 2, bottom - VIA // 2, centre + TRUNK_WIDTH // 2, top)
-            canvas.label(net, "metal4", centre, top - TRUNK_WIDTH // 2)
+            canvas.paint("metal4", centre - half, bottom - self.via // 2, centre + half, top)
+            canvas.label(net, "metal4", centre, top - half)
 
         # the ring joins VSS through a via stack on its bottom strap
         centre = trunks["VSS"]
         for via, metal in (("via1", "metal2"), ("via2", "metal3"), ("via3", None)):
             self._via(canvas, via, centre, strap)
             if metal:
-                canvas.paint(metal, centre - PAD // 2, strap - PAD // 2, centre + PAD // 2, strap + PAD // 2)
+                canvas.paint(metal, centre - self.pad // 2, strap - self.pad // 2, centre + self.pad // 2, strap + self.pad // 2)
         return canvas
 
-    @staticmethod
-    def _via(canvas, via, x, y):
-        canvas.paint(via, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+    def _via(self, canvas, via, x, y):
+        canvas.paint(via, x - self.via // 2, y - self.via // 2, x + self.via // 2, y + self.via // 2)
+
+    def _bar_via(self, canvas, x, y, bar):
+        """A Via1 cut in a device's Metal1 bar: a full endcap along the bar, Magic's border across it."""
+        inset = (bar[1] - bar[0] - self.kit.rule("V1.a")) // 2 - MAGIC_BORDER
+        canvas.paint("via1", x - self.via // 2, y + bar[0] + inset, x + self.via // 2, y + bar[1] - inset)
+        return bar[0] + inset, bar[1] - inset
 
     def _wire_unit(self, canvas, x, y, collector_track, base_track):
         # collector up, base down, each on a Metal2 stub to its own track
-        via_bottom, via_top = COLLECTOR_BAR[0] + 20, COLLECTOR_BAR[1] - 20
-        canvas.paint("via1", x - VIA // 2, y + via_bottom, x + VIA // 2, y + via_top)
-        canvas.paint("metal2", x - STUB // 2, y + via_bottom, x + STUB // 2, y + collector_track[1])
+        half = self.wire // 2
+        bottom, _ = self._bar_via(canvas, x, y, COLLECTOR_BAR)
+        canvas.paint("metal2", x - half, y + bottom, x + half, y + collector_track[1])
         self._via(canvas, "via2", x, y + sum(collector_track) // 2)
 
-        via_bottom, via_top = BASE_BAR[0] + 20, BASE_BAR[1] - 20
-        canvas.paint("via1", x - VIA // 2, y + via_bottom, x + VIA // 2, y + via_top)
-        canvas.paint("metal2", x - STUB // 2, y + base_track[0], x + STUB // 2, y + via_top)
+        _, top = self._bar_via(canvas, x, y, BASE_BAR)
+        canvas.paint("metal2", x - half, y + base_track[0], x + half, y + top)
         self._via(canvas, "via2", x, y + sum(base_track) // 2)
 
-        for offset in (-600, 0, 600):
-            self._via(canvas, "via2", x + offset, y + sum(EMITTER_TRACK) // 2)
+        for offset in EMITTER_VIAS:
+            self._via(canvas, "via2", x + offset, y + TRACKS["E"])
 
     def _wire_dummy(self, canvas, x, y, vss_track):
         # collector, base and emitter on one Metal2 spine to the VSS track
-        for bar in (COLLECTOR_BAR, BASE_BAR):
-            canvas.paint("via1", x - VIA // 2, y + bar[0] + 20, x + VIA // 2, y + bar[1] - 20)
-        canvas.paint("metal2", x - STUB // 2, y + BASE_BAR[0] + 20, x + STUB // 2, y + vss_track[1])
+        half = self.wire // 2
+        self._bar_via(canvas, x, y, COLLECTOR_BAR)
+        bottom, _ = self._bar_via(canvas, x, y, BASE_BAR)
+        canvas.paint("metal2", x - half, y + bottom, x + half, y + vss_track[1])
         self._via(canvas, "via2", x, y + sum(vss_track) // 2)
 
     def check(self, gds):

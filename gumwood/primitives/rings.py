@@ -33,10 +33,14 @@ class Ring:
         return {"bottom": self.y0 + half, "top": self.y1 - half, "left": self.x0 + half, "right": self.x1 - half}[side]
 
 
-def draw_ring(canvas, kind, box):
-    """A closed guard ring around box (x0, y0, x1, y1), its strap on Metal1."""
+def draw_ring(primitive, canvas, kind, box):
+    """A closed guard ring of a primitive around box (x0, y0, x1, y1), its strap on Metal1."""
     if kind not in KINDS:
         raise BuildError(f"a guard ring is one of {', '.join(KINDS)}, not {kind!r}")
+    strip = DIFFUSION_WIDTH - 2 * STRAP_MARGIN
+    primitive.require(strip - 2 * primitive.kit.rule("Cnt.c"), "Cnt.a", "a contact in the ring's strip")
+    primitive.require(CLEARANCE, "pSD.b", "the room inside the ring")
+    primitive.require(WELL_MARGIN, "NW.e", "the n-well beyond the ring")
     x0, y0, x1, y1 = box
     ring = Ring(kind, x0 - CLEARANCE - DIFFUSION_WIDTH, y0 - CLEARANCE - DIFFUSION_WIDTH,
                 x1 + CLEARANCE + DIFFUSION_WIDTH, y1 + CLEARANCE + DIFFUSION_WIDTH)
@@ -90,7 +94,7 @@ class GuardRing(Primitive):
                 # a port label must lie on metal of the top cell, so the pin's metal is drawn again there
                 canvas.paint(layer, *box)
                 canvas.label(pin, layer, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
-            ring = draw_ring(canvas, self.kind, NPN_BOX)
+            ring = draw_ring(self, canvas, self.kind, NPN_BOX)
             canvas.label("VSS", "metal1", 0, ring.strap_centre("bottom"))
         else:
             ring = self._pmos(canvas)
@@ -106,7 +110,7 @@ class GuardRing(Primitive):
         for pin, x in (("S", 70), ("D", 950)):
             canvas.paint("metal1", x, 0, x + 160, 1000)
             canvas.label(pin, "metal1", x + 80, 500)
-        return draw_ring(canvas, self.kind, (-310, -310, 1490, 1600))
+        return draw_ring(self, canvas, self.kind, (-310, -310, 1490, 1600))
 
     def check(self, gds):
         return check_ring(gds, self.kind)
