@@ -12,11 +12,12 @@ layouts:
 benches:
 	$(PYTHON) -m gumwood.cli --build $(BUILD) benches
 
-check: layouts
+check:
 	$(PYTHON) -m gumwood.cli --build $(BUILD) check
 
 test: all
 	@start=$$(date +%s); $(PYTHON) -m pytest -q || exit 1; echo "pytest took $$(( $$(date +%s) - start )) s"
+	$(MAKE) check
 	$(MAKE) signoff
 
 signoff:

@@ -38,8 +38,9 @@ Findings of the plan review
      - high
      - No compared current is set by an npn13G2 area ratio. An npn13G2 whose area matters is built from separate
        instances. ``NpnArray`` places every unit as an instance of its own (Nx = 1).
-     - Partly built: ``gw_npn_1x8`` has nine separate units, and LVS matches them one by one. The 40-seed Monte
-       Carlo of the bare conveyors and the ``iref_mismatch`` row come later.
+     - Partly built: every unit of ``gw_npn_1x8`` is an npn13G2 instance of its own, in the netlist and in the
+       layout that LVS matches. The 40-seed Monte Carlo of the bare conveyors and the ``iref_mismatch`` row come
+       later.
    * - R4
      - Halving Q2's area moves the end-point linearity figure by less than 0.1 % and the threshold by 0.5 to
        1.0 uA.

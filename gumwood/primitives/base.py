@@ -1,8 +1,10 @@
 import shutil
 import subprocess
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as db
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
 from ..kit import Kit
@@ -132,4 +134,15 @@ class Primitive:
         (work / "magic.log").write_text(done.stdout + done.stderr)
         if done.returncode or not gds.is_file() or "MAGIC ERROR" in done.stdout:
             raise BuildError(f"magic did not write {gds.name}; see {work / 'magic.log'}")
+        self._count_placements(gds)
         return gds
+
+    def _count_placements(self, gds):
+        """Magic reports a device it could not place and goes on, so the written cell is counted again."""
+        layout = db.Layout()
+        layout.read(str(gds))
+        top = layout.cell(self.name)
+        found = Counter(instance.cell.name for instance in top.each_inst()) if top else Counter()
+        wanted = Counter(placement.device.name for placement in self.canvas().placements)
+        if found != wanted:
+            raise BuildError(f"{gds.name} holds device instances {dict(found)}, not {dict(wanted)}")

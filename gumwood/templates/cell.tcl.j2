@@ -8,7 +8,10 @@ proc fail {message} {
 gds readonly true
 gds rescale false
 {% for device in canvas.placements | map(attribute="device") | unique(attribute="name") %}
-if {[catch {gds read {{ device_folder }}/{{ device.name }}.gds} message]} { fail $message }
+set path {{ device_folder }}/{{ device.name }}.gds
+if {![file exists $path]} { fail "no device cell $path" }
+if {[catch {gds read $path} message]} { fail $message }
+if {[lsearch [cellname list allcells] {{ device.name }}] < 0} { fail "$path holds no cell {{ device.name }}" }
 {% endfor %}
 
 load {{ name }} -silent
