@@ -150,15 +150,21 @@ class NpnArray(Primitive):
         canvas.paint("via1", x - self.via // 2, y + bar[0] + inset, x + self.via // 2, y + bar[1] - inset)
         return bar[0] + inset, bar[1] - inset
 
-    def _wire_unit(self, canvas, x, y, collector_track, base_track):
-        # collector up, base down, each on a Metal2 stub to its own track
+    def _stubs(self):
+        """Every unit's Metal2 stubs reach past the outermost tracks, so each unit carries the same metal."""
         half = self.wire // 2
+        return max(TRACKS.values()) + half, min(TRACKS.values()) - half
+
+    def _wire_unit(self, canvas, x, y, collector_track, base_track):
+        # collector up, base down, each with a Via2 on its own track
+        half = self.wire // 2
+        reach_up, reach_down = self._stubs()
         bottom, _ = self._bar_via(canvas, x, y, COLLECTOR_BAR)
-        canvas.paint("metal2", x - half, y + bottom, x + half, y + collector_track[1])
+        canvas.paint("metal2", x - half, y + bottom, x + half, y + reach_up)
         self._via(canvas, "via2", x, y + sum(collector_track) // 2)
 
         _, top = self._bar_via(canvas, x, y, BASE_BAR)
-        canvas.paint("metal2", x - half, y + base_track[0], x + half, y + top)
+        canvas.paint("metal2", x - half, y + reach_down, x + half, y + top)
         self._via(canvas, "via2", x, y + sum(base_track) // 2)
 
         for offset in EMITTER_VIAS:
@@ -167,9 +173,10 @@ class NpnArray(Primitive):
     def _wire_dummy(self, canvas, x, y, vss_track):
         # collector, base and emitter on one Metal2 spine to the VSS track
         half = self.wire // 2
+        reach_up, reach_down = self._stubs()
         self._bar_via(canvas, x, y, COLLECTOR_BAR)
-        bottom, _ = self._bar_via(canvas, x, y, BASE_BAR)
-        canvas.paint("metal2", x - half, y + bottom, x + half, y + vss_track[1])
+        self._bar_via(canvas, x, y, BASE_BAR)
+        canvas.paint("metal2", x - half, y + reach_down, x + half, y + reach_up)
         self._via(canvas, "via2", x, y + sum(vss_track) // 2)
 
     def check(self, gds):
