@@ -20,7 +20,7 @@ beyond pytest and ``signoff run``.
      - device export by ``klayout -zz``, four netlists, four Magic layouts, one bench, the geometry checks
    * - pytest
      - 0.2 min (10 s)
-     - 49 tests, of which two modules draw the test cells again in temporary folders
+     - 49 tests, of which one module draws the four test cells again in a temporary folder
    * - ``signoff run signoff/primitives.toml``
      - 0.4 min (21 s)
      - checks side by side: DRC 14 s, LVS 2 s, extraction 2 s, ``npn_ratio`` at four corners 8 s, the ring
