@@ -18,6 +18,9 @@ RULES = (
     "Vn.a", "Vn.b", "Vn.c1",
 )
 
+# rules that bound an area, in um2; every other rule is a length
+AREA_RULES = ("Mn.d",)
+
 # layers the library draws, reads or checks, by the kit's layer names
 LAYERS = (
     "Activ.drawing", "GatPoly.drawing", "pSD.drawing", "NWell.drawing", "Cont.drawing",
@@ -93,4 +96,4 @@ class Kit:
     def rule(self, name):
         """A rule value in nm (um2 for an area rule)."""
         value = self.rules[name]
-        return value if name.endswith(".d") else round(value * 1000)
+        return value if name in AREA_RULES else round(value * 1000)

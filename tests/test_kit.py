@@ -26,3 +26,9 @@ def test_every_rule_has_a_value():
     assert set(kit.rules) == set(RULES)
     assert kit.rule("pSD.b") == 310
     assert kit.rule("V1.a") == 190
+
+
+def test_area_rules_stay_in_um2():
+    kit = Kit()
+    assert kit.rule("Mn.d") == 0.144
+    assert kit.rule("Mn.c") == 5

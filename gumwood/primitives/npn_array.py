@@ -79,7 +79,8 @@ class NpnArray(Primitive):
         self.require(COLLECTOR_BAR[0] - EMITTER_METAL2[3], "Mn.b", "the space from a collector stub to the emitter")
         self.require(EMITTER_METAL2[1] - BASE_BAR[1], "Mn.b", "the space from a base stub to the emitter")
         self.require(TRUNK_SPACE, "Mn.b", "the space between Metal4 trunks")
-        self.require(COLLECTOR_BAR[1] - COLLECTOR_BAR[0] - 2 * MAGIC_BORDER, "V1.a", "a via cut in the collector bar")
+        for bar, what in ((COLLECTOR_BAR, "collector"), (BASE_BAR, "base")):
+            self.require(bar[1] - bar[0] - 2 * MAGIC_BORDER, "V1.a", f"a via cut in the {what} bar")
 
     @property
     def ports(self):
