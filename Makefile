@@ -1,18 +1,25 @@
 PYTHON ?= .venv/bin/python
+VENV := .venv/installed
 BUILD := build
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layouts benches check test signoff pending npn-study clean
+.PHONY: all layouts benches check test signoff pending npn-study ring-study clean
 
 all: layouts benches
 
-layouts:
+# the package and its test extras, again whenever pyproject.toml changes
+$(VENV): pyproject.toml
+	python3.11 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+layouts: $(VENV)
 	$(PYTHON) -m gumwood.cli --build $(BUILD) build
 
-benches:
+benches: $(VENV)
 	$(PYTHON) -m gumwood.cli --build $(BUILD) benches
 
-check:
+check: $(VENV)
 	$(PYTHON) -m gumwood.cli --build $(BUILD) check
 
 test: all
@@ -34,5 +41,8 @@ pending:
 clean:
 	rm -rf $(BUILD) spec
 
-npn-study:
+npn-study: $(VENV)
 	$(PYTHON) studies/npn_ratio.py
+
+ring-study: $(VENV)
+	$(PYTHON) studies/ring_contacts.py

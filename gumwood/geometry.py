@@ -285,6 +285,8 @@ def ring_check(drawing, kind):
         problems.append("strap is cut (the Metal1 strap has no hole)")
     elif straps[0].holes() > 1:
         problems.append(f"strap has {straps[0].holes()} holes")
+    else:
+        problems += contact_problems(drawing, straps[0], diffusion)
 
     # devices inside the holes of diffusion and strap
     inside = _holes(ring)
@@ -301,7 +303,63 @@ def ring_check(drawing, kind):
     if problems:
         return Finding("ring", False, f"{kind} guard ring: {'; '.join(problems)}")
     count = sum(region.count() for region in devices.values())
-    return Finding("ring", True, f"{kind} guard ring closed, strap closed, {count} device shapes inside")
+    side, (stretch, _) = _worst(contact_stretches(drawing, straps[0], diffusion))
+    return Finding("ring", True,
+                   f"{kind} guard ring closed, strap closed, longest stretch without a contact {stretch} nm "
+                   f"on the {side} side, {count} device shapes inside")
+
+
+def contact_limit(kit):
+    """The shortest stretch of a ring side that one lost contact leaves, in nm. No stretch may be as long.
+
+    Magic centres a side's contacts at a pitch of Cnt.a + Cnt.b, its first and last contact Cnt.b + Cnt.a / 2 to
+    that plus half a pitch from the strap's inner corners (260 nm to 430 nm in make ring-study), so a lost contact
+    leaves at least one pitch more than the shortest end.
+    """
+    pitch = kit.rule("Cnt.a") + kit.rule("Cnt.b")
+    return kit.rule("Cnt.b") + kit.rule("Cnt.a") // 2 + pitch
+
+
+def contact_stretches(drawing, strap, diffusion):
+    """{side: (longest stretch without a contact centre, where it starts)} along each side of a strap.
+
+    A side runs between the corners of the strap's hole, and its stretches are measured from each end and between
+    neighbouring contact centres. Only contacts inside both the strap and the ring's diffusion count.
+    """
+    outer, inner = strap.bbox(), _holes(strap).bbox()
+    contacts = drawing.region("Cont.drawing").inside(_region([strap])).inside(diffusion)
+    centres = [polygon.bbox().center() for polygon in contacts.each()]
+    sides = {
+        "bottom": (db.Box(inner.left, outer.bottom, inner.right, inner.bottom), True),
+        "top": (db.Box(inner.left, inner.top, inner.right, outer.top), True),
+        "left": (db.Box(outer.left, inner.bottom, inner.left, inner.top), False),
+        "right": (db.Box(inner.right, inner.bottom, outer.right, inner.top), False),
+    }
+
+    stretches = {}
+    for side, (band, horizontal) in sides.items():
+        along = sorted(point.x if horizontal else point.y for point in centres if band.contains(point))
+        ends = (band.left, band.right) if horizontal else (band.bottom, band.top)
+        marks = [ends[0], *along, ends[1]]
+        start, end = max(zip(marks, marks[1:]), key=lambda pair: pair[1] - pair[0])
+        middle = band.center()
+        stretches[side] = (end - start, (start, middle.y) if horizontal else (middle.x, start))
+    return stretches
+
+
+def contact_problems(drawing, strap, diffusion):
+    limit = contact_limit(drawing.kit)
+    problems = []
+    for side, (stretch, at) in contact_stretches(drawing, strap, diffusion).items():
+        if stretch >= limit:
+            problems.append(f"{side} side of the strap goes {stretch} nm without a contact from {_at(*at)}, "
+                            f"{limit} nm or more")
+    return problems
+
+
+def _worst(stretches):
+    side = max(stretches, key=lambda name: stretches[name][0])
+    return side, stretches[side]
 
 
 def _region(polygons):

@@ -5,7 +5,7 @@ import pytest
 
 from gumwood.geometry import (
     COLLECTOR_OFFSET_NM, TOLERANCE_NM, GeometryError, Unit,
-    centre, centroid, centroid_check, dummy_check, npn_units, read, ring_check,
+    centre, centroid, centroid_check, contact_limit, dummy_check, npn_units, read, ring_check,
 )
 from gumwood.kit import Kit
 
@@ -90,7 +90,20 @@ def bars(outer, width):
     }
 
 
-def draw_ring(path, kind="substrate", open_side=None, strap_cut=False, inner_ring=True, outside=False):
+CONTACT = 160
+CONTACT_PITCH = 340
+
+
+def contact_row(start, end, pitch=CONTACT_PITCH):
+    """Contact centres along a side at the pitch, centred between its ends."""
+    count = (end - start - CONTACT) // pitch + 1
+    first = start + (end - start - (count - 1) * pitch) // 2
+    return [first + index * pitch for index in range(count)]
+
+
+def draw_ring(path, kind="substrate", open_side=None, strap_cut=False, inner_ring=True, outside=False, rows=None,
+              inset=0):
+    """A ring of 1000 nm bars around (-10000, -10000, 10000, 10000); rows gives a side's contact centres."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("ring")
@@ -107,6 +120,15 @@ def draw_ring(path, kind="substrate", open_side=None, strap_cut=False, inner_rin
             shapes("Metal1.drawing").insert(db.Box(200, box.bottom, box.right, box.top))
         else:
             shapes("Metal1.drawing").insert(box)
+
+    # contacts: one in each corner, rows along the sides, inset moves the rows towards the hole
+    rows = {side: contact_row(-9000, 9000) for side in ("bottom", "top", "left", "right")} | (rows or {})
+    centres = [(x, y) for x in (-9500, 9500) for y in (-9500, 9500)]
+    for side, positions in rows.items():
+        across = {"bottom": -9500 + inset, "top": 9500 - inset, "left": -9500 + inset, "right": 9500 - inset}[side]
+        centres += [(along, across) if side in ("bottom", "top") else (across, along) for along in positions]
+    for x, y in centres:
+        shapes("Cont.drawing").insert(db.Box(x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2))
 
     # device: its own Activ ring, an emitter, a gate
     if inner_ring:
@@ -211,6 +233,82 @@ def test_no_collector_bar(tmp_path):
 def test_closed_substrate_ring_passes(tmp_path):
     finding = ring_check(draw_ring(tmp_path / "ring.gds"), "substrate")
     assert finding.passed, finding.text
+
+    # 53 contacts at 340 nm span 17680 nm of the 18000 nm side, so each end has 160 nm to itself
+    assert contact_row(-9000, 9000)[0] == -8840 and len(contact_row(-9000, 9000)) == 53
+    assert "longest stretch without a contact 340 nm" in finding.text
+
+
+def test_contact_limit_by_hand():
+    # the first contact at most Cnt.b + Cnt.a / 2 + half a pitch (430 nm) from the corner, one lost adds a pitch
+    assert contact_limit(KIT) == 180 + 80 + 340 == 600
+
+
+def test_side_without_contacts(tmp_path):
+    finding = ring_check(draw_ring(tmp_path / "ring.gds", rows={"left": []}), "substrate")
+    assert not finding.passed
+    assert "left side of the strap goes 18000 nm without a contact from (-9500, -9000)" in finding.text
+    assert finding.text.count("without a contact") == 1
+
+
+def test_ring_without_contacts(tmp_path):
+    rows = {side: [] for side in ("bottom", "top", "left", "right")}
+    drawing = draw_ring(tmp_path / "ring.gds", rows=rows)
+    finding = ring_check(drawing, "substrate")
+    assert not finding.passed
+    for side in rows:
+        assert f"{side} side of the strap goes 18000 nm without a contact" in finding.text
+
+
+def test_ring_without_contact_layer(tmp_path):
+    drawing = draw_ring(tmp_path / "ring.gds")
+    drawing.layout.clear_layer(drawing.layout.find_layer(*KIT.layer("Cont.drawing")))
+    finding = ring_check(drawing, "substrate")
+    assert not finding.passed
+    assert finding.text.count("18000 nm without a contact") == 4
+
+
+def test_contacts_off_the_strap_do_not_count(tmp_path):
+    # the rows stand 700 nm in from the strap's middle, inside the hole and clear of the diffusion
+    finding = ring_check(draw_ring(tmp_path / "ring.gds", inset=700), "substrate")
+    assert not finding.passed
+    assert finding.text.count("18000 nm without a contact") == 4
+
+
+def row_with_stretch(stretch, where):
+    """A left-side row at the pitch whose first stretch from the corner, or one gap in the middle, is stretch."""
+    if where == "end":
+        return list(range(-9000 + stretch, 9000 - CONTACT, CONTACT_PITCH))
+    low = list(range(-8840, 0, CONTACT_PITCH))
+    return low + list(range(low[-1] + stretch, 9000 - CONTACT, CONTACT_PITCH))
+
+
+@pytest.mark.parametrize("where", ["end", "middle"])
+@pytest.mark.parametrize("stretch, passed", [(595, True), (600, False)])
+def test_contact_stretch_limit(tmp_path, stretch, where, passed):
+    finding = ring_check(draw_ring(tmp_path / "ring.gds", rows={"left": row_with_stretch(stretch, where)}), "substrate")
+    assert finding.passed is passed, finding.text
+    if passed:
+        assert f"longest stretch without a contact {stretch} nm on the left side" in finding.text
+    else:
+        assert f"left side of the strap goes {stretch} nm without a contact" in finding.text
+
+
+@pytest.mark.parametrize("left, bottom, worst", [(500, 400, "500 nm on the left"), (400, 500, "500 nm on the bottom")])
+def test_contact_check_names_the_longest_stretch(tmp_path, left, bottom, worst):
+    rows = {"left": row_with_stretch(left, "end"), "bottom": row_with_stretch(bottom, "middle")}
+    finding = ring_check(draw_ring(tmp_path / "ring.gds", rows=rows), "substrate")
+    assert finding.passed, finding.text
+    assert f"longest stretch without a contact {worst} side" in finding.text
+
+
+@pytest.mark.parametrize("left, right", [(700, 650), (650, 700)])
+def test_every_side_over_the_limit_is_named(tmp_path, left, right):
+    rows = {"left": row_with_stretch(left, "middle"), "right": row_with_stretch(right, "end")}
+    finding = ring_check(draw_ring(tmp_path / "ring.gds", rows=rows), "substrate")
+    assert not finding.passed
+    assert f"left side of the strap goes {left} nm" in finding.text
+    assert f"right side of the strap goes {right} nm" in finding.text
 
 
 @pytest.mark.parametrize("inner_ring", [True, False])

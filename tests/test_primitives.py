@@ -5,7 +5,7 @@ from gumwood.kit import Kit, KitError
 from gumwood import library
 from gumwood.primitives.base import BuildError
 from gumwood.primitives.npn_array import PITCH_X, PITCH_Y, NpnArray, pattern_for
-from gumwood.primitives.rings import GuardRing
+from gumwood.primitives.rings import STRAP_MARGIN, BareRing, GuardRing
 
 
 @pytest.fixture(scope="module")
@@ -98,3 +98,69 @@ def test_tracks_closer_than_the_rule_are_refused(monkeypatch):
     monkeypatch.setitem(npn_array.TRACKS, "C2", npn_array.TRACKS["C1"] + 500)
     with pytest.raises(BuildError, match=r"the space between Metal3 tracks is 200, below Mn.b \(210\)"):
         NpnArray("gw_npn_1x8")
+
+
+def without_contacts(gds, path, chosen):
+    """A copy of a built cell less the top cell's contacts whose centres chosen(x, y) picks."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    shapes = top.shapes(layout.find_layer(*Kit().layer("Cont.drawing")))
+    doomed = [shape for shape in shapes.each() if chosen(shape.bbox().center().x, shape.bbox().center().y)]
+    for shape in doomed:
+        shapes.erase(shape)
+    layout.write(str(path))
+    return len(doomed)
+
+
+@pytest.mark.parametrize("removed, sides", [
+    ("left", ["left"]),
+    ("all", ["bottom", "top", "left", "right"]),
+])
+def test_built_ring_without_contacts_fails(built, tmp_path, removed, sides):
+    cell, gds = built["gw_ring_sub"]
+
+    # the strap runs 400 nm wide from x = -4500 on the left, and the centre's device has its own contacts
+    chosen = (lambda x, y: x < -4100) if removed == "left" else (lambda x, y: max(abs(x), abs(y + 225)) > 4000)
+    assert without_contacts(gds, tmp_path / "cut.gds", chosen) == {"left": 26, "all": 98}[removed]
+    finding, = cell.check(tmp_path / "cut.gds")
+    assert not finding.passed
+    assert [side for side in ("bottom", "top", "left", "right")
+            if f"{side} side of the strap goes" in finding.text] == sides
+
+
+def test_built_ring_without_one_contact_fails(built, tmp_path):
+    cell, gds = built["gw_ring_sub"]
+
+    # one contact from the middle of the bottom row leaves two pitches
+    assert without_contacts(gds, tmp_path / "cut.gds", lambda x, y: y < -4100 and x == 0) == 1
+    finding, = cell.check(tmp_path / "cut.gds")
+    assert not finding.passed
+    assert "bottom side of the strap goes 680 nm without a contact" in finding.text
+
+
+CONTACT_PITCH = 340
+
+
+def test_generator_rings_of_many_sizes(tmp_path):
+    longest = []
+    # a 1220 nm box leaves a 430 nm end, the longest that make ring-study finds
+    for width in (1000, 1060, 1130, 1220, 1300):
+        cell = BareRing(f"gw_bare_{width}", (0, 0, width, width + 175))
+        gds = cell.draw(tmp_path / "devices", tmp_path / "gds", tmp_path / "magic")
+        finding, = cell.check(gds)
+        assert finding.passed, f"{cell.name}: {finding.text}"
+        longest.append(int(finding.text.split("without a contact ")[1].split()[0]))
+
+        # the lowest contact of the left side, whichever it is, leaves a stretch at the limit or longer
+        ring = cell.ring
+        corner = ring.y0 + STRAP_MARGIN + ring.strap_width
+        lowest = lambda x, y: x == ring.strap_centre("left") and corner < y < corner + CONTACT_PITCH + 100
+        cut = tmp_path / f"{cell.name}_cut.gds"
+        assert without_contacts(gds, cut, lowest) == 1
+        finding, = cell.check(cut)
+        assert not finding.passed and "left side of the strap goes" in finding.text, f"{cell.name}: {finding.text}"
+
+    assert max(longest) == 430, longest

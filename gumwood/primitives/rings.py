@@ -114,3 +114,26 @@ class GuardRing(Primitive):
 
     def check(self, gds):
         return check_ring(gds, self.kind)
+
+
+class BareRing(Primitive):
+    """A ring of draw_ring around an empty box, to study the ring alone."""
+
+    def __init__(self, name, box, kind="substrate", kit=None):
+        super().__init__(name, kit)
+        self.box = box
+        self.kind = kind
+        self.ring = None
+
+    @property
+    def ports(self):
+        return []
+
+    def canvas(self):
+        from .base import Canvas
+        canvas = Canvas()
+        self.ring = draw_ring(self, canvas, self.kind, self.box)
+        return canvas
+
+    def check(self, gds):
+        return check_ring(gds, self.kind)
