@@ -122,3 +122,44 @@ been simulated.
      - ``OUT`` must reach 80 % of the supply, and fall to 20 % between counts, for a minimum width. A pulse
        whose count does not is scored as missed; every mid-supply edge still counts for ``extra``.
      - Not built yet: the project row ``out_levels`` of ``signoff/channel.toml``, measured by the edge counter.
+
+Findings of the foundation review
+---------------------------------
+
+These were found by trying the README's commands on a fresh clone and by reading ``gumwood/geometry.py`` and
+``doc/reports/npn_ratio.rst`` after the first primitives landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - test or run
+   * - F1
+     - ``make`` on a fresh clone stops at once, because only ``.ci/run`` created ``.venv``.
+     - ``make`` creates ``.venv`` and installs the package with its test extras when ``.venv`` is missing or
+       ``pyproject.toml`` is newer. ``.ci/run`` checks the tools and the kit and runs ``make test``.
+     - ``make`` and then ``make test`` on a fresh clone with an empty ``HOME``, timed in
+       ``doc/reports/ci_time.rst``. ``.ci/run`` creates no ``.venv`` of its own any more, so every CI run
+       covers this case.
+   * - F2
+     - The ring check never looks at Cont, so a substrate ring with the contacts of one side, or of the whole
+       ring, removed is reported closed. Extraction ties the ring's net elsewhere. With the fault below, the kit's
+       DRC flagged the arrays' 27 um and 33 um sides without contacts (LU.d1, at most 6 um of tie diffusion
+       beyond a contact) but passed ``gw_ring_sub`` and ``gw_ring_nwell``, and by that rule it can't see a single
+       lost contact.
+     - Along each side of the strap, between the corners of its hole, no stretch from an end to a contact
+       centre or between neighbouring contact centres may be 600 nm or longer (one lost contact at the pitch
+       Magic writes). Only contacts inside both the strap and the ring diffusion count.
+     - ``tests/test_geometry.py``: a side without contacts, a ring without contacts, no Cont layer, contacts off
+       the strap, stretches of 595 nm and 600 nm at an end and in the middle, the longest stretch named in both
+       orders. ``tests/test_primitives.py``: the built ``gw_ring_sub`` less one side's, all, or one contact, and
+       five generator rings with their lowest left contact removed. The fault
+       ``tests/faults/ring_contacts_removed.patch`` in ``signoff/primitives.toml``. ``make ring-study``
+       (``doc/reports/ring_contacts.rst``).
+   * - F3
+     - The tables of ``doc/reports/npn_ratio.rst`` named no commit.
+     - Each table names the command and the commit of the run that made it.
+     - ``signoff run signoff/primitives.toml`` and ``make npn-study`` on a fresh clone of ``520faa9``.

@@ -9,7 +9,8 @@ this figure.
 Measured figures
 ----------------
 
-``signoff run signoff/primitives.toml`` on the extracted array gives the following errors.
+``signoff run signoff/primitives.toml`` on a fresh clone of commit ``520faa9`` gives the following errors on the
+extracted array (``build/signoff/primitives/spec/values.csv`` of that run).
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +45,10 @@ Attempts
 --------
 
 Each attempt is the same 1:8 circuit, 10 uA a side, at the four locked corners. The first is the signed-off
-array; the other two change the unit device on the schematic, run by ``make npn-study`` (``studies/npn_ratio.py``).
+array, from the ``signoff run`` above. The other two change the unit device on the schematic. They and the
+base-current check were run by ``make npn-study`` (``studies/npn_ratio.py``) on the same clone of commit
+``520faa9``, whose own row for npn13G2 Nx = 1 units in diode connection gives the same four figures as the extracted
+array.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +80,7 @@ array; the other two change the unit device on the schematic, run by ``make npn-
      - +2.74 %
      - -0.08 %
 
-The model's share alone, nf(T) - 1, from the same study:
+The model's share alone, nf(T) - 1, computed by the same run of ``make npn-study`` from the model's nf and tnf:
 
 .. list-table::
    :header-rows: 1

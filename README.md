@@ -8,20 +8,23 @@ geometry check that reads the GDS and proves the matching structure is really dr
 | primitive | class | test cells |
 |---|---|---|
 | matched npn13G2 array, common centroid, one ring of dummies, substrate guard ring | `NpnArray` | `gw_npn_1x1` (cross-quad), `gw_npn_1x8` (3 x 3 core, single unit in the centre) |
-| guard ring, substrate (ptap) or n-well (ntap), closed Metal1 strap | `GuardRing` | `gw_ring_sub` (around an npn13G2), `gw_ring_nwell` (around a PMOS) |
+| guard ring, substrate (ptap) or n-well (ntap), closed Metal1 strap contacted along every side | `GuardRing` | `gw_ring_sub` (around an npn13G2), `gw_ring_nwell` (around a PMOS) |
 
 The MOS mirror, cross-coupled pair, rppd pair and cap_cmim array follow, then the counting channel and the
 reference. Open work is listed in `signoff/pending`.
 
 ## Use
 
-On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, and ngspice, Magic, KLayout and OpenVAF on the path:
+    make          # creates .venv, then exports the device cells and writes netlists, layouts and benches into build/
+    make test     # make, then pytest, the geometry checks and signoff run on every configuration
 
-    make          # exports the device cells, writes netlists, layouts and benches into build/
-    make test     # make, then pytest, then signoff run on every configuration
+These two commands do the whole set-up on a fresh clone. They need the IHP SG13G2 kit under `$PDK_ROOT`, Python
+3.11, and ngspice, Magic, KLayout, OpenVAF and `signoff` on the path. `make` creates `.venv` and installs the
+package with its test extras there, and does it again whenever `pyproject.toml` changes. `.ci/run` checks the
+tools and the kit and runs `make test`.
 
-`.ci/run` installs the Python packages into `.venv` and runs `make test`. `make check` runs the geometry checks on
-the built cells, and `make npn-study` the study behind `doc/reports/npn_ratio.rst`.
+`make check` runs the geometry checks on the built cells. `make npn-study` runs the study behind
+`doc/reports/npn_ratio.rst`, and `make ring-study` the one behind `doc/reports/ring_contacts.rst`.
 
 ## Sign-off
 
