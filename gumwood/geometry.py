@@ -286,7 +286,8 @@ def ring_check(drawing, kind):
     elif straps[0].holes() > 1:
         problems.append(f"strap has {straps[0].holes()} holes")
     else:
-        problems += contact_problems(drawing, straps[0], diffusion)
+        stretches = contact_stretches(drawing, straps[0], diffusion)
+        problems += contact_problems(stretches, contact_limit(drawing.kit))
 
     # devices inside the holes of diffusion and strap
     inside = _holes(ring)
@@ -303,7 +304,7 @@ def ring_check(drawing, kind):
     if problems:
         return Finding("ring", False, f"{kind} guard ring: {'; '.join(problems)}")
     count = sum(region.count() for region in devices.values())
-    side, (stretch, _) = _worst(contact_stretches(drawing, straps[0], diffusion))
+    side, (stretch, _) = _worst(stretches)
     return Finding("ring", True,
                    f"{kind} guard ring closed, strap closed, longest stretch without a contact {stretch} nm "
                    f"on the {side} side, {count} device shapes inside")
@@ -320,11 +321,11 @@ def contact_limit(kit):
     return kit.rule("Cnt.b") + kit.rule("Cnt.a") // 2 + pitch
 
 
-def contact_stretches(drawing, strap, diffusion):
-    """{side: (longest stretch without a contact centre, where it starts)} along each side of a strap.
+def contact_marks(drawing, strap, diffusion):
+    """{side: [start, contact centres in order, end]} along each side of a strap.
 
-    A side runs between the corners of the strap's hole, and its stretches are measured from each end and between
-    neighbouring contact centres. Only contacts inside both the strap and the ring's diffusion count.
+    A side runs between the corners of the strap's hole. Only contacts inside both the strap and the ring's
+    diffusion count.
     """
     outer, inner = strap.bbox(), _holes(strap).bbox()
     contacts = drawing.region("Cont.drawing").inside(_region([strap])).inside(diffusion)
@@ -336,21 +337,31 @@ def contact_stretches(drawing, strap, diffusion):
         "right": (db.Box(inner.right, inner.bottom, outer.right, inner.top), False),
     }
 
-    stretches = {}
+    marks = {}
     for side, (band, horizontal) in sides.items():
         along = sorted(point.x if horizontal else point.y for point in centres if band.contains(point))
         ends = (band.left, band.right) if horizontal else (band.bottom, band.top)
-        marks = [ends[0], *along, ends[1]]
+        marks[side] = [ends[0], *along, ends[1]]
+    return marks
+
+
+def contact_stretches(drawing, strap, diffusion):
+    """{side: (longest stretch without a contact centre, where it starts)}, from each end or between neighbours."""
+    outer, inner = strap.bbox(), _holes(strap).bbox()
+    middle = {"bottom": (outer.bottom + inner.bottom) // 2, "top": (inner.top + outer.top) // 2,
+              "left": (outer.left + inner.left) // 2, "right": (inner.right + outer.right) // 2}
+
+    stretches = {}
+    for side, marks in contact_marks(drawing, strap, diffusion).items():
         start, end = max(zip(marks, marks[1:]), key=lambda pair: pair[1] - pair[0])
-        middle = band.center()
-        stretches[side] = (end - start, (start, middle.y) if horizontal else (middle.x, start))
+        at = (start, middle[side]) if side in ("bottom", "top") else (middle[side], start)
+        stretches[side] = (end - start, at)
     return stretches
 
 
-def contact_problems(drawing, strap, diffusion):
-    limit = contact_limit(drawing.kit)
+def contact_problems(stretches, limit):
     problems = []
-    for side, (stretch, at) in contact_stretches(drawing, strap, diffusion).items():
+    for side, (stretch, at) in stretches.items():
         if stretch >= limit:
             problems.append(f"{side} side of the strap goes {stretch} nm without a contact from {_at(*at)}, "
                             f"{limit} nm or more")

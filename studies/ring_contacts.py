@@ -16,25 +16,12 @@ SEED = 3
 WORKERS = 4
 
 
-def side_marks(drawing, strap):
-    """Each side's contact centres along it, with the ends of the side first and last."""
-    outer, inner = strap.bbox(), geometry._holes(strap).bbox()
-    centres = [polygon.bbox().center() for polygon in drawing.region("Cont.drawing").each()]
-    sides = {
-        "bottom": [point.x for point in centres if point.y < inner.bottom and inner.left <= point.x <= inner.right],
-        "top": [point.x for point in centres if point.y > inner.top and inner.left <= point.x <= inner.right],
-        "left": [point.y for point in centres if point.x < inner.left and inner.bottom <= point.y <= inner.top],
-        "right": [point.y for point in centres if point.x > inner.right and inner.bottom <= point.y <= inner.top],
-    }
-    ends = {"bottom": (inner.left, inner.right), "top": (inner.left, inner.right),
-            "left": (inner.bottom, inner.top), "right": (inner.bottom, inner.top)}
-    return {side: [ends[side][0], *sorted(along), ends[side][1]] for side, along in sides.items()}
-
-
-def strap_of(drawing):
+def strap_marks(drawing):
+    """The ring check's contact marks along each side of the outermost ring's strap."""
     rings = [polygon for polygon in drawing.region("Activ.drawing").each() if polygon.holes()]
-    ring = max(rings, key=lambda polygon: polygon.bbox().area())
-    return next(drawing.region("Metal1.drawing").overlapping(geometry._region([ring])).each())
+    diffusion = geometry._region([max(rings, key=lambda polygon: polygon.bbox().area())])
+    strap = next(drawing.region("Metal1.drawing").overlapping(diffusion).each())
+    return geometry.contact_marks(drawing, strap, diffusion)
 
 
 def without(gds, path, centre):
@@ -57,8 +44,7 @@ def one(job, folder):
     if not finding.passed:
         return box, kind, None, None, None, finding.text
 
-    drawing = geometry.read(gds)
-    marks = side_marks(drawing, strap_of(drawing))
+    marks = strap_marks(geometry.read(gds))
     ends = [stretch for side in marks.values() for stretch in (side[1] - side[0], side[-1] - side[-2])]
     gaps = {b - a for side in marks.values() for a, b in zip(side[1:-2], side[2:-1])}
 
