@@ -146,8 +146,9 @@ These were found by trying the README's commands on a fresh clone and by reading
        covers this case.
    * - F2
      - The ring check never looks at Cont, so a substrate ring with the contacts of one side, or of the whole
-       ring, removed is reported closed. Extraction ties the ring's net elsewhere. With the fault below, the kit's
-       DRC flagged the arrays' 27 um and 33 um sides without contacts (LU.d1, at most 6 um of tie diffusion
+       ring, removed is reported closed. Extraction ties the ring's net elsewhere. With the fault below applied to
+       commit ``520faa9``, ``signoff run signoff/primitives.toml --only drc,lvs`` passed LVS, and the kit's DRC
+       flagged the arrays' 27 um and 33 um sides without contacts (LU.d1, at most 6 um of tie diffusion
        beyond a contact) but passed ``gw_ring_sub`` and ``gw_ring_nwell``, and by that rule it can't see a single
        lost contact.
      - Along each side of the strap, between the corners of its hole, no stretch from an end to a contact

@@ -25,7 +25,7 @@ Rings of many sizes
 ``make ring-study`` (``studies/ring_contacts.py``) draws 200 rings of ``draw_ring`` around empty boxes of random
 size and place (seed 3, 97 substrate and 103 n-well rings), checks each, and then checks each again with the
 lowest contact of its left side removed and with a contact from the middle of that side removed. On a fresh clone
-of commit ``983c679`` it printed the following.
+of commit ``c5a2a69`` it printed the following.
 
 .. list-table::
    :header-rows: 1
