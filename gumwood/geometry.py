@@ -198,6 +198,16 @@ def centroid_check(units, groups=None, dummy="VSS", tolerance=TOLERANCE_NM["cent
 
 
 def dummy_check(units, dummy="VSS"):
+    """One ring of dummies around a full grid of units."""
+    return _dummies(units, dummy, ends_only=False)
+
+
+def end_dummy_check(units, dummy="VSS"):
+    """A dummy at both ends of every row of a full grid of units, and none between."""
+    return _dummies(units, dummy, ends_only=True)
+
+
+def _dummies(units, dummy, ends_only):
     if not units:
         raise GeometryError("no units to place")
     columns = sorted({unit.x for unit in units})
@@ -215,28 +225,44 @@ def dummy_check(units, dummy="VSS"):
         if doubled:
             problems.append(f"several units at {_listed(doubled)}")
         return Finding("dummies", False, f"not a full {size} grid: {'; '.join(problems)}")
-    if len(columns) < 3 or len(rows) < 3:
+    if len(columns) < 3 or (len(rows) < 3 and not ends_only):
         return Finding("dummies", False, f"a {size} grid has no inner positions")
 
-    # one ring of dummies
+    # dummies on the edge, or at the row ends only
     nets = {(unit.x, unit.y): unit.net for unit in units}
     edge_wrong, inner_wrong = [], []
     for (x, y), net in sorted(nets.items(), key=lambda item: (item[0][1], item[0][0])):
-        on_edge = x in (columns[0], columns[-1]) or y in (rows[0], rows[-1])
+        on_edge = x in (columns[0], columns[-1]) or (y in (rows[0], rows[-1]) and not ends_only)
         if on_edge and net != dummy:
             edge_wrong.append(f"{_at(x, y)} holds {net}")
         if not on_edge and net == dummy:
             inner_wrong.append(_at(x, y))
     problems = []
+    edge, inner = ("row end", "position between the row ends") if ends_only else ("edge position", "inner position")
     if edge_wrong:
-        problems.append(f"edge position without a dummy: {_listed(edge_wrong)}")
+        problems.append(f"{edge} without a dummy: {_listed(edge_wrong)}")
     if inner_wrong:
-        problems.append(f"inner position holds a dummy: {_listed(inner_wrong)}")
+        problems.append(f"{inner} holds a dummy: {_listed(inner_wrong)}")
     if problems:
         return Finding("dummies", False, "; ".join(problems))
+    if ends_only:
+        return Finding("dummies", True, f"{size} grid, a dummy at both ends of each of {len(rows)} rows and none between")
     inner = (len(columns) - 2) * (len(rows) - 2)
     return Finding("dummies", True,
                    f"{size} grid, a dummy on each of {len(units) - inner} edge positions and none inside")
+
+
+def count_check(counts, what, check):
+    """Every unit holds the same number of parts; counts is {Unit: number}, what names the parts."""
+    if not counts:
+        raise GeometryError(f"no units to count {what} in")
+    fewest = min(counts, key=lambda unit: (counts[unit], unit.y, unit.x))
+    most = max(counts, key=lambda unit: (counts[unit], -unit.y, -unit.x))
+    if counts[fewest] == counts[most]:
+        return Finding(check, True, f"each of {len(counts)} units has {counts[most]} {what}")
+    return Finding(check, False,
+                   f"units differ in {what}: {counts[fewest]} in the {fewest.net} unit at {_at(fewest.x, fewest.y)}, "
+                   f"{counts[most]} in the {most.net} unit at {_at(most.x, most.y)}")
 
 
 def ring_check(drawing, kind):

@@ -5,7 +5,8 @@ import pytest
 
 from gumwood.geometry import (
     COLLECTOR_OFFSET_NM, TOLERANCE_NM, GeometryError, Unit,
-    centre, centroid, centroid_check, contact_limit, dummy_check, npn_units, read, ring_check,
+    centre, centroid, centroid_check, contact_limit, count_check, dummy_check, end_dummy_check, npn_units, read,
+    ring_check,
 )
 from gumwood.kit import Kit
 
@@ -392,3 +393,61 @@ def test_read_in_nm(tmp_path):
     top.shapes(layer(layout, "Activ.drawing")).insert(db.Box(0, 0, 2000, 1000))
     layout.write(str(tmp_path / "half.gds"))
     assert read(tmp_path / "half.gds").region("Activ.drawing").bbox() == db.Box(0, 0, 1000, 500)
+
+
+MIRROR_ROWS = [
+    "VSS D2 D2 D1 D2 D2 VSS",
+    "VSS D2 D2 D1 D2 D2 VSS",
+]
+
+
+def test_clean_rows_pass():
+    finding = end_dummy_check(grid_units(MIRROR_ROWS))
+    assert finding.passed, finding.text
+    assert "7 x 2 grid, a dummy at both ends of each of 2 rows" in finding.text
+
+
+@pytest.mark.parametrize("row, line, message", [
+    (0, "VSS D2 D2 D1 D2 D2 D2", "row end without a dummy: (36000, 6000) holds D2"),
+    (1, "D2 D2 D2 D1 D2 D2 VSS", "row end without a dummy: (0, 0) holds D2"),
+    (1, "VSS D2 VSS D1 D2 D2 VSS", "position between the row ends holds a dummy: (12000, 0)"),
+    (1, "VSS D2 D2 D1 D2 D2 -", "not a full 7 x 2 grid: no unit at (36000, 0)"),
+    (1, "VSS VSS VSS VSS VSS VSS VSS", "position between the row ends holds a dummy: (6000, 0)"),
+])
+def test_row_dummy_faults(row, line, message):
+    grid = list(MIRROR_ROWS)
+    grid[row] = line
+    finding = end_dummy_check(grid_units(grid))
+    assert not finding.passed
+    assert message in finding.text
+
+
+def test_rows_of_two_have_nothing_between_the_ends():
+    finding = end_dummy_check(grid_units(["VSS VSS"]))
+    assert not finding.passed and "a 2 x 1 grid has no inner positions" in finding.text
+
+
+def test_rows_without_units():
+    with pytest.raises(GeometryError, match="no units to place"):
+        end_dummy_check([])
+
+
+def test_equal_counts_pass():
+    units = grid_units(MIRROR_ROWS)
+    finding = count_check({unit: 4 for unit in units}, "fingers", "fingers")
+    assert finding.passed and "each of 14 units has 4 fingers" in finding.text
+
+
+@pytest.mark.parametrize("first, second", [(3, 4), (4, 3), (4, 5), (5, 4)])
+def test_unequal_counts_name_fewest_and_most(first, second):
+    units = grid_units(["D1 D2"])
+    finding = count_check(dict(zip(units, (first, second))), "segments", "segments")
+    assert not finding.passed
+    fewest, most = sorted(zip((first, second), ("D1 unit at (0, 0)", "D2 unit at (6000, 0)")))
+    assert finding.text == (f"units differ in segments: {fewest[0]} in the {fewest[1]}, "
+                            f"{most[0]} in the {most[1]}")
+
+
+def test_counts_without_units():
+    with pytest.raises(GeometryError, match="no units to count fingers in"):
+        count_check({}, "fingers", "fingers")
