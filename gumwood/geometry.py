@@ -157,6 +157,34 @@ def npn_units(drawing):
     return sorted(units, key=lambda unit: (unit.y, unit.x))
 
 
+def mos_units(drawing):
+    """{Unit: finger count} of every MOS unit: a diffusion crossed by gate fingers, named by its drain's net.
+
+    The drain is the contact column right of the first finger, on Metal1.
+    """
+    diffusion = drawing.region("Activ.drawing")
+    gates = drawing.region("GatPoly.drawing") & diffusion
+    if gates.is_empty():
+        raise GeometryError(f"{drawing.name}: no gate crosses Activ")
+
+    units = {}
+    for island in diffusion.interacting(gates).each():
+        box = island.bbox()
+        fingers = sorted((gate.bbox() for gate in gates.inside(_region([island])).each()), key=lambda gate: gate.left)
+        first = fingers[0]
+        right = fingers[1].left if len(fingers) > 1 else box.right
+        x, y = (first.right + right) // 2, (first.bottom + first.top) // 2
+        net = drawing.net_at(x, y)
+        if net is None:
+            raise GeometryError(f"{drawing.name}: no Metal1 on the drain at {_at(x, y)} of the unit at "
+                                f"{_at(box.center().x, box.center().y)}")
+        if not net:
+            raise GeometryError(f"{drawing.name}: the drain of the unit at {_at(box.center().x, box.center().y)} "
+                                f"is on a net with no label")
+        units[Unit(box.center().x, box.center().y, net)] = len(fingers)
+    return dict(sorted(units.items(), key=lambda item: (item[0].y, item[0].x)))
+
+
 def centre(units):
     """Centre of the bounding box of the unit centres."""
     if not units:
@@ -246,7 +274,8 @@ def _dummies(units, dummy, ends_only):
     if problems:
         return Finding("dummies", False, "; ".join(problems))
     if ends_only:
-        return Finding("dummies", True, f"{size} grid, a dummy at both ends of each of {len(rows)} rows and none between")
+        rows_text = f"each of {len(rows)} rows" if len(rows) > 1 else "the row"
+        return Finding("dummies", True, f"{size} grid, a dummy at both ends of {rows_text} and none between")
     inner = (len(columns) - 2) * (len(rows) - 2)
     return Finding("dummies", True,
                    f"{size} grid, a dummy on each of {len(units) - inner} edge positions and none inside")

@@ -8,13 +8,13 @@ NAME = "ihp-sg13g2"
 
 # rule values the generators use, by the kit's rule name; values are read from the kit
 RULES = (
-    "Act.a", "Act.b",
+    "Act.a", "Act.b", "Gat.a",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.g2",
     "pSD.b", "pSD.c", "pSD.d",
     "NW.a", "NW.b", "NW.c", "NW.e",
     "M1.a", "M1.b",
     "Mn.a", "Mn.b", "Mn.c", "Mn.c1", "Mn.d",
-    "V1.a", "V1.b", "V1.c1",
+    "V1.a", "V1.b", "V1.c", "V1.c1",
     "Vn.a", "Vn.b", "Vn.c1",
 )
 

@@ -1,3 +1,4 @@
+from .primitives.mos import CrossPair, MosMirror
 from .primitives.npn_array import NpnArray
 from .primitives.rings import GuardRing
 
@@ -9,4 +10,9 @@ def cells(kit=None):
         NpnArray("gw_npn_1x8", ratio=(1, 8), kit=kit),
         GuardRing("gw_ring_sub", "substrate", kit=kit),
         GuardRing("gw_ring_nwell", "nwell", kit=kit),
+        MosMirror("gw_nmirror_1x1", "nmos", ratio=(1, 1), style="common centroid", kit=kit),
+        MosMirror("gw_nmirror_1x4", "nmos", ratio=(1, 4), kit=kit),
+        MosMirror("gw_pmirror_1x2", "pmos", ratio=(1, 2), kit=kit),
+        CrossPair("gw_ncross", "nmos", kit=kit),
+        CrossPair("gw_pcross", "pmos", kit=kit),
     ]

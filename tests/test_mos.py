@@ -1,0 +1,217 @@
+import klayout.db as db
+import pytest
+
+from gumwood import devices, geometry
+from gumwood.kit import Kit
+from gumwood.geometry import GeometryError
+from gumwood.primitives.base import BuildError
+from gumwood.primitives.mos import UNIT_SPACE, CrossPair, MosMirror, common_centroid, interdigitated
+
+KIT = Kit()
+MOS_CELLS = {
+    "gw_nmirror_1x1": MosMirror("gw_nmirror_1x1", "nmos", ratio=(1, 1), style="common centroid"),
+    "gw_nmirror_1x4": MosMirror("gw_nmirror_1x4", "nmos", ratio=(1, 4)),
+    "gw_pmirror_1x2": MosMirror("gw_pmirror_1x2", "pmos", ratio=(1, 2)),
+    "gw_ncross": CrossPair("gw_ncross", "nmos"),
+    "gw_pcross": CrossPair("gw_pcross", "pmos"),
+}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    cells = list(MOS_CELLS.values())
+    devices.export({device for cell in cells for device in cell.devices()}, folder / "devices")
+    return {cell.name: (cell, cell.draw(folder / "devices", folder / "gds", folder / "magic")) for cell in cells}
+
+
+def test_built_cells_pass_their_checks(built):
+    for name, (cell, gds) in built.items():
+        findings = cell.check(gds)
+        assert [finding.check for finding in findings] == ["centroid", "dummies", "fingers", "ring"]
+        for finding in findings:
+            assert finding.passed, f"{name} {finding.check}: {finding.text}"
+
+
+def test_rings_by_device(built):
+    assert "substrate guard ring closed" in built["gw_nmirror_1x4"][0].check(built["gw_nmirror_1x4"][1])[3].text
+    assert "nwell guard ring closed" in built["gw_pmirror_1x2"][0].check(built["gw_pmirror_1x2"][1])[3].text
+
+
+def gate_width(gds, net):
+    """Total gate width in nm of the units whose drain is on net."""
+    drawing = geometry.read(gds)
+    gates = drawing.region("GatPoly.drawing") & drawing.region("Activ.drawing")
+    total = 0
+    for unit in geometry.mos_units(drawing):
+        if unit.net == net:
+            box = db.Box(unit.x - 1, unit.y - 1, unit.x + 1, unit.y + 1)
+            island = drawing.region("Activ.drawing").interacting(db.Region(box))
+            total += sum(gate.bbox().height() for gate in (gates & island).each())
+    return total
+
+
+def test_total_width_of_the_1x4_mirror(built):
+    # four 2 um units on the output and one on the input, each 2 fingers of 1 um
+    cell, gds = built["gw_nmirror_1x4"]
+    assert gate_width(gds, "D2") == 4 * 2000
+    assert gate_width(gds, "D1") == 1 * 2000
+    assert gate_width(gds, "VSS") == 2 * 2000
+
+
+def test_total_width_of_the_1x2_pmos_mirror(built):
+    cell, gds = built["gw_pmirror_1x2"]
+    assert (gate_width(gds, "D1"), gate_width(gds, "D2"), gate_width(gds, "VDD")) == (2000, 4000, 4000)
+
+
+def test_mirror_netlist():
+    text = MOS_CELLS["gw_nmirror_1x4"].spice()
+    assert text.startswith(".subckt gw_nmirror_1x4 D1 D2 G S VSS\n")
+    assert text.count(" D1 G S VSS sg13_lv_nmos w=2u l=1u ng=2") == 1
+    assert text.count(" D2 G S VSS sg13_lv_nmos w=2u l=1u ng=2") == 4
+    assert text.count("VSS VSS VSS VSS sg13_lv_nmos w=2u l=1u ng=2") == 2
+    assert " m=" not in text
+
+
+def test_pmos_mirror_netlist():
+    text = MOS_CELLS["gw_pmirror_1x2"].spice()
+    assert text.startswith(".subckt gw_pmirror_1x2 D1 D2 G S VDD\n")
+    assert text.count(" D2 G S VDD sg13_lv_pmos w=2u l=1u ng=2") == 2
+    assert text.count("VDD VDD VDD VDD sg13_lv_pmos") == 2
+
+
+def test_cross_pair_gates_cross():
+    text = MOS_CELLS["gw_ncross"].spice()
+    assert text.startswith(".subckt gw_ncross D1 D2 S VSS\n")
+    assert text.count(" D1 D2 S VSS sg13_lv_nmos w=1u l=0.5u ng=2") == 2
+    assert text.count(" D2 D1 S VSS sg13_lv_nmos w=1u l=0.5u ng=2") == 2
+
+
+def test_patterns():
+    assert interdigitated((1, 4)) == ["BBABB"]
+    assert interdigitated((1, 2)) == ["BAB"]
+    assert interdigitated((1, 1)) == ["ABBA"]
+    assert common_centroid((1, 1)) == ["AB", "BA"]
+    with pytest.raises(BuildError, match="no interdigitated pattern for 1:3"):
+        interdigitated((1, 3))
+    with pytest.raises(BuildError, match="no common-centroid pattern for 1:4"):
+        common_centroid((1, 4))
+    with pytest.raises(BuildError, match="holds 1:2, not 1:4"):
+        MosMirror("bad", ratio=(1, 4), pattern=["BAB"])
+    with pytest.raises(BuildError, match="not a rectangle of groups A and B"):
+        MosMirror("bad", ratio=(1, 1), pattern=["AB", "BAAB"])
+
+
+@pytest.mark.parametrize("w, fingers, passed", [(0.6, 2, True), (0.62, 2, True), (0.61, 2, False), (0.5, 3, False)])
+def test_finger_width_on_the_10_nm_grid(w, fingers, passed):
+    if passed:
+        MosMirror("fine", w=w, l=0.5, fingers=fingers)
+    else:
+        with pytest.raises(BuildError, match="off the 10 nm grid"):
+            MosMirror("off", w=w, l=0.5, fingers=fingers)
+
+
+def test_sizes_below_the_rules_are_refused():
+    with pytest.raises(BuildError, match=r"the gate length is 120, below Gat.a \(130\)"):
+        MosMirror("short", l=0.12)
+    with pytest.raises(BuildError, match="too narrow for a Via1"):
+        MosMirror("narrow", w=0.56, fingers=2)
+    with pytest.raises(BuildError, match="not 'jfet'"):
+        MosMirror("odd", kind="jfet")
+    with pytest.raises(BuildError, match="not 'random'"):
+        MosMirror("odd", style="random")
+
+
+def moved_unit(gds, path, unit_x, dx):
+    """A copy of a built cell with the device instance at x = unit_x moved by dx nm."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    chosen = [instance for instance in top.each_inst() if instance.trans.disp.x == unit_x]
+    assert len(chosen) == 1
+    chosen[0].transform(db.Trans(dx, 0))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("dx, passed", [(10, True), (11, False), (-11, False)])
+def test_input_unit_moved_off_centre(built, tmp_path, dx, passed):
+    cell, gds = built["gw_nmirror_1x4"]
+    unit_pitch = cell.unit_width + UNIT_SPACE
+    centroid, *_ = cell.check(moved_unit(gds, tmp_path / "moved.gds", 3 * unit_pitch, dx))
+    assert centroid.passed == passed, centroid.text
+    if not passed:
+        assert f"group D1 centroid is {abs(dx)}.0 nm from the array centre" in centroid.text
+
+
+def test_missing_end_dummy_fails(built, tmp_path):
+    cell, gds = built["gw_ncross"]
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    last = max(top.each_inst(), key=lambda instance: instance.trans.disp.x)
+    last.delete()
+    layout.write(str(tmp_path / "short.gds"))
+    _, dummies, _, _ = cell.check(tmp_path / "short.gds")
+    assert not dummies.passed
+    assert "row end without a dummy" in dummies.text and "holds D1" in dummies.text
+
+
+def draw_units(path, units, labelled=True, drain_metal=True):
+    """MOS units as bare diffusion with vertical fingers; each unit's drain column carries its net's label."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("mos")
+    add = lambda name, shape: top.shapes(layout.layer(*KIT.layer(name))).insert(shape)
+    for index, (net, fingers) in enumerate(units):
+        x = index * 5000
+        add("Activ.drawing", db.Box(x, 0, x + 300 + fingers * 880, 1000))
+        for finger in range(fingers):
+            add("GatPoly.drawing", db.Box(x + 340 + finger * 880, -180, x + 840 + finger * 880, 1180))
+        if drain_metal:
+            add("Metal1.drawing", db.Box(x + 950, 0, x + 1110, 1000))
+            if labelled:
+                add("Metal1.text", db.Text(net, db.Trans(x + 1030, 500)))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("first, second", [(2, 3), (3, 2)])
+def test_unequal_fingers_name_both_units(tmp_path, first, second):
+    units = geometry.mos_units(geometry.read(draw_units(tmp_path / "mos.gds", [("D1", first), ("D2", second)])))
+    assert list(units.values()) == [first, second]
+    finding = geometry.count_check(units, "fingers", "fingers")
+    assert not finding.passed
+    fewest, most = ("D1", "D2") if first < second else ("D2", "D1")
+    assert f"2 in the {fewest} unit" in finding.text and f"3 in the {most} unit" in finding.text
+
+
+def test_drain_found_right_of_the_first_finger(tmp_path):
+    units = geometry.mos_units(geometry.read(draw_units(tmp_path / "mos.gds", [("D1", 1), ("D2", 2)])))
+    assert [unit.net for unit in units] == ["D1", "D2"]
+
+
+def test_unlabelled_drain(tmp_path):
+    with pytest.raises(GeometryError, match="is on a net with no label"):
+        geometry.mos_units(geometry.read(draw_units(tmp_path / "mos.gds", [("D1", 2)], labelled=False)))
+
+
+def test_drain_without_metal(tmp_path):
+    with pytest.raises(GeometryError, match="no Metal1 on the drain"):
+        geometry.mos_units(geometry.read(draw_units(tmp_path / "mos.gds", [("D1", 2)], drain_metal=False)))
+
+
+def test_no_gates(tmp_path, built):
+    layout = db.Layout()
+    layout.create_cell("empty").shapes(layout.layer(*KIT.layer("Activ.drawing"))).insert(db.Box(0, 0, 500, 500))
+    layout.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(GeometryError, match="no gate crosses Activ"):
+        MOS_CELLS["gw_ncross"].check(tmp_path / "empty.gds")
+
+
+def test_missing_and_garbled_layouts(tmp_path):
+    with pytest.raises(GeometryError, match="no such GDS file"):
+        MOS_CELLS["gw_ncross"].check(tmp_path / "gw_ncross.gds")
+    (tmp_path / "garbled.gds").write_bytes(b"\x00\x06\x00\x02\x00\x03 not a layout")
+    with pytest.raises(GeometryError, match="not a readable layout"):
+        MOS_CELLS["gw_ncross"].check(tmp_path / "garbled.gds")
