@@ -44,6 +44,7 @@ def draw_ring(primitive, canvas, kind, box):
     x0, y0, x1, y1 = box
     ring = Ring(kind, x0 - CLEARANCE - DIFFUSION_WIDTH, y0 - CLEARANCE - DIFFUSION_WIDTH,
                 x1 + CLEARANCE + DIFFUSION_WIDTH, y1 + CLEARANCE + DIFFUSION_WIDTH)
+    # the ring is painted, not built from ntap1 cells, which the kit's DRC wants 1 um wide (NBL.a)
     diffusion, contact = ("psd", "psc") if kind == "substrate" else ("nsd", "nsc")
     if kind == "nwell":
         canvas.paint("nwell", ring.x0 - WELL_MARGIN, ring.y0 - WELL_MARGIN, ring.x1 + WELL_MARGIN, ring.y1 + WELL_MARGIN)

@@ -9,9 +9,11 @@ geometry check that reads the GDS and proves the matching structure is really dr
 |---|---|---|
 | matched npn13G2 array, common centroid, one ring of dummies, substrate guard ring | `NpnArray` | `gw_npn_1x1` (cross-quad), `gw_npn_1x8` (3 x 3 core, single unit in the centre) |
 | guard ring, substrate (ptap) or n-well (ntap), closed Metal1 strap contacted along every side | `GuardRing` | `gw_ring_sub` (around an npn13G2), `gw_ring_nwell` (around a PMOS) |
+| MOS current mirror, sg13_lv_nmos or sg13_lv_pmos, 1:N, interdigitated or common centroid, end dummies, in a guard ring | `MosMirror` | `gw_nmirror_1x1` (two rows, AB over BA), `gw_nmirror_1x4` (BBABB), `gw_pmirror_1x2` (BAB) |
+| cross-coupled pair in ABBA, end dummies, in a guard ring | `CrossPair` | `gw_ncross`, `gw_pcross` |
 
-The MOS mirror, cross-coupled pair, rppd pair and cap_cmim array follow, then the counting channel and the
-reference. Open work is listed in `signoff/pending`.
+`doc/primitives.rst` gives each primitive's ports, layout and measured figures. The counting channel and the
+reference follow. Open work is listed in `signoff/pending`.
 
 ## Use
 
