@@ -17,12 +17,16 @@ WIRING = (
     ("Metal1.drawing", "Via1.drawing", "Metal2.drawing"),
     ("Metal2.drawing", "Via2.drawing", "Metal3.drawing"),
     ("Metal3.drawing", "Via3.drawing", "Metal4.drawing"),
+    ("Metal4.drawing", "Via4.drawing", "Metal5.drawing"),
+    ("Metal5.drawing", "TopVia1.drawing", "TopMetal1.drawing"),
 )
 LABELS = {
     "Metal1.drawing": "Metal1.text",
     "Metal2.drawing": "Metal2.text",
     "Metal3.drawing": "Metal3.text",
     "Metal4.drawing": "Metal4.text",
+    "Metal5.drawing": "Metal5.text",
+    "TopMetal1.drawing": "TopMetal1.text",
 }
 DEVICE_LAYERS = ("GatPoly.drawing", "EmWind.drawing", "MIM.drawing", "PolyRes.drawing")
 RING_KINDS = ("substrate", "nwell")
@@ -157,6 +161,24 @@ def npn_units(drawing):
     return sorted(units, key=lambda unit: (unit.y, unit.x))
 
 
+def cap_units(drawing):
+    """MIM units, each on the net of its top plate: the TopMetal1 over the middle of its MIM."""
+    plates = drawing.region("MIM.drawing")
+    if plates.is_empty():
+        raise GeometryError(f"{drawing.name}: no MIM plates on MIM.drawing")
+
+    units = []
+    for plate in plates.each():
+        x, y = plate.bbox().center().x, plate.bbox().center().y
+        net = drawing.net_at(x, y, "TopMetal1.drawing")
+        if net is None:
+            raise GeometryError(f"{drawing.name}: no TopMetal1 top plate over the MIM at {_at(x, y)}")
+        if not net:
+            raise GeometryError(f"{drawing.name}: the top plate of the unit at {_at(x, y)} is on a net with no label")
+        units.append(Unit(x, y, net))
+    return sorted(units, key=lambda unit: (unit.y, unit.x))
+
+
 def centre(units):
     """Centre of the bounding box of the unit centres."""
     if not units:
@@ -263,6 +285,24 @@ def count_check(counts, what, check):
     return Finding(check, False,
                    f"units differ in {what}: {counts[fewest]} in the {fewest.net} unit at {_at(fewest.x, fewest.y)}, "
                    f"{counts[most]} in the {most.net} unit at {_at(most.x, most.y)}")
+
+
+def group_count_check(units, wanted, dummy="VSS"):
+    """Each group holds the number of units that its ratio asks; wanted is {net: count}."""
+    if not units:
+        raise GeometryError("no units to count")
+    if not wanted:
+        raise GeometryError("no groups to count")
+    found = Counter(unit.net for unit in units)
+    problems = [f"group {net} holds {found[net]} units, not {count}"
+                for net, count in wanted.items() if found[net] != count]
+    strays = sorted(set(found) - set(wanted) - {dummy})
+    if strays:
+        problems.append(f"units on nets that are neither a group nor the dummy net {dummy}: "
+                        f"{', '.join(f'{found[net]} on {net}' for net in strays)}")
+    if problems:
+        return Finding("units", False, "; ".join(problems))
+    return Finding("units", True, ", ".join(f"group {net} holds {count} units" for net, count in wanted.items()))
 
 
 def ring_check(drawing, kind):

@@ -16,10 +16,13 @@ RULES = (
     "Mn.a", "Mn.b", "Mn.c", "Mn.c1", "Mn.d",
     "V1.a", "V1.b", "V1.c1",
     "Vn.a", "Vn.b", "Vn.c1",
+    "Mim.a", "Mim.b", "Mim.c", "Mim.d", "Mim.e", "Mim.f",
+    "TV1.a", "TV1.c", "TV1.d",
+    "TM1.a", "TM1.b",
 )
 
 # rules that bound an area, in um2; every other rule is a length
-AREA_RULES = ("Mn.d",)
+AREA_RULES = ("Mn.d", "Mim.f")
 
 # layers the library draws, reads or checks, by the kit's layer names
 LAYERS = (
@@ -29,6 +32,8 @@ LAYERS = (
     "Via1.drawing", "Metal2.drawing", "Metal2.pin", "Metal2.text",
     "Via2.drawing", "Metal3.drawing", "Metal3.pin", "Metal3.text",
     "Via3.drawing", "Metal4.drawing", "Metal4.pin", "Metal4.text",
+    "Via4.drawing", "Metal5.drawing", "Metal5.pin", "Metal5.text",
+    "Vmim.drawing", "TopVia1.drawing", "TopMetal1.drawing", "TopMetal1.pin", "TopMetal1.text",
 )
 
 

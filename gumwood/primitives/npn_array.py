@@ -24,6 +24,8 @@ TRUNK_SPACE = 400
 # Magic's squares-grid border around a via cut
 MAGIC_BORDER = 5
 
+SWAP = str.maketrans("12", "21")
+
 
 @dataclass(frozen=True)
 class Slot:
@@ -32,17 +34,45 @@ class Slot:
     group: int  # 0 for a dummy
 
 
-def pattern_for(ratio):
+def pattern_for(ratio, side=None):
     """The core of a 1:N array: a cross-quad for 1:1, the single unit in the centre of a square for 1:N."""
     unit, many = ratio
     if (unit, many) == (1, 1):
-        return ["12", "21"]
-    side = round((unit + many) ** 0.5)
-    if unit == 1 and side * side == 1 + many and side % 2:
-        rows = [["2"] * side for _ in range(side)]
-        rows[side // 2][side // 2] = "1"
+        return cross_quad(side or 2)
+    square = round((unit + many) ** 0.5)
+    if unit == 1 and square * square == 1 + many and square % 2 and side in (None, square):
+        rows = [["2"] * square for _ in range(square)]
+        rows[square // 2][square // 2] = "1"
         return ["".join(row) for row in rows]
-    raise BuildError(f"no common-centroid pattern for {unit}:{many}; give the pattern")
+    core = f" on a side of {side}" if side else ""
+    raise BuildError(f"no common-centroid pattern for {unit}:{many}{core}; give the pattern")
+
+
+def cross_quad(side):
+    """A cross-quad, or for a side of 4, 8 ... a cross-quad of cross-quads."""
+    rows = ["1"]
+    while len(rows) < side:
+        swapped = [row.translate(SWAP) for row in rows]
+        rows = [row + other for row, other in zip(rows, swapped)] + [other + row for row, other in zip(rows, swapped)]
+    if side < 2 or len(rows) != side:
+        raise BuildError(f"no cross-quad on a side of {side}")
+    return rows
+
+
+def ringed(pattern):
+    """Slots of a core pattern with one ring of dummies around it, row 0 at the bottom."""
+    core = [[int(group) for group in row] for row in reversed(pattern)]
+    width = len(core[0]) + 2
+    rows = [[0] * width] + [[0, *row, 0] for row in core] + [[0] * width]
+    return [Slot(row, column, group) for row, groups in enumerate(rows) for column, group in enumerate(groups)]
+
+
+def check_pattern(pattern, ratio, groups=(1, 2)):
+    counts = [sum(row.count(str(group)) for row in pattern) for group in groups]
+    if len({len(row) for row in pattern}) != 1 or set("".join(pattern)) - {str(group) for group in groups}:
+        raise BuildError(f"pattern {pattern} is not a rectangle of groups 1 and 2")
+    if counts[0] * ratio[1] != counts[1] * ratio[0]:
+        raise BuildError(f"pattern {pattern} holds {counts[0]}:{counts[1]}, not {ratio[0]}:{ratio[1]}")
 
 
 class NpnArray(Primitive):
@@ -59,11 +89,7 @@ class NpnArray(Primitive):
         super().__init__(name, kit)
         self.ratio = tuple(ratio)
         self.pattern = list(pattern or pattern_for(self.ratio))
-        counts = [sum(row.count(str(group)) for row in self.pattern) for group in self.groups]
-        if len({len(row) for row in self.pattern}) != 1 or set("".join(self.pattern)) - {"1", "2"}:
-            raise BuildError(f"pattern {self.pattern} is not a rectangle of groups 1 and 2")
-        if counts[0] * self.ratio[1] != counts[1] * self.ratio[0]:
-            raise BuildError(f"pattern {self.pattern} holds {counts[0]}:{counts[1]}, not {self.ratio[0]}:{self.ratio[1]}")
+        check_pattern(self.pattern, self.ratio, self.groups)
         self.unit = Device.of("npn13G2", Nx=1)
 
         # a via region holds one cut with the endcap enclosure on every side
@@ -87,11 +113,7 @@ class NpnArray(Primitive):
         return ["C1", "B1", "C2", "B2", "E", "VSS"]
 
     def slots(self):
-        """The core with one ring of dummies around it, row 0 at the bottom."""
-        core = [[int(group) for group in row] for row in reversed(self.pattern)]
-        width = len(core[0]) + 2
-        rows = [[0] * width] + [[0, *row, 0] for row in core] + [[0] * width]
-        return [Slot(row, column, group) for row, groups in enumerate(rows) for column, group in enumerate(groups)]
+        return ringed(self.pattern)
 
     def spice_context(self):
         units = [slot for slot in self.slots() if slot.group]
