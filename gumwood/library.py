@@ -1,3 +1,4 @@
+from .primitives.cap_array import CapArray
 from .primitives.npn_array import NpnArray
 from .primitives.rings import GuardRing
 
@@ -9,4 +10,5 @@ def cells(kit=None):
         NpnArray("gw_npn_1x8", ratio=(1, 8), kit=kit),
         GuardRing("gw_ring_sub", "substrate", kit=kit),
         GuardRing("gw_ring_nwell", "nwell", kit=kit),
+        CapArray("gw_cmim_1x1", ratio=(1, 1), side=4, width=5.0, length=5.0, kit=kit),
     ]
