@@ -1,3 +1,4 @@
+from .primitives.cap_array import CapArray
 from .primitives.mos import CrossPair, MosMirror
 from .primitives.npn_array import NpnArray
 from .primitives.rings import GuardRing
@@ -15,4 +16,5 @@ def cells(kit=None):
         MosMirror("gw_pmirror_1x2", "pmos", ratio=(1, 2), kit=kit),
         CrossPair("gw_ncross", "nmos", kit=kit),
         CrossPair("gw_pcross", "pmos", kit=kit),
+        CapArray("gw_cmim_1x1", ratio=(1, 1), side=4, width=5.0, length=5.0, kit=kit),
     ]
