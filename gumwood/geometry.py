@@ -13,6 +13,9 @@ TOLERANCE_NM = {"centroid": 10}
 # the npn13G2 collector bar is centred this far above its emitter window's centre
 COLLECTOR_OFFSET_NM = 1130
 
+# an rppd head's contact is centred this far beyond each end of the PolyRes body
+RPPD_HEAD_NM = 280
+
 WIRING = (
     ("Metal1.drawing", "Via1.drawing", "Metal2.drawing"),
     ("Metal2.drawing", "Via2.drawing", "Metal3.drawing"),
@@ -44,6 +47,17 @@ class Unit:
     x: int
     y: int
     net: str
+
+
+@dataclass(frozen=True)
+class Segment:
+    """A resistor body: its centre, the side it belongs to, and its drawn width and length in nm."""
+
+    x: int
+    y: int
+    net: str
+    width: int
+    length: int
 
 
 class Drawing:
@@ -95,11 +109,22 @@ class Drawing:
 
     def net_at(self, x, y, layer="Metal1.drawing"):
         """Name of the net on the layer at (x, y): None if nothing is drawn there, "" if unlabelled."""
+        found = self.net_of(x, y, layer)
+        return None if found is None else found[1]
+
+    def net_of(self, x, y, layer="Metal1.drawing"):
+        """(identity, name) of the net on the layer at (x, y), the name "" if unlabelled; None if nothing is there."""
         extractor, conductors = self._nets
         net = extractor.probe_net(conductors[layer], db.Point(x, y))
         if net is None:
             return None
-        return net.name or ""
+        return net.cluster_id, net.name or ""
+
+    def named_nets(self):
+        """(identity, name) of every labelled net."""
+        extractor, _ = self._nets
+        top = extractor.netlist().circuit_by_name(self.cell.name)
+        return [(net.cluster_id, net.name) for net in top.each_net() if net.name] if top else []
 
 
 def read(path, cell=None, kit=None):
@@ -155,6 +180,67 @@ def npn_units(drawing):
                 f"{drawing.name}: the collector of the unit at {_at(x, y)} is on a net with no label")
         units.append(Unit(x, y, net))
     return sorted(units, key=lambda unit: (unit.y, unit.x))
+
+
+def rppd_segments(drawing, port_sides, dummy="VSS"):
+    """Resistor bodies on PolyRes.drawing, each with the side whose ports its series chain reaches.
+
+    port_sides maps each port label to its side. A dummy has both heads on the dummy net. The bodies don't conduct
+    in the metal netlist, so the two head nets of every other segment are joined, and each chain of joined nets
+    must reach the labels of exactly one side.
+    """
+    bodies = list(drawing.region("PolyRes.drawing").each())
+    if not bodies:
+        raise GeometryError(f"{drawing.name}: no resistor bodies on PolyRes.drawing")
+
+    found = []
+    parents = {}
+
+    def root(key):
+        while parents.setdefault(key, key) != key:
+            key = parents[key]
+        return key
+
+    for body in sorted(bodies, key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left)):
+        box = body.bbox()
+        x, y = box.center().x, box.center().y
+        if not body.is_box():
+            raise GeometryError(f"{drawing.name}: the resistor body at {_at(x, y)} is not a straight stripe")
+        heads = []
+        for where, head_y in (("bottom", box.bottom - RPPD_HEAD_NM), ("top", box.top + RPPD_HEAD_NM)):
+            net = drawing.net_of(x, head_y)
+            if net is None:
+                raise GeometryError(f"{drawing.name}: no Metal1 head at {_at(x, head_y)}, the {where} of the "
+                                    f"resistor body at {_at(x, y)}")
+            heads.append(net)
+        if heads[0][1] == heads[1][1] == dummy:
+            found.append((Segment(x, y, dummy, box.width(), box.height()), None))
+            continue
+        parents[root(heads[0][0])] = root(heads[1][0])
+        found.append((Segment(x, y, "", box.width(), box.height()), heads[0][0]))
+
+    # labels on each chain of joined head nets
+    labels = {}
+    for (key, name) in drawing.named_nets():
+        if key in parents:
+            labels.setdefault(root(key), set()).update(name.split(","))
+
+    segments = []
+    for segment, key in found:
+        if key is None:
+            segments.append(segment)
+            continue
+        reached = sorted(labels.get(root(key), set()))
+        sides = sorted({port_sides.get(label, label) for label in reached})
+        at = f"{drawing.name}: the resistor body at {_at(segment.x, segment.y)}"
+        if not sides:
+            raise GeometryError(f"{at} is in a series chain that reaches no labelled port")
+        if len(sides) > 1:
+            raise GeometryError(f"{at} is in a series chain that joins {', '.join(reached)}")
+        if sides[0] == dummy:
+            raise GeometryError(f"{at} is in a series chain that reaches {dummy}, but not at both of its own heads")
+        segments.append(Segment(segment.x, segment.y, sides[0], segment.width, segment.length))
+    return sorted(segments, key=lambda segment: (segment.y, segment.x))
 
 
 def centre(units):
@@ -263,6 +349,33 @@ def count_check(counts, what, check):
     return Finding(check, False,
                    f"units differ in {what}: {counts[fewest]} in the {fewest.net} unit at {_at(fewest.x, fewest.y)}, "
                    f"{counts[most]} in the {most.net} unit at {_at(most.x, most.y)}")
+
+
+def segment_check(segments, ratio, sides=("A", "B")):
+    """Every body of one width and length, and the sides' segment counts in the ratio.
+
+    The size most segments share is the reference, and the segment furthest from it is named.
+    """
+    if not segments:
+        raise GeometryError("no segments to compare")
+    sizes = Counter((segment.width, segment.length) for segment in segments)
+    width, length = sizes.most_common(1)[0][0]
+    offset = lambda segment: max(abs(segment.width - width), abs(segment.length - length))
+    worst = max(segments, key=lambda segment: (offset(segment), -segment.y, -segment.x))
+    counts = [sum(segment.net == side for segment in segments) for side in sides]
+
+    problems = []
+    if offset(worst):
+        problems.append(f"the {worst.net} segment at {_at(worst.x, worst.y)} is {worst.width} x {worst.length} nm, "
+                        f"the others' {width} x {length} nm")
+    if counts[0] * ratio[1] != counts[1] * ratio[0] or not all(counts):
+        problems.append(f"{sides[0]} holds {counts[0]} and {sides[1]} {counts[1]} segments, "
+                        f"not {ratio[0]}:{ratio[1]}")
+    if problems:
+        return Finding("segments", False, "; ".join(problems))
+    return Finding("segments", True,
+                   f"each of {len(segments)} segments is {width} x {length} nm; {sides[0]} holds {counts[0]} and "
+                   f"{sides[1]} {counts[1]}, {ratio[0]}:{ratio[1]}")
 
 
 def ring_check(drawing, kind):

@@ -9,11 +9,13 @@ NAME = "ihp-sg13g2"
 # rule values the generators use, by the kit's rule name; values are read from the kit
 RULES = (
     "Act.a", "Act.b",
-    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.g2",
+    "Gat.b",
+    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.g2", "CntB.h1",
     "pSD.b", "pSD.c", "pSD.d",
     "NW.a", "NW.b", "NW.c", "NW.e",
+    "Rppd.a", "Rppd.e",
     "M1.a", "M1.b",
-    "Mn.a", "Mn.b", "Mn.c", "Mn.c1", "Mn.d",
+    "Mn.a", "Mn.b", "Mn.c", "Mn.c1", "Mn.d", "Mn.e",
     "V1.a", "V1.b", "V1.c1",
     "Vn.a", "Vn.b", "Vn.c1",
 )

@@ -1,4 +1,5 @@
 from .primitives.npn_array import NpnArray
+from .primitives.resistor_pair import ResistorPair
 from .primitives.rings import GuardRing
 
 
@@ -9,4 +10,6 @@ def cells(kit=None):
         NpnArray("gw_npn_1x8", ratio=(1, 8), kit=kit),
         GuardRing("gw_ring_sub", "substrate", kit=kit),
         GuardRing("gw_ring_nwell", "nwell", kit=kit),
+        ResistorPair("gw_rppd_1x1", ratio=(1, 1), segments=2, width=1.0, length=4.0, kit=kit),
+        ResistorPair("gw_rppd_1x4", ratio=(1, 4), segments=1, width=1.0, length=4.0, kit=kit),
     ]
