@@ -1,6 +1,7 @@
 from .primitives.cap_array import CapArray
 from .primitives.mos import CrossPair, MosMirror
 from .primitives.npn_array import NpnArray
+from .primitives.resistor_pair import ResistorPair
 from .primitives.rings import GuardRing
 
 
@@ -17,4 +18,6 @@ def cells(kit=None):
         CrossPair("gw_ncross", "nmos", kit=kit),
         CrossPair("gw_pcross", "pmos", kit=kit),
         CapArray("gw_cmim_1x1", ratio=(1, 1), side=4, width=5.0, length=5.0, kit=kit),
+        ResistorPair("gw_rppd_1x1", ratio=(1, 1), segments=2, width=1.0, length=4.0, kit=kit),
+        ResistorPair("gw_rppd_1x4", ratio=(1, 4), segments=1, width=1.0, length=4.0, kit=kit),
     ]
