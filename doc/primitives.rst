@@ -85,8 +85,174 @@ of the unit grid, a dummy at both ends of every row and nowhere else, the same f
 closed guard ring of the right kind around all of it.
 
 The row ``mirror_ratio`` drives the input of ``gw_nmirror_1x4`` diode-connected from 10 uA and holds the output at
-the input's voltage. Without mismatch the five units are identical after extraction, so the ratio is 4 to within
-0.0003 % at every corner. With mismatch, 30 samples at tt (``signoff sim signoff/primitives.toml mirror_ratio
---corner tt --samples 30`` at commit ``4a5ab7c``) spread the error from -4.4 % to +5.7 % with a sigma of 2.7 %,
+the input's voltage. The cell is extracted with wire resistance, since the source wiring degenerates each unit.
+Without mismatch the ratio is 4 to within 0.003 % at every corner (see Measured rows). With mismatch, 30 samples at tt (``signoff sim signoff/primitives.toml mirror_ratio
+--corner tt --samples 30`` at commit ``4a5ab7c``, then extracted with capacitance only) spread the error from -4.4 % to +5.7 % with a sigma of 2.7 %,
 which is what a 2 um2 input unit gives. A mirror that must hold 1 % over mismatch needs units of about seven
 times that area.
+
+rppd pair
+---------
+
+``ResistorPair(name, ratio, segments, width, length, pattern)`` places rppd segments of one size, each a straight
+stripe (b = 0), side by side in one row at a 0.3 um gap, with a dummy segment at both ends. Side A holds
+``segments * ratio[0]`` segments in series and side B ``segments * ratio[1]``, arranged symmetrically about the
+row's centre. The series links run on Metal3 tracks above and below the row, and links that overlap take separate
+tracks. Every head reaches Metal3 through the same two Via1 cuts and two Via2 cuts, whether it ends in a link or
+in a port, so every segment carries the same via resistance and the ratio of the two sides stays N. A substrate
+guard ring surrounds the row, and the dummies' heads drop to its side straps through via stacks.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - net
+   * - ``A1``, ``A2``
+     - ends of side A, on Metal3
+   * - ``B1``, ``B2``
+     - ends of side B, on Metal3
+   * - ``VSS``
+     - guard ring, both heads of each dummy, and the bulk of every segment
+
+The PCell draws a contact bar in each head at every legal width. The kit's DRC passes it only while the head's
+Metal1 encloses the bar by CntB.h1 (0.05 um), which the PCell's own Metal1 does exactly, so the generator
+keeps the PCell's head and refuses a layout that would narrow it. Segment sizes must lie on the 10 nm grid.
+
+.. list-table:: Test cells
+   :header-rows: 1
+
+   * - cell
+     - segment w / l
+     - row (dummies as D)
+     - area (um2)
+   * - ``gw_rppd_1x1``
+     - 1 / 4
+     - D A B B A D, two segments a side
+     - 130.1
+   * - ``gw_rppd_1x4``
+     - 1 / 4
+     - D B B A B B D
+     - 131.9
+
+The geometry check finds each segment as a PolyRes body and its side by following the series chain from head to
+head to a labelled port. It requires both sides' centroids within 10 nm of the row's centre, a dummy at both row
+ends and nowhere else, every body of one size, side B holding N times the segments of side A, and a closed
+substrate ring.
+
+Both rppd cells are extracted with wire resistance (``parasitics = "rc"`` in ``signoff/primitives.toml``). With
+capacitance alone the row ``resistor_ratio`` cannot see the links, and a first layout with one via per
+transition and ports on Metal2 measured +1.19 % at tt once its wires had resistance. The shared via path above
+brought it to +0.014 %.
+
+One segment of 1 um by 4 um is rsh l / weff + 2 rz = 260 ohm x 4 um / 1.012 um + 2 x 35 ohm = 1097.7 ohm at
+tt, where weff adds the model's two width offsets of 6 nm. The schematic simulates to 1097.7 ohm, which a test in
+``tests/test_resistor_pair.py`` holds within 0.2 %.
+
+cap_cmim array
+--------------
+
+``CapArray(name, ratio, side, width, length, pattern)`` places cap_cmim PCells of one size in a grid, the core in
+common centroid (for 1:1 a cross-quad of cross-quads) and one ring of dummy units around it. The KLayout PCell
+is placed rather than Magic's own cap_cmim, which ``guard 1`` turns into a cap_rfcmim. Each unit's TopMetal1 runs
+past the top edge of its bottom plate to a Metal5 island, where a TopVia1 and a Via4 take it down to a Metal4
+track along the row. Group A's track runs just inside its own row's bottom plate and group B's inside the plate
+of the row above, so the plates shield both tracks from the TopMetal1. The tracks reach Metal3 trunks, A's at
+the left and B's at the right. The bottom plates join in Metal5 bars along the rows and a strap at each end. A
+dummy's island joins its own bottom plate, so both of its plates are on ``C`` and LVS drops it as shorted. The
+pitches follow from TM1.b, since the top plates' TopMetal1 is the widest metal of the unit.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - net
+   * - ``A``
+     - top plates of group A, on Metal3
+   * - ``B``
+     - top plates of group B, on Metal3
+   * - ``C``
+     - every bottom plate, and both plates of each dummy, on Metal5
+
+The schematic names the top plate first (``XC... A C cap_cmim w=5u l=5u``), as the kit's model and the LVS
+compare expect. The generator refuses units below Mim.a and Mim.f, units whose PCell TopMetal1 would be narrower
+than TM1.a, and sizes off the 10 nm grid.
+
+.. list-table:: Test cells
+   :header-rows: 1
+
+   * - cell
+     - unit w / l
+     - core
+     - area (um2)
+   * - ``gw_cmim_1x1``
+     - 5 / 5
+     - 4 x 4 (ABBA, BAAB, BAAB, ABBA) in a 6 x 6 grid with 20 dummies
+     - 2124.2
+
+The geometry check finds each unit as a MIM plate, names it by the net of the TopMetal1 over its middle, and
+requires both groups' centroids within 10 nm of the grid centre, a ring of dummies around a full grid, and each
+group holding the unit count its ratio asks.
+
+A 5 um square unit is cap_carea w l + 2 CJSW (w + l) = 1.5 fF/um2 x 25 um2 + 2 x 0.04 fF/um x 10 um = 38.3 fF by
+the kit's cmim model, so a group of eight is 306.4 fF and the array 612.8 fF. An AC simulation of the schematic
+gives the same three values, which a test in ``tests/test_cap_array.py`` holds within 0.2 %.
+
+The project's own row ``cap_match`` compares the two top plates after extraction, each measured with the other
+plates at ground. It holds the plates within 0.5 % of each other. The wiring adds about 40 fF to each plate,
+and 11 fF of it couples A to B.
+
+Measured rows
+-------------
+
+``signoff run signoff/primitives.toml`` at commit ``6f31856`` gives the following figures on the extracted test
+cells (``build/signoff/primitives/spec/values.csv`` and the benches' run logs of that run). ``npn_ratio`` is out
+of reach, as ``doc/reports/npn_ratio.rst`` shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - ``mirror_ratio`` (``gw_nmirror_1x4``)
+     - within 1 %
+     - -0.0002 %
+     - +0.0022 %
+     - -0.0012 %
+     - +0.0006 %
+   * - ``resistor_ratio`` (``gw_rppd_1x4``)
+     - within 1 %
+     - +0.014 %
+     - +0.013 %
+     - +0.013 %
+     - +0.016 %
+   * - side A of ``gw_rppd_1x4``
+     -
+     - 1117.1 ohm
+     - 1212.9 ohm
+     - 1237.4 ohm
+     - 1009.4 ohm
+   * - ``cap_match`` (``gw_cmim_1x1``)
+     - within 0.5 %
+     - -0.033 %
+     - -0.030 %
+     - -0.030 %
+     - -0.036 %
+   * - plate A of ``gw_cmim_1x1``
+     -
+     - 346.4 fF
+     - 376.3 fF
+     - 376.5 fF
+     - 316.3 fF
+   * - ``npn_ratio`` (``gw_npn_1x8``)
+     - within 2 %
+     - +2.81 %
+     - +1.98 %
+     - +4.49 %
+     - +1.61 %
+
+The mirror and the resistor pair are extracted with wire resistance, and the others with capacitance only. None
+of these rows simulates mismatch.

@@ -11,6 +11,8 @@ geometry check that reads the GDS and proves the matching structure is really dr
 | guard ring, substrate (ptap) or n-well (ntap), closed Metal1 strap contacted along every side | `GuardRing` | `gw_ring_sub` (around an npn13G2), `gw_ring_nwell` (around a PMOS) |
 | MOS current mirror, sg13_lv_nmos or sg13_lv_pmos, 1:N, interdigitated or common centroid, end dummies, in a guard ring | `MosMirror` | `gw_nmirror_1x1` (two rows, AB over BA), `gw_nmirror_1x4` (BBABB), `gw_pmirror_1x2` (BAB) |
 | cross-coupled pair in ABBA, end dummies, in a guard ring | `CrossPair` | `gw_ncross`, `gw_pcross` |
+| rppd pair, interdigitated segments in series, 1:N by segment count, end dummies, substrate guard ring | `ResistorPair` | `gw_rppd_1x1` (DABBAD), `gw_rppd_1x4` (DBBABBD) |
+| cap_cmim array, common centroid core, one ring of dummies | `CapArray` | `gw_cmim_1x1` (4 x 4 core in a 6 x 6 grid) |
 
 `doc/primitives.rst` gives each primitive's ports, layout and measured figures. The counting channel and the
 reference follow. Open work is listed in `signoff/pending`.
