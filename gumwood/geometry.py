@@ -290,6 +290,12 @@ def rppd_segments(drawing, port_sides, dummy="VSS"):
         if sides[0] == dummy:
             raise GeometryError(f"{at} is in a series chain that reaches {dummy}, but not at both of its own heads")
         segments.append(Segment(segment.x, segment.y, sides[0], segment.width, segment.length))
+
+    # every end of every side must be labelled, not just one per chain
+    reached = set().union(*labels.values())
+    missing = sorted(port for port, side in port_sides.items() if side != dummy and port not in reached)
+    if missing:
+        raise GeometryError(f"{drawing.name}: no series chain reaches a label {', '.join(missing)}")
     return sorted(segments, key=lambda segment: (segment.y, segment.x))
 
 

@@ -273,10 +273,10 @@ def test_unlabelled_chain(built, tmp_path):
         cell.check(edited(gds, tmp_path / "bare.gds", unlabel("A1", "A2")))
 
 
-def test_one_end_of_a_side_unlabelled_still_names_it(built, tmp_path):
+def test_one_end_of_a_side_unlabelled(built, tmp_path):
     cell, gds = built["gw_rppd_1x4"]
-    findings = cell.check(edited(gds, tmp_path / "half.gds", unlabel("B2")))
-    assert all(finding.passed for finding in findings)
+    with pytest.raises(GeometryError, match="no series chain reaches a label B2"):
+        cell.check(edited(gds, tmp_path / "half.gds", unlabel("B2")))
 
 
 # drawn rows
