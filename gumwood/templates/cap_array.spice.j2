@@ -1,4 +1,5 @@
 .subckt {{ name }} {{ ports | join(" ") }}
+{# top plate first: the model's PLUS pin, and the plate that LVS compares first #}
 {% for slot, net in units %}
 XC{{ slot.row }}_{{ slot.column }} {{ net }} {{ bottom }} cap_cmim w={{ w }} l={{ l }}
 {% endfor %}
