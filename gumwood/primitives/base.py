@@ -104,6 +104,24 @@ class Primitive:
         return TEMPLATES.get_template(self.magic_template).render(
             name=self.name, canvas=self.canvas(), device_folder=Path(device_folder).resolve(), gds=Path(gds).resolve())
 
+    def wiring(self):
+        """(via, wire, pad) in nm: a Via1 region with its endcap enclosure all round, the Metal2 to Metal4 wire over
+        it, and the side of the smallest square of Mn.d area on the 10 nm grid."""
+        via = self.kit.rule("V1.a") + 2 * self.kit.rule("V1.c1")
+        pad = -(-round(self.kit.rule("Mn.d") ** 0.5 * 1000) // 10) * 10
+        return via, via + 2 * self.kit.rule("Mn.c"), pad
+
+    def paint_via(self, canvas, via, x, y):
+        canvas.paint(via, x - self.via // 2, y - self.via // 2, x + self.via // 2, y + self.via // 2)
+
+    def via_stack(self, canvas, x, y, levels=3):
+        """Vias from Metal1 up through levels cuts at one point, a pad on each metal between."""
+        half = self.pad // 2
+        for level in range(1, levels + 1):
+            self.paint_via(canvas, f"via{level}", x, y)
+            if level < levels:
+                canvas.paint(f"metal{level + 1}", x - half, y - half, x + half, y + half)
+
     def require(self, value, rule, what):
         """Refuse a drawn size below the kit's rule value."""
         if value < self.kit.rule(rule):

@@ -82,9 +82,7 @@ class MosArray(Primitive):
             raise BuildError(f"{name}: a finger of {w} um over {fingers} is off the 10 nm grid")
         self.unit = Device.of(kind, w=micron(self.width), l=micron(self.length), ng=str(self.fingers))
 
-        self.via = self.kit.rule("V1.a") + 2 * self.kit.rule("V1.c1")
-        self.wire = self.via + 2 * self.kit.rule("Mn.c")
-        self.pad = -(-round(self.kit.rule("Mn.d") ** 0.5 * 1000) // 10) * 10
+        self.via, self.wire, self.pad = self.wiring()
         self.trunk = -(-round(self.kit.rule("Mn.d") * 1e6 / self.wire) // 10) * 10
         # the PCell's column is narrower than a Via1 cut with its enclosure
         self.column_metal = self.kit.rule("V1.a") + 2 * self.kit.rule("V1.c") + 2 * MAGIC_BORDER
@@ -180,7 +178,7 @@ class MosArray(Primitive):
             y = row * row_pitch
             for (_, net), centre in tracks.items():
                 canvas.paint("metal3", left, y + centre - half, track_end, y + centre + half)
-                self._via(canvas, "via3", trunks[net], y + centre)
+                self.paint_via(canvas, "via3", trunks[net], y + centre)
 
         top = (rows - 1) * row_pitch + max(tracks.values()) + half
         ring = draw_ring(self, canvas, self.ring_kind, (left, bottom_track - half, track_end, top))
@@ -191,16 +189,8 @@ class MosArray(Primitive):
             canvas.label(net, "metal4", centre, top - half)
 
         # the ring joins its net through a via stack on its bottom strap
-        centre = trunks[self.ring_net]
-        for via, metal in (("via1", "metal2"), ("via2", "metal3"), ("via3", None)):
-            self._via(canvas, via, centre, strap)
-            if metal:
-                canvas.paint(metal, centre - self.pad // 2, strap - self.pad // 2, centre + self.pad // 2,
-                             strap + self.pad // 2)
+        self.via_stack(canvas, trunks[self.ring_net], strap)
         return canvas
-
-    def _via(self, canvas, via, x, y):
-        canvas.paint(via, x - self.via // 2, y - self.via // 2, x + self.via // 2, y + self.via // 2)
 
     def _wire_unit(self, canvas, x, y, slot, tracks, lowest, highest):
         half = self.wire // 2
@@ -219,7 +209,7 @@ class MosArray(Primitive):
                          centre + self.column_metal // 2, middle + self.via // 2)
             canvas.paint("metal2", centre - half, y + lowest - half, centre + half, middle + self.via // 2)
             net = source if column % 2 == 0 else drain
-            self._via(canvas, "via2", centre, y + tracks[("below", net)])
+            self.paint_via(canvas, "via2", centre, y + tracks[("below", net)])
 
         # gate bar over every finger, its contact strip, and a Via1 above it at the unit's centre
         first = x + GATE_OFFSET
@@ -230,14 +220,14 @@ class MosArray(Primitive):
                      bar_bottom + GATE_BAR)
         middle = x + self.unit_width // 2
         gate_via = bar_bottom + GATE_BAR + self.via // 2
-        self._via(canvas, "via1", middle, gate_via)
+        self.paint_via(canvas, "via1", middle, gate_via)
         canvas.paint("metal2", middle - half, gate_via - self.via // 2, middle + half, y + highest + half)
         if dummy:
             # the dummy's gate joins its first source column on Metal1
             canvas.paint("metal1", x + COLUMN[0] - 20, y + self.finger_width // 2,
                          first + CONTACT_INSET_X + self.via, bar_bottom + GATE_BAR)
         else:
-            self._via(canvas, "via2", middle, y + tracks[("above", self.gate_net(slot.group))])
+            self.paint_via(canvas, "via2", middle, y + tracks[("above", self.gate_net(slot.group))])
 
     def check(self, gds):
         drawing = geometry.read(gds)

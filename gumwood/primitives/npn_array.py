@@ -92,10 +92,7 @@ class NpnArray(Primitive):
         check_pattern(self.pattern, self.ratio, self.groups)
         self.unit = Device.of("npn13G2", Nx=1)
 
-        # a via region holds one cut with the endcap enclosure on every side
-        self.via = self.kit.rule("V1.a") + 2 * self.kit.rule("V1.c1")
-        self.wire = self.via + 2 * self.kit.rule("Mn.c")
-        self.pad = -(-round(self.kit.rule("Mn.d") ** 0.5 * 1000) // 10) * 10
+        self.via, self.wire, self.pad = self.wiring()
         self._check_rules()
 
     def _check_rules(self):
@@ -147,7 +144,7 @@ class NpnArray(Primitive):
             for net, (bottom, top) in tracks.items():
                 canvas.paint("metal3", left, y + bottom, track_end, y + top)
                 centre = trunks[net]
-                self._via(canvas, "via3", centre, y + (bottom + top) // 2)
+                self.paint_via(canvas, "via3", centre, y + (bottom + top) // 2)
         ring = draw_ring(self, canvas, "substrate", (-SELECT_X, SELECT_BOTTOM, track_end, (rows - 1) * PITCH_Y + SELECT_TOP))
         strap = ring.strap_centre("bottom")
         for net, centre in trunks.items():
@@ -157,15 +154,8 @@ class NpnArray(Primitive):
             canvas.label(net, "metal4", centre, top - half)
 
         # the ring joins VSS through a via stack on its bottom strap
-        centre = trunks["VSS"]
-        for via, metal in (("via1", "metal2"), ("via2", "metal3"), ("via3", None)):
-            self._via(canvas, via, centre, strap)
-            if metal:
-                canvas.paint(metal, centre - self.pad // 2, strap - self.pad // 2, centre + self.pad // 2, strap + self.pad // 2)
+        self.via_stack(canvas, trunks["VSS"], strap)
         return canvas
-
-    def _via(self, canvas, via, x, y):
-        canvas.paint(via, x - self.via // 2, y - self.via // 2, x + self.via // 2, y + self.via // 2)
 
     def _bar_via(self, canvas, x, y, bar):
         """A Via1 cut in a device's Metal1 bar: a full endcap along the bar, Magic's border across it."""
@@ -184,14 +174,14 @@ class NpnArray(Primitive):
         reach_up, reach_down = self._stubs()
         bottom, _ = self._bar_via(canvas, x, y, COLLECTOR_BAR)
         canvas.paint("metal2", x - half, y + bottom, x + half, y + reach_up)
-        self._via(canvas, "via2", x, y + sum(collector_track) // 2)
+        self.paint_via(canvas, "via2", x, y + sum(collector_track) // 2)
 
         _, top = self._bar_via(canvas, x, y, BASE_BAR)
         canvas.paint("metal2", x - half, y + reach_down, x + half, y + top)
-        self._via(canvas, "via2", x, y + sum(base_track) // 2)
+        self.paint_via(canvas, "via2", x, y + sum(base_track) // 2)
 
         for offset in EMITTER_VIAS:
-            self._via(canvas, "via2", x + offset, y + TRACKS["E"])
+            self.paint_via(canvas, "via2", x + offset, y + TRACKS["E"])
 
     def _wire_dummy(self, canvas, x, y, vss_track):
         # collector, base and emitter on one Metal2 spine to the VSS track
@@ -200,7 +190,7 @@ class NpnArray(Primitive):
         self._bar_via(canvas, x, y, COLLECTOR_BAR)
         self._bar_via(canvas, x, y, BASE_BAR)
         canvas.paint("metal2", x - half, y + reach_down, x + half, y + reach_up)
-        self._via(canvas, "via2", x, y + sum(vss_track) // 2)
+        self.paint_via(canvas, "via2", x, y + sum(vss_track) // 2)
 
     def check(self, gds):
         drawing = geometry.read(gds)

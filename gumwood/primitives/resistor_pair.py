@@ -78,9 +78,7 @@ class ResistorPair(Primitive):
             raise BuildError(f"{name}: a segment of {width} um x {length} um is off the {WIDTH_GRID} nm grid")
         self.unit = Device.of("rppd", w=f"{width:g}u", l=f"{length:g}u", b="0")
 
-        self.via = self.kit.rule("V1.a") + 2 * self.kit.rule("V1.c1")
-        self.wire = self.via + 2 * self.kit.rule("Mn.c")
-        self.pad = -(-round(self.kit.rule("Mn.d") ** 0.5 * 1000) // 10) * 10
+        self.via, self.wire, self.pad = self.wiring()
         self.pitch = self.width + GAP
 
         # two cuts side by side on each head where its Metal1 holds them, and on every Metal2 stub and track
@@ -208,13 +206,8 @@ class ResistorPair(Primitive):
             y = self._track_y(level, vss)
             canvas.paint("metal3", left - self.pad // 2, y - half, right + self.pad // 2, y + half)
             for x in (left, right):
-                self._via(canvas, "via1", x, y)
-                canvas.paint("metal2", x - self.pad // 2, y - self.pad // 2, x + self.pad // 2, y + self.pad // 2)
-                self._via(canvas, "via2", x, y)
+                self.via_stack(canvas, x, y, levels=2)
         return canvas
-
-    def _via(self, canvas, via, x, y):
-        canvas.paint(via, x - self.via // 2, y - self.via // 2, x + self.via // 2, y + self.via // 2)
 
     def _cuts(self, canvas, via, x, y):
         """The row of cuts that every head, stub and track end carries."""
