@@ -12,7 +12,7 @@ COLUMN = (70, 230)
 GATE_OFFSET = 340
 GATE_CONTACT_SPACE = 110
 GATE_OVERHANG = 180
-SELECT_X, SELECT_Y = 180, 300
+SELECT_X = 180
 WELL_MARGIN = 310
 
 # room between the diffusions of neighbouring units; their selects and wells merge
