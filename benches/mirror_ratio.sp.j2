@@ -10,7 +10,7 @@ Vsense held d2 0
 
 .control
 op
-let ratio = i(Vsense) / {{ current | replace("u", "e-6") }}
+let ratio = i(Vsense) / {{ current }}
 let error_pct = 100 * (ratio / 4 - 1)
 print v(d1)
 print ratio
