@@ -221,7 +221,7 @@ MIRROR = dict(mirror_w=200, mirror_l=2, follow_w=40, follow_l=1, follow_i=10e-6,
 
 RESISTIVE_BASE = SINK | DECISION | dict(ib=100e-6, load_w=4, load_l=3.2, shift_w=0, shift_l=1, shift_i=0)
 RESISTIVE = (
-    ({}, "chosen: the pair sits in triode (collectors 23 mV below VDD), 25 to 30 of 40 samples never switch, "
+    ({}, "chosen: the pair sits in triode (collectors 23 mV below VDD), 29 or 30 of 40 samples never switch, "
          "every pulse of both trains is counted"),
     (dict(pair_w=20, pair_l=10, diode_w=40, cross_w=20),
      "pair still in triode, 18 to 20 of 40 never switch, sigma 3.2 to 3.6 uA, 3 or 4 of 4 5 uA pulses missed"),
@@ -243,7 +243,7 @@ CLAMPED = (
     (dict(mirror_w=80, mirror_l=1, follow_w=2, follow_l=2),
      "reference collector 60 mV below VDD puts the mirror output in triode, 11 to 13 of 40 never switch"),
     (dict(mirror_w=200, mirror_l=1, follow_w=20),
-     "mirror output at the edge of saturation, sigma 0.62 to 0.77 uA, 3 sigma to -2.3 and +2.4 uA"),
+     "mirror output at the edge of saturation, sigma 0.62 to 0.77 uA, 3 sigma to -2.3 and +2.35 uA"),
     ({}, "chosen: 3 sigma within -1.14 and +1.24 uA at every corner, VBC 0.265 V at ss_cold, every 5 uA pulse "
          "missed and 3 of 4 alternating pulses missed"),
     (dict(mirror_w=100, mirror_l=1, clamp_w=60),
