@@ -12,12 +12,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
+from jinja2 import ChoiceLoader, Environment, FileSystemLoader, PackageLoader, StrictUndefined
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from gumwood.blocks.link import CHOSEN  # noqa: E402
 from gumwood.kit import Kit  # noqa: E402
 
 DECKS = Path(__file__).parent / "link"
@@ -270,19 +271,35 @@ REGULATED = (
 
 FALLING = Vref(offset=0.25, nx=4, current=100e-6)
 
+FOLD = (
+    (dict(follower={"w": 4, "l": 0.13}),
+     "a follower between Q2 and the common gate keeps Q2 out of saturation, and the loop then rings (20 seeds): 17 of "
+     "20 samples never switch at ss_cold, 2 of 4 5 uA pulses missed at tt, extra counts at ss_cold and ff_cold"),
+    (dict(follower={"w": 4, "l": 0.13}, common_gate={"w": 8, "l": 0.13, "ng": 1}),
+     "as 1 with a wider common gate: 19 of 20 never switch at ss_cold and 14 of 20 at ff_cold"),
+    (dict(fold_over_sink=1.4),
+     "fold 40 % above the sinks (20 seeds): threshold error to +1.86 uA at ss_hot, every 5 uA pulse missed at tt, "
+     "ss_cold and ss_hot"),
+    (dict(fold_over_sink=1.4, degeneration={"w": 0.5, "l": 20}, peaking={"w": 10, "l": 10}),
+     "as 3 with twice the degeneration: 2 of 4 alternating pulses missed at every corner"),
+    ({}, "chosen"),
+)
+
 ROUTES = {
     "resistive-flat": Route("resistive-flat", "resistive", Vref(flat=1.05), RESISTIVE_BASE, RESISTIVE, chosen=1),
     "resistive-falling": Route("resistive-falling", "resistive", FALLING, RESISTIVE_BASE, RESISTIVE, chosen=1),
     "clamped": Route("clamped", "clamped", FALLING, CLAMPED_BASE, CLAMPED, chosen=3),
     "regulated": Route("regulated", "regulated", Vref(flat=1.05), REGULATED_BASE, REGULATED, chosen=6),
+    "fold": Route("fold", "fold", Vref(offset=0.25, nx=4, current=100e-6), CHOSEN, FOLD, chosen=5),
 }
 
 
 # decks
 
 def environment():
-    return Environment(loader=FileSystemLoader(DECKS), undefined=StrictUndefined, keep_trailing_newline=True,
-                       trim_blocks=True, lstrip_blocks=True)
+    loader = ChoiceLoader([FileSystemLoader(DECKS), PackageLoader("gumwood", "templates")])
+    return Environment(loader=loader, undefined=StrictUndefined, keep_trailing_newline=True, trim_blocks=True,
+                       lstrip_blocks=True)
 
 
 def render(route, corner, vref, bare=False, size=None):
@@ -290,8 +307,8 @@ def render(route, corner, vref, bare=False, size=None):
     name = f"{route.template}.sp.j2"
     if not (DECKS / name).is_file():
         raise StudyError(f"route {route.name} has no deck {DECKS / name}")
-    text = environment().get_template(name).render(corner=corner, vref=vref, bare=bare,
-                                                   size=size if size is not None else route.size)
+    size = size if size is not None else route.size
+    text = environment().get_template(name).render(corner=corner, vref=vref, bare=bare, size=size, study=True, **size)
     missing = missing_names(text, bare)
     if missing:
         raise StudyError(f"the {route.name} deck lacks {', '.join(missing)}")
@@ -631,6 +648,16 @@ def table(headers, rows):
     return "\n".join(lines + [rule, ""])
 
 
+def setting(value):
+    """A sizing's value as the report prints it: a number, or a device's w/l and fingers."""
+    if value is None:
+        return "none"
+    if isinstance(value, dict):
+        size = f"{value['w']:g}/{value['l']:g}" if "l" in value else f"{value['w']:g}"
+        return size + (f" ng={value['ng']}" if "ng" in value else "")
+    return f"{value:g}"
+
+
 def section(figures, chosen):
     route = figures.route
     names = [corner["name"] for corner in chosen]
@@ -690,10 +717,10 @@ def section(figures, chosen):
               " reference's, in uA.", "",
               table(["corner", "nominal", "MC mean", "MC sigma"], rows)]
 
-    rows = [[index, ", ".join(f"{key}={value:g}" for key, value in changes.items()) or "base", note]
+    rows = [[index, ", ".join(f"{key}={setting(value)}" for key, value in changes.items()) or "base", note]
             for index, (changes, note) in enumerate(route.sizings, start=1)]
     lines += ["Sizings tried, as changes to the base sizing (widths and lengths in um, currents in A): "
-              + ", ".join(f"{key}={value:g}" for key, value in route.base.items()) + ".", "",
+              + ", ".join(f"{key}={setting(value)}" for key, value in route.base.items()) + ".", "",
               table(["#", "changes", "result"], rows),
               f"ngspice time for this route: {figures.seconds:.0f} s summed over its runs.", ""]
     return "\n".join(lines)

@@ -1,0 +1,40 @@
+from jinja2 import Environment, PackageLoader, StrictUndefined
+
+TEMPLATES = Environment(loader=PackageLoader("gumwood", "templates"), undefined=StrictUndefined,
+                        keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+# the chosen link of doc/gw_channel.rst, sizes in um
+CHOSEN = {
+    "q1_nx": 4,
+    "q2_instances": 2,
+    "ratio": 10,
+    "fold_over_sink": 1.2,
+    "sink": {"w": 160, "l": 8, "ng": 20},
+    "fold": {"w": 80, "l": 4, "ng": 10},
+    "boost_load": {"w": 2, "l": 0.5, "ng": 1},
+    "common_gate": {"w": 4, "l": 0.13, "ng": 1},
+    "follower": None,
+    "follower_sink": {"w": 8},
+    "load": {"w": 1, "l": 40},
+    "clamp_driver": {"w": 2, "l": 0.13},
+    "clamp_pullup": {"w": 4, "l": 0.13},
+    "clamp": {"w": 40, "l": 0.13, "ng": 4},
+    "bias_pmos": {"w": 4, "l": 2},
+    "tail_bias": {"w": 2, "l": 2},
+    "tail": {"w": 8, "l": 2, "ng": 1},
+    "degeneration": {"w": 0.5, "l": 10},
+    "peaking": {"w": 8, "l": 8},
+    "pair": {"w": 4, "l": 1, "ng": 1},
+    "resistor_load": {"w": 1, "l": 40},
+    "diode_load": {"w": 0.3, "l": 1},
+    "cross": {"w": 0.15, "l": 1},
+}
+
+
+def link_spice(sizes=CHOSEN):
+    """Subcircuits gw_link_bias, gw_conveyor_detector, gw_conveyor_reference, gw_decision and gw_link."""
+    # each bias diode is a 1:ratio copy of its device with fingers of the same width
+    for device in ("sink", "fold"):
+        if sizes[device]["ng"] % sizes["ratio"]:
+            raise ValueError(f"{device} has {sizes[device]['ng']} fingers, not a multiple of {sizes['ratio']}")
+    return TEMPLATES.get_template("channel_link.spice.j2").render(study=False, **sizes)
