@@ -16,7 +16,7 @@ FWHM = 300e-12
 PAPER_BIAS = 3.5e-3
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "channel.limits.toml"
 OSDI = ("psp103.osdi", "r3_cmc.osdi")
-KINDS = ("nmos", "pmos", "npn")
+KINDS = ("nmos", "pmos", "npn", "rppd")
 
 
 class SimulationError(RuntimeError):
@@ -52,6 +52,13 @@ def kit_mismatch(models=None):
     if not qarea:
         raise KitError(f"{path} has no qarea sigma for npn13G2")
     found["npn"] = {"qarea": float(qarea[1])}
+
+    path = models / "resistors_mod_mismatch.lib"
+    subcircuit = re.search(r"^\.subckt\s+rppd\s.*?^\.ends", read_kit_file(path), re.M | re.S | re.I)
+    sheet = subcircuit and re.search(r"smm_rsh\s*=\s*([-+0-9.eE]+)", subcircuit[0])
+    if not sheet:
+        raise KitError(f"{path} has no smm_rsh for rppd")
+    found["rppd"] = {"smm_rsh": float(sheet[1]) / 100}
     return found
 
 
@@ -126,6 +133,11 @@ def mos_pair_mismatch(kind, w, l, gm_id, mismatch):
     return math.sqrt(2) * device
 
 
+def rppd_pair_mismatch(w, l, mismatch):
+    """Relative sigma of the difference of a pair of rppd of w by l um, from the sheet term alone."""
+    return math.sqrt(2) * mismatch["rppd"]["smm_rsh"] / math.sqrt(w * l)
+
+
 def npn_pair_mismatch(instances, mismatch):
     """Relative sigma of a pair of npn13G2 whose area sets a current, with separate instances a side."""
     return mismatch["npn"]["qarea"] * math.sqrt(2 / instances)
@@ -133,7 +145,11 @@ def npn_pair_mismatch(instances, mismatch):
 
 @dataclass
 class Contributor:
-    """One current source in the compared path; current in uA, w and l in um, gm_id in 1/V."""
+    """One device pair in the compared path; current in uA, w and l in um, gm_id in 1/V.
+
+    A MOS pair given a transimpedance in ohm is a voltage offset referred to the input through it, and its
+    current is the one that flows in the transimpedance.
+    """
 
     name: str
     kind: str
@@ -142,6 +158,7 @@ class Contributor:
     l: float = 0.0
     instances: int = 0
     gm_id: float = 0.0
+    transimpedance: float = 0.0
 
     def sigma_rel(self, mismatch):
         if self.kind not in KINDS:
@@ -152,6 +169,11 @@ class Contributor:
             return npn_pair_mismatch(self.instances, mismatch)
         if self.w <= 0 or self.l <= 0:
             raise ValueError(f"{self.name}: a {self.kind} pair needs its w and l")
+        if self.kind == "rppd":
+            return rppd_pair_mismatch(self.w, self.l, mismatch)
+        if self.transimpedance:
+            offset = math.sqrt(2) * mismatch[self.kind]["delvto"] / math.sqrt(self.w * self.l)
+            return offset / (self.transimpedance * self.current * 1e-6)
         return mos_pair_mismatch(self.kind, self.w, self.l, self.gm_id, mismatch)
 
     def sigma(self, mismatch):
@@ -277,7 +299,8 @@ print drain_capacitance
 class Design:
     """A channel design for the report; currents in A, voltages in V, sizes in um.
 
-    vref holds at every corner. The forward VBC is read at vref_corner with the collector at collector_current.
+    VREF is Vbe of Q1 at the bias plus vref_offset at every corner, so the emitter rests at vref_offset. The
+    collector rests at Vbe of Q2, whose instances share boost_current.
     """
 
     bias: float
@@ -287,25 +310,42 @@ class Design:
     sink_fingers: int
     mirror_ratio: float
     mirror_current: float
-    vref: float
-    vref_corner: str
-    collector: float
-    collector_current: float
+    vref_offset: float
+    q2_instances: int
+    boost_current: float
     iref: float = 2.5e-6
     overdrive: float = 0.0
     margin_corner: str = "ss_hot"
     contributors: tuple = ()
 
 
-PLACEHOLDER = Design(bias=100e-6, q1_nx=4, sink_w=40, sink_l=10, sink_fingers=4, mirror_ratio=10,
-                     mirror_current=10e-6, vref=1.04, vref_corner="ss_cold", collector=0.80, collector_current=1.25e-3)
+def chosen_design():
+    """The folded link of doc/gw_channel.rst, from gumwood.blocks.link."""
+    from .blocks.link import CHOSEN
+
+    fold_current = 1e6 * 100e-6 * CHOSEN["fold_over_sink"]
+    rest = fold_current - 100
+    load = CHOSEN["load"]
+    transimpedance = 260 * load["l"] / load["w"]
+    return Design(
+        bias=100e-6, q1_nx=CHOSEN["q1_nx"], sink_w=CHOSEN["sink"]["w"], sink_l=CHOSEN["sink"]["l"],
+        sink_fingers=CHOSEN["sink"]["ng"], mirror_ratio=CHOSEN["ratio"], mirror_current=10e-6, vref_offset=0.27,
+        q2_instances=CHOSEN["q2_instances"], boost_current=40e-6,
+        contributors=(
+            # fold sources in moderate inversion with about 0.3 V across them
+            Contributor("fold sources", "pmos", fold_current, CHOSEN["fold"]["w"], CHOSEN["fold"]["l"], gm_id=8),
+            Contributor("fold loads", "rppd", rest, load["w"], load["l"]),
+            Contributor("decision pair", "pmos", rest, CHOSEN["pair"]["w"], CHOSEN["pair"]["l"],
+                        transimpedance=transimpedance),
+        ))
 
 
 def corner_figures(design, corner, mismatch):
     settings = corner_settings(corner)
     rin = input_resistance(design.bias, settings["temp"])
     base_emitter = vbe(design.bias, design.q1_nx, corner)
-    emitter = design.vref - base_emitter
+    collector = vbe(design.boost_current / design.q2_instances, 1, corner)
+    emitter = design.vref_offset
     sink = sink_current(design.sink_w, design.sink_l, design.sink_fingers, design.mirror_current,
                         design.mirror_ratio, emitter, corner)
     tau = input_pole(rin, sink["drain_capacitance"])
@@ -313,18 +353,22 @@ def corner_figures(design, corner, mismatch):
                                 gm_id=sink["gm_id"]), *design.contributors]
     three_sigma = 3 * budget_sigma(contributors, mismatch)
     peak = attenuated_peak(5.0, FWHM, tau)
-    return {"corner": corner, "temp": settings["temp"], "rin": rin, "vbe": base_emitter, "emitter": emitter,
-            "sink": sink, "tau": tau, "peak": peak, "contributors": contributors, "three_sigma": three_sigma,
+    vref = base_emitter + design.vref_offset
+    return {"corner": corner, "temp": settings["temp"], "rin": rin, "vbe": base_emitter, "vref": vref,
+            "emitter": emitter, "collector": collector, "vbc": vbc_forward(vref, collector), "sink": sink, "tau": tau,
+            "peak": peak, "contributors": contributors, "three_sigma": three_sigma,
             "margin": count_margin(peak, design.iref * 1e6, three_sigma, design.overdrive * 1e6)}
 
 
-def report(design=PLACEHOLDER):
+def report(design=None):
+    design = design or chosen_design()
     mismatch = kit_mismatch()
     lines = ["mismatch from the kit"]
     for kind in ("nmos", "pmos"):
         lines.append(f"  sg13_lv_{kind}: delvto {mismatch[kind]['delvto'] * 1e3:.2f} mV um, "
                      f"factuo {mismatch[kind]['factuo'] * 100:.2f} % um per device")
     lines.append(f"  npn13G2: qarea sigma {mismatch['npn']['qarea'] * 100:.1f} % per instance")
+    lines.append(f"  rppd: sheet sigma {mismatch['rppd']['smm_rsh'] * 100:.1f} % um")
 
     lines += ["", "reference paper, VT/IC at 27 C with the 0.3 pF pad",
               "| bias | rin | input pole |", "|---|---|---|"]
@@ -333,31 +377,30 @@ def report(design=PLACEHOLDER):
 
     names = [entry["name"] for entry in tomllib.loads(LIMITS.read_text())["corner"]]
     rows = {name: corner_figures(design, name, mismatch) for name in names}
-    lines += ["", f"conveyor at {design.bias * 1e6:.0f} uA, npn13G2 Nx={design.q1_nx}, VREF {design.vref:.2f} V, "
-              f"sink sg13_lv_nmos {design.sink_w:g}/{design.sink_l:g} ng={design.sink_fingers} "
-              f"mirrored {design.mirror_ratio:g}:1 from {design.mirror_current * 1e6:g} uA",
-              "| corner | VT | rin | Vbe | emitter | sink | sink gm/Id | sink drain | input pole | 5 uA peak "
-              "| 3 sigma | margin |", "|---" * 12 + "|"]
+    lines += ["", f"conveyor at {design.bias * 1e6:.0f} uA, npn13G2 Nx={design.q1_nx}, VREF = Vbe + "
+              f"{design.vref_offset:.2f} V, sink sg13_lv_nmos {design.sink_w:g}/{design.sink_l:g} "
+              f"ng={design.sink_fingers} mirrored {design.mirror_ratio:g}:1 from {design.mirror_current * 1e6:g} uA",
+              "| corner | VT | rin | Vbe | VREF | collector | VBC | sink | sink gm/Id | sink drain | input pole "
+              "| 5 uA peak | 3 sigma | margin |", "|---" * 14 + "|"]
     for name, row in rows.items():
         sink = row["sink"]
         lines.append(f"| {name} | {thermal_voltage(row['temp']) * 1e3:.2f} mV | {row['rin']:.1f} ohm "
-                     f"| {row['vbe']:.3f} V | {row['emitter']:.3f} V | {sink['current'] * 1e6:.1f} uA "
-                     f"| {sink['gm_id']:.2f} /V | {sink['drain_capacitance'] * 1e15:.0f} fF | {row['tau'] * 1e12:.0f} ps "
+                     f"| {row['vbe']:.3f} V | {row['vref']:.3f} V | {row['collector']:.3f} V | {row['vbc']:.3f} V "
+                     f"| {sink['current'] * 1e6:.1f} uA | {sink['gm_id']:.2f} /V "
+                     f"| {sink['drain_capacitance'] * 1e15:.0f} fF | {row['tau'] * 1e12:.0f} ps "
                      f"| {row['peak']:.2f} uA | {row['three_sigma']:.2f} uA | {row['margin']:+.2f} uA |")
 
-    margin = rows[design.margin_corner]
-    lines += ["", f"threshold budget at {design.margin_corner}",
-              "| contributor | current | sigma | 3 sigma |", "|---|---|---|---|"]
-    for name, current, sigma_rel, three_sigma in budget_rows(margin["contributors"], mismatch):
-        lines.append(f"| {name} | {current:.1f} uA | {sigma_rel * 100:.3f} % | {three_sigma:.2f} uA |")
-    lines.append(f"| total | | | {margin['three_sigma']:.2f} uA |")
-    lines.append(f"largest: {largest_contributor(margin['contributors'], mismatch)}")
+    for name, row in rows.items():
+        lines += ["", f"threshold budget at {name}", "| contributor | current | sigma | 3 sigma |", "|---|---|---|---|"]
+        for contributor, current, sigma_rel, three_sigma in budget_rows(row["contributors"], mismatch):
+            lines.append(f"| {contributor} | {current:.1f} uA | {sigma_rel * 100:.3f} % | {three_sigma:.2f} uA |")
+        lines.append(f"| total | | | {row['three_sigma']:.2f} uA |")
+        lines.append(f"largest: {largest_contributor(row['contributors'], mismatch)}")
 
+    margin = rows[design.margin_corner]
     lines += ["", f"count margin at {design.margin_corner}: {margin['peak']:.2f} uA peak less "
               f"{design.iref * 1e6:.2f} uA IREF, {margin['three_sigma']:.2f} uA 3 sigma and "
-              f"{design.overdrive * 1e6:.2f} uA overdrive leaves {margin['margin']:+.2f} uA",
-              f"forward VBC of Q1 at {design.vref_corner}, {design.collector_current * 1e3:g} mA: "
-              f"{vbc_forward(design.vref, design.collector):.2f} V (0.3 V at most)"]
+              f"{design.overdrive * 1e6:.2f} uA overdrive leaves {margin['margin']:+.2f} uA"]
     return "\n".join(lines)
 
 

@@ -272,17 +272,23 @@ REGULATED = (
 FALLING = Vref(offset=0.25, nx=4, current=100e-6)
 
 FOLD = (
-    (dict(follower={"w": 4, "l": 0.13}),
-     "a follower between Q2 and the common gate keeps Q2 out of saturation, and the loop then rings (20 seeds): 17 of "
-     "20 samples never switch at ss_cold, 2 of 4 5 uA pulses missed at tt, extra counts at ss_cold and ff_cold"),
-    (dict(follower={"w": 4, "l": 0.13}, common_gate={"w": 8, "l": 0.13, "ng": 1}),
-     "as 1 with a wider common gate: 19 of 20 never switch at ss_cold and 14 of 20 at ff_cold"),
-    (dict(fold_over_sink=1.4),
-     "fold 40 % above the sinks (20 seeds): threshold error to +1.86 uA at ss_hot, every 5 uA pulse missed at tt, "
-     "ss_cold and ss_hot"),
-    (dict(fold_over_sink=1.4, degeneration={"w": 0.5, "l": 20}, peaking={"w": 10, "l": 10}),
-     "as 3 with twice the degeneration: 2 of 4 alternating pulses missed at every corner"),
-    ({}, "chosen"),
+    (dict(degeneration={"w": 0.5, "l": 10}, peaking={"w": 8, "l": 8}, common_gate={"w": 4, "l": 0.13, "ng": 1},
+          pair={"w": 4, "l": 1, "ng": 1}, resistor_load={"w": 1, "l": 40}),
+     "20 seeds: threshold met at every corner (-1.08 to +1.07 uA), every 5 uA pulse missed at ss_hot, 2 of 4 "
+     "alternating pulses missed at tt, ss_cold and ss_hot"),
+    (dict(common_gate={"w": 4, "l": 0.13, "ng": 1}, pair={"w": 4, "l": 1, "ng": 1}, resistor_load={"w": 1, "l": 40}),
+     "8 seeds at tt and ss_hot: stronger peaking, every 5 uA pulse still missed at ss_hot"),
+    (dict(pair={"w": 4, "l": 1, "ng": 1}, resistor_load={"w": 1, "l": 40}),
+     "8 seeds at tt, ss_cold and ss_hot: wider common gate, every 5 uA pulse still missed at ss_hot"),
+    (dict(pair={"w": 2, "l": 1, "ng": 1}, resistor_load={"w": 1, "l": 40}),
+     "8 seeds at tt, ss_cold and ss_hot: half the pair's gate capacitance, 5 uA pulses counted at ss_hot (574 ps), "
+     "2 of 4 alternating pulses missed there"),
+    (dict(resistor_load={"w": 1, "l": 40}),
+     "shorter pair: every pulse of both trains counted, threshold error +1.50 uA at ff_cold, just past the row"),
+    ({}, "chosen: larger resistor loads, threshold met at every corner"),
+    (dict(tail={"w": 16, "l": 4, "ng": 2}, tail_bias={"w": 4, "l": 4}, resistor_load={"w": 2, "l": 80}),
+     "larger tails and loads: threshold met (+1.42 uA at ff_cold), 5 uA delay 554 ps and 1 alternating pulse "
+     "missed at ss_hot"),
 )
 
 ROUTES = {
@@ -290,7 +296,7 @@ ROUTES = {
     "resistive-falling": Route("resistive-falling", "resistive", FALLING, RESISTIVE_BASE, RESISTIVE, chosen=1),
     "clamped": Route("clamped", "clamped", FALLING, CLAMPED_BASE, CLAMPED, chosen=3),
     "regulated": Route("regulated", "regulated", Vref(flat=1.05), REGULATED_BASE, REGULATED, chosen=6),
-    "fold": Route("fold", "fold", Vref(offset=0.25, nx=4, current=100e-6), CHOSEN, FOLD, chosen=5),
+    "fold": Route("fold", "fold", Vref(offset=0.27, nx=4, current=100e-6), CHOSEN, FOLD, chosen=6),
 }
 
 
@@ -344,7 +350,10 @@ def header(corner, title, mismatch=False, seed=None):
              f".temp {corner['temp']}",
              # without a shunt on every node some mismatch samples at 125 C stop the operating point with a NaN
              # in the HBT's thermal node
-             ".option rshunt=1e12"]
+             ".option rshunt=1e12",
+             # one fold sample at ff_cold otherwise stops on a singular matrix at Q2's base, which the default
+             # gmin of 1e-12 S does not clear
+             ".option gmin=1e-14"]
     if seed is not None:
         lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"

@@ -57,7 +57,7 @@ XMNF VBP VBN VSS VSS sg13_lv_nmos w={{ sink.w / ratio * fold_over_sink }}u l={{ 
 XMFB VBP VBP VDD VDD sg13_lv_pmos w={{ fold.w / ratio }}u l={{ fold.l }}u ng={{ fold.ng // ratio }}
 
 * boost loads and decision tails, 10 uA into each diode
-{% for net, size in (("VBL", boost_load), ("VBT", tail_bias)) %}
+{% for net, size in (("VBL", boost_bias), ("VBT", tail_bias)) %}
 XMN{{ net }} {{ net }} VBN VSS VSS sg13_lv_nmos w={{ sink.w / ratio }}u l={{ sink.l }}u ng={{ sink.ng // ratio }}
 XMD{{ net }} {{ net }} {{ net }} VDD VDD sg13_lv_pmos w={{ size.w }}u l={{ size.l }}u ng=1
 {% endfor %}
