@@ -3,7 +3,7 @@ VENV := .venv/installed
 BUILD := build
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layouts benches check test signoff pending npn-study ring-study clean
+.PHONY: all layouts benches check test signoff pending npn-study ring-study sizing link-study clean
 
 all: layouts benches
 
@@ -46,3 +46,10 @@ npn-study: $(VENV)
 
 ring-study: $(VENV)
 	$(PYTHON) studies/ring_contacts.py
+
+sizing: $(VENV)
+	$(PYTHON) -m gumwood.sizing
+
+link-study: $(VENV)
+	$(PYTHON) studies/link.py --jobs 2 --report doc/reports/link_study.rst
+	$(PYTHON) studies/q2_area.py

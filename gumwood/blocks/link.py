@@ -14,8 +14,6 @@ CHOSEN = {
     "boost_bias": {"w": 2, "l": 0.5},
     "boost_load": {"w": 8, "l": 0.5, "ng": 4},
     "common_gate": {"w": 8, "l": 0.13, "ng": 1},
-    "follower": None,
-    "follower_sink": {"w": 8},
     "load": {"w": 1, "l": 40},
     "clamp_driver": {"w": 2, "l": 0.13},
     "clamp_pullup": {"w": 4, "l": 0.13},

@@ -20,14 +20,7 @@ XQ2{{ suffix }}_{{ index }} g{{ inner }} {{ port("C", "C") }} {{ port("VSS", "VS
 {% endfor %}
 XMF{{ suffix }} {{ port("C", "C") }} {{ port("VBP", "VBP") }} {{ port("VDD", "VDD") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ fold.w }}u l={{ fold.l }}u ng={{ fold.ng }}
 XML{{ suffix }} g{{ inner }} {{ port("VBL", "VBL") }} {{ port("VDD", "VDD") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ boost_load.w }}u l={{ boost_load.l }}u ng={{ boost_load.ng }}
-{% if follower %}
-* the follower moves the common gate a gate-source voltage below q2's collector, so q2 stays out of saturation
-XMFL{{ suffix }} {{ port("VDD", "VDD") }} g{{ inner }} gc{{ inner }} {{ port("VSS", "VSS") }} sg13_lv_nmos w={{ follower.w }}u l={{ follower.l }}u ng=1
-XMFS{{ suffix }} gc{{ inner }} {{ port("VBN", "VBN") }} {{ port("VSS", "VSS") }} {{ port("VSS", "VSS") }} sg13_lv_nmos w={{ follower_sink.w }}u l={{ sink.l }}u ng=1
-XMC{{ suffix }} {{ port("D", "D") }} gc{{ inner }} {{ port("C", "C") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ common_gate.w }}u l={{ common_gate.l }}u ng={{ common_gate.ng }}
-{% else %}
 XMC{{ suffix }} {{ port("D", "D") }} g{{ inner }} {{ port("C", "C") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ common_gate.w }}u l={{ common_gate.l }}u ng={{ common_gate.ng }}
-{% endif %}
 XRD{{ suffix }} {{ port("D", "D") }} {{ port("VSS", "VSS") }} {{ port("VSS", "VSS") }} rppd w={{ load.w }}u l={{ load.l }}u
 * clamp: when the fold cuts off, g rises, and the inverter on g turns the clamp on
 XMB{{ suffix }} k{{ inner }} g{{ inner }} {{ port("VSS", "VSS") }} {{ port("VSS", "VSS") }} sg13_lv_nmos w={{ clamp_driver.w }}u l={{ clamp_driver.l }}u ng=1
