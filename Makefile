@@ -53,3 +53,4 @@ sizing: $(VENV)
 link-study: $(VENV)
 	$(PYTHON) studies/link.py --jobs 2 --report doc/reports/link_study.rst
 	$(PYTHON) studies/q2_area.py
+	$(PYTHON) studies/vref_window.py

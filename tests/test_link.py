@@ -57,7 +57,7 @@ def test_the_link_switches_at_the_reference_at_tt():
 .temp {corner['temp']}
 {link_spice()}
 Vdd vdd 0 {corner['vdd']}
-Vref vref 0 0.98
+Vref vref 0 1.02
 Ibias ibias 0 10u
 Iref iref 0 2.5u
 Iin in 0 0

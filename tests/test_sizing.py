@@ -10,6 +10,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 MOS_FILE = "sg13g2_moslv_mismatch.lib"
 HBT_FILE = "sg13g2_hbt_mod_mismatch.lib"
+RES_FILE = "resistors_mod_mismatch.lib"
 
 
 def closed_form_peak(amplitude, fwhm, tau):
@@ -113,7 +114,7 @@ def test_mismatch_from_the_kit(mismatch):
 
 
 def kit_copy(tmp_path):
-    for name in (MOS_FILE, HBT_FILE):
+    for name in (MOS_FILE, HBT_FILE, RES_FILE):
         shutil.copy(Kit().models / name, tmp_path / name)
     return tmp_path
 
@@ -143,7 +144,17 @@ def test_garbled_qarea_is_refused(tmp_path):
         sizing.kit_mismatch(models)
 
 
-@pytest.mark.parametrize("name", [MOS_FILE, HBT_FILE])
+def test_garbled_rppd_sheet_is_refused(tmp_path):
+    models = kit_copy(tmp_path)
+    path = models / RES_FILE
+    text = path.read_text()
+    start = text.index(".subckt rppd")
+    path.write_text(text[:start] + text[start:].replace("smm_rsh=1.5", "smm_rsh=", 1))
+    with pytest.raises(KitError, match="smm_rsh"):
+        sizing.kit_mismatch(models)
+
+
+@pytest.mark.parametrize("name", [MOS_FILE, HBT_FILE, RES_FILE])
 def test_missing_file_is_refused(tmp_path, name):
     models = kit_copy(tmp_path)
     (models / name).unlink()
@@ -156,6 +167,18 @@ def test_missing_file_is_refused(tmp_path, name):
 def test_mos_pair_by_hand(mismatch):
     device = math.sqrt((10 * 0.0039 / 20) ** 2 + (0.005 / 20) ** 2)
     assert sizing.mos_pair_mismatch("nmos", 40, 10, 10, mismatch) == pytest.approx(math.sqrt(2) * device)
+
+
+def test_rppd_pair_by_hand(mismatch):
+    assert mismatch["rppd"]["smm_rsh"] == pytest.approx(0.015)
+    assert sizing.rppd_pair_mismatch(1, 40, mismatch) == pytest.approx(math.sqrt(2) * 0.015 / math.sqrt(40))
+
+
+def test_offset_through_a_transimpedance(mismatch):
+    offset = math.sqrt(2) * 0.0022 / math.sqrt(4 * 0.5)
+    pair = sizing.Contributor("pair", "pmos", 20, 4, 0.5, transimpedance=10e3)
+    assert pair.sigma(mismatch) == pytest.approx(offset / 10e3 * 1e6)
+    assert pair.sigma(mismatch) == pytest.approx(0.22, abs=0.001)
 
 
 def test_npn_pair_averages_its_instances(mismatch):

@@ -14,8 +14,10 @@ geometry check that reads the GDS and proves the matching structure is really dr
 | rppd pair, interdigitated segments in series, 1:N by segment count, end dummies, substrate guard ring | `ResistorPair` | `gw_rppd_1x1` (DABBAD), `gw_rppd_1x4` (DBBABBD) |
 | cap_cmim array, common centroid core, one ring of dummies | `CapArray` | `gw_cmim_1x1` (4 x 4 core in a 6 x 6 grid) |
 
-`doc/primitives.rst` gives each primitive's ports, layout and measured figures. The counting channel and the
-reference follow. Open work is listed in `signoff/pending`.
+`doc/primitives.rst` gives each primitive's ports, layout and measured figures. `doc/gw_channel.rst` holds the
+counting channel's design as chosen by its link study: the conveyors, the folded link, the decision stage (SPICE
+templates in `gumwood/templates/channel_link.spice.j2`), the `VREF` window and the threshold budget. The channel's
+benches and the reference follow. Open work is listed in `signoff/pending`.
 
 ## Use
 
@@ -29,6 +31,9 @@ tools and the kit and runs `make test`.
 
 `make check` runs the geometry checks on the built cells. `make npn-study` runs the study behind
 `doc/reports/npn_ratio.rst`, and `make ring-study` the one behind `doc/reports/ring_contacts.rst`.
+`make link-study` runs the channel's conveyor-to-decision link study, which writes
+`doc/reports/link_study.rst` and prints the Q2 and `VREF` window tables of `doc/gw_channel.rst`; it takes a few
+minutes on two cores. `make sizing` prints the channel's paper calculation from `gumwood/sizing.py`.
 
 ## Sign-off
 
