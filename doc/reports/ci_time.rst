@@ -2,7 +2,7 @@ CI time
 =======
 
 Each issue that adds runs records the minutes of every CI step here. The figures below come from ``.ci/run``
-on a fresh clone of commit ``e4b5c60``, pinned to two cores with ``taskset -c 2,3``, with an empty ``HOME``.
+on a fresh clone of commit ``e82dac6``, pinned to two cores with ``taskset -c 4,5``, with an empty ``HOME``.
 Each step prints its own seconds, except ``make`` and ``make check``, whose time is what ``make test`` took
 beyond pytest and ``signoff run``.
 
@@ -13,22 +13,24 @@ beyond pytest and ``signoff run``.
      - time
      - what it runs
    * - ``make`` and ``make check``
-     - 0.5 min (30 s)
+     - 0.4 min (23 s)
      - ``.venv`` and ``pip install -e '.[test]'``, device export by ``klayout -zz``, twelve netlists, twelve
        Magic layouts, four benches, the geometry checks
    * - pytest
-     - 0.9 min (56 s)
-     - 182 tests; five modules draw their test cells again in temporary folders, and two simulate a schematic
-       against the kit's formula
+     - 0.7 min (44 s)
+     - 261 tests; five modules draw their test cells again in temporary folders, two simulate a schematic
+       against the kit's formula, and the channel's sizing, link template and link study tests run ngspice for a
+       few seconds
    * - ``signoff run signoff/primitives.toml``
-     - 0.9 min (51 s)
-     - checks side by side: DRC 23 s, LVS 13 s, extraction 13 s (wire resistance on three cells), four benches
-       at four corners 16 s, the three faults 26 s
+     - 0.6 min (38 s)
+     - checks side by side: DRC 17 s, LVS 8 s, extraction 8 s (wire resistance on three cells), four benches
+       at four corners 13 s, the three faults 20 s
    * - whole ``make test``
-     - 2.3 min (137 s)
+     - 1.8 min (105 s)
      -
 
-The README's two commands, run one after the other on another fresh clone of the same commit, pinned to cores 4
-and 5 at the same time as the run above, took 29 s for ``make`` (``.venv`` included) and 111 s for ``make test``.
+The channel's link study is not part of CI. ``make link-study`` runs its five route decks, 40 seeds at each of
+the four corners, then the Q2 and ``VREF`` window tables. In the working tree at ``e82dac6``, with two ngspice
+runs at a time, it took about 6.5 min, 323 s of it the routes, while the CI run above shared the machine.
 
-The budget is 60 minutes on two cores. The primitives take under two and a half minutes of it.
+The budget is 60 minutes on two cores. The primitives and the channel's unit tests take under two minutes of it.
