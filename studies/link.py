@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from gumwood.blocks.link import CHOSEN  # noqa: E402
+from gumwood.blocks.link import CHOSEN, primitive_spice  # noqa: E402
 from gumwood.kit import Kit  # noqa: E402
 
 DECKS = Path(__file__).parent / "link"
@@ -209,6 +209,13 @@ class Route:
     base: dict
     sizings: tuple
     chosen: int
+    # positions of the sink's drain, gate, source and bulk on the XMSD line, and of a second drain when XMSD is
+    # a mirror whose other side must be held too
+    sink_pins: tuple = (0, 1, 2, 3)
+    sink_other: int | None = None
+    sink_device: str = "n.xmsd.nsg13_lv_nmos"
+    # the deck places the library's primitives, whose subcircuits are rendered from the sizing
+    library: bool = False
 
     @property
     def size(self):
@@ -296,7 +303,8 @@ ROUTES = {
     "resistive-falling": Route("resistive-falling", "resistive", FALLING, RESISTIVE_BASE, RESISTIVE, chosen=1),
     "clamped": Route("clamped", "clamped", FALLING, CLAMPED_BASE, CLAMPED, chosen=3),
     "regulated": Route("regulated", "regulated", Vref(flat=1.05), REGULATED_BASE, REGULATED, chosen=6),
-    "fold": Route("fold", "fold", Vref(offset=0.27, nx=4, current=100e-6), CHOSEN, FOLD, chosen=6),
+    "fold": Route("fold", "fold", Vref(offset=0.27, nx=4, current=100e-6), CHOSEN, FOLD, chosen=6,
+                  sink_pins=(0, 2, 3, 4), sink_other=1, sink_device="n.xmsd.xm0_1.nsg13_lv_nmos", library=True),
 }
 
 
@@ -314,7 +322,9 @@ def render(route, corner, vref, bare=False, size=None):
     if not (DECKS / name).is_file():
         raise StudyError(f"route {route.name} has no deck {DECKS / name}")
     size = size if size is not None else route.size
-    text = environment().get_template(name).render(corner=corner, vref=vref, bare=bare, size=size, study=True, **size)
+    library = primitive_spice(size) if route.library else ""
+    text = environment().get_template(name).render(corner=corner, vref=vref, bare=bare, size=size, study=True,
+                                                   primitives=library, **size)
     missing = missing_names(text, bare)
     if missing:
         raise StudyError(f"the {route.name} deck lacks {', '.join(missing)}")
@@ -328,6 +338,22 @@ def missing_names(text, bare=False):
     if bare:
         wanted += ("XQ1D", "XMSD")
     return [name for name in wanted if name.lower() not in tokens]
+
+
+def instance_fields(text, name):
+    """The fields after the name of a top-level instance line of a rendered deck."""
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == name.lower():
+            return fields[1:]
+    raise StudyError(f"the deck has no instance {name}")
+
+
+def sink_nodes(route, text):
+    """Drain, gate, source, bulk and the mirror's other drain (0 for a single device) of the detector's sink."""
+    fields = instance_fields(text, "XMSD")
+    nodes = [fields[position] for position in route.sink_pins]
+    return (*nodes, "0" if route.sink_other is None else fields[route.sink_other])
 
 
 def instance(text, name):
@@ -461,9 +487,9 @@ def _voltage(node):
 def operating_deck(route, corner, vref, size=None):
     """Headroom and sink bias at rest and at full input, and the input resistance at rest."""
     text = render(route, corner, vref, size=size)
-    (drain, gate, sink_source, bulk), _, _ = instance(text, "XMSD")
+    drain, gate, sink_source, bulk, other = sink_nodes(route, text)
     (_, base, _, _), _, _ = instance(text, "XQ1D")
-    device = "@n.xmsd.nsg13_lv_nmos"
+    device = f"@{route.sink_device}"
     lines = [f"ac lin 1 {SINK_FREQUENCY:g} {SINK_FREQUENCY:g}", "let rin_ohm = mag(v(in))", "print rin_ohm"]
     for label, current in (("rest", 0.0), ("full", FULL_INPUT)):
         lines += [f"alter Iin dc={current:g}", "op",
@@ -476,7 +502,8 @@ def operating_deck(route, corner, vref, size=None):
                   f"let sink_s_{label} = {_voltage(sink_source)}",
                   f"let sink_b_{label} = {_voltage(bulk)}",
                   f"print vbc_{label} emitter_{label} sink_ua_{label} margin_mv_{label}",
-                  f"print sink_d_{label} sink_g_{label} sink_s_{label} sink_b_{label}"]
+                  f"let sink_o_{label} = {_voltage(other)}",
+                  f"print sink_d_{label} sink_g_{label} sink_s_{label} sink_b_{label} sink_o_{label}"]
     return (header(corner, f"link study {route.name}: operating points, {corner['name']}") + text
             + supplies(corner, vref) + f"Cin in 0 {INPUT_CAPACITANCE}\nIin in 0 dc 0 ac 1\n" + control(*lines))
 
@@ -484,11 +511,23 @@ def operating_deck(route, corner, vref, size=None):
 def sink_deck(route, corner, vref, bias, size=None):
     """The sink alone at an operating point, gate held by a large capacitor, AC drive on its drain."""
     text = render(route, corner, vref, size=size)
-    _, model, parameters = instance(text, "XMSD")
-    drain, gate, sink_source, bulk = bias
+    drain, gate, sink_source, bulk, other = bias
     omega = 2 * math.pi * SINK_FREQUENCY
-    return (header(corner, f"link study {route.name}: sink drain capacitance, {corner['name']}")
-            + f"XMSD d g s b {model} {parameters}\n"
+    if route.sink_other is None:
+        _, model, parameters = instance(text, "XMSD")
+        device = f"XMSD d g s b {model} {parameters}\n"
+    else:
+        # the mirror whole, its other side held at its own operating point
+        fields = instance_fields(text, "XMSD")
+        model = fields[-1]
+        found = re.search(rf"^\.subckt {model}\b.*?^\.ends {model}\s*$", text, re.M | re.S)
+        if not found:
+            raise StudyError(f"the deck has no subcircuit {model}")
+        pins = ["0"] * (len(fields) - 1)
+        for position, node in zip(route.sink_pins + (route.sink_other,), ("d", "g", "s", "b", "o")):
+            pins[position] = node
+        device = found[0] + "\n" + f"XMSD {' '.join(pins)} {model}\nVo o 0 {other:.6g}\n"
+    return (header(corner, f"link study {route.name}: sink drain capacitance, {corner['name']}") + device
             + f"Vd d 0 dc {drain:.6g} ac 1\nVgate bias 0 {gate:.6g}\nRgate bias g 1g\nCgate g 0 1\n"
             + f"Vs s 0 {sink_source:.6g}\nVb b 0 {bulk:.6g}\n"
             + control(f"ac lin 1 {SINK_FREQUENCY:g} {SINK_FREQUENCY:g}", "let drawn = -i(Vd)",
@@ -627,7 +666,7 @@ def study(routes, chosen, jobs=2, samples=SEEDS):
                         figures, train_deck(route, corner, vref, train(PULSE5U), reference), ("train",))
             values = figures.operating[key]
             for label in ("rest", "full"):
-                bias = need(Result(values, {}, 0), *(f"sink_{node}_{label}" for node in "dgsb"))
+                bias = need(Result(values, {}, 0), *(f"sink_{node}_{label}" for node in "dgsbo"))
                 pending[route.name, "sink", key, label] = pool.submit(
                     figures, sink_deck(route, corner, vref, bias))
     for (name, kind, corner, label), result in pool.wait(pending).items():

@@ -22,7 +22,8 @@ def netlist():
 
 def test_every_cell_holds_kit_devices_only(netlist):
     cells = subcircuits(netlist)
-    assert set(cells) == {"gw_conveyor_detector", "gw_conveyor_reference", "gw_link_bias", "gw_decision", "gw_link"}
+    assert set(cells) == {"gw_conveyor_detector", "gw_conveyor_reference", "gw_link_bias", "gw_decision", "gw_link",
+                          "gw_link_sinks", "gw_link_folds", "gw_link_loads", "gw_decision_tails", "gw_decision_loads"}
     models = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"} | set(cells)
     for name, body in cells.items():
         for fields in instances(body):

@@ -195,8 +195,10 @@ def test_every_route_deck_carries_the_required_names(name):
         assert link.missing_names(text) == []
         assert "ideal bias" in text.splitlines()[0]
         assert link.missing_names(link.render(route, corner, 1.0, bare=True), bare=True) == []
-    (drain, gate, source, bulk), model, _ = link.instance(text, "XMSD")
-    assert (drain, source, model) == ("sinkd", "0", "sg13_lv_nmos")
+    drain, gate, source, bulk, other = link.sink_nodes(route, text)
+    assert (drain, source) == ("sinkd", "0")
+    model = link.instance_fields(text, "XMSD")[-1 if route.sink_other is not None else 4]
+    assert model == ("gw_link_sinks" if route.sink_other is not None else "sg13_lv_nmos")
 
 
 def test_a_deck_lacking_a_required_name_fails(tmp_path, monkeypatch):

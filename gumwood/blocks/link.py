@@ -1,5 +1,8 @@
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
+from ..primitives.mos import MosMirror
+from ..primitives.resistor_pair import ResistorPair
+
 TEMPLATES = Environment(loader=PackageLoader("gumwood", "templates"), undefined=StrictUndefined,
                         keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
@@ -20,7 +23,7 @@ CHOSEN = {
     "clamp": {"w": 40, "l": 0.13, "ng": 4},
     "bias_pmos": {"w": 4, "l": 2},
     "tail_bias": {"w": 2, "l": 2},
-    "tail": {"w": 8, "l": 2, "ng": 1},
+    "tail": {"w": 8, "l": 2, "ng": 2},
     "degeneration": {"w": 0.5, "l": 40},
     "peaking": {"w": 12, "l": 12},
     "pair": {"w": 4, "l": 0.5, "ng": 1},
@@ -30,10 +33,36 @@ CHOSEN = {
 }
 
 
+# series segments of each side of the two resistor pairs
+SEGMENTS = 4
+
+
+def primitives(sizes=CHOSEN, kit=None):
+    """The matched parts as library primitives: each side of a 1:1 mirror is two units in ABBA."""
+    def mirror(name, kind, device):
+        if device["ng"] % 2:
+            raise ValueError(f"{name}: {device['ng']} fingers don't split into two units")
+        return MosMirror(name, kind, ratio=(1, 1), w=device["w"] / 2, l=device["l"], fingers=device["ng"] // 2,
+                         kit=kit)
+
+    def pair(name, resistor):
+        return ResistorPair(name, ratio=(1, 1), segments=SEGMENTS, width=resistor["w"],
+                            length=resistor["l"] / SEGMENTS, kit=kit)
+
+    return [mirror("gw_link_sinks", "nmos", sizes["sink"]), mirror("gw_link_folds", "pmos", sizes["fold"]),
+            pair("gw_link_loads", sizes["load"]), mirror("gw_decision_tails", "pmos", sizes["tail"]),
+            pair("gw_decision_loads", sizes["resistor_load"])]
+
+
+def primitive_spice(sizes=CHOSEN):
+    return "\n".join(primitive.spice() for primitive in primitives(sizes))
+
+
 def link_spice(sizes=CHOSEN):
-    """Subcircuits gw_link_bias, gw_conveyor_detector, gw_conveyor_reference, gw_decision and gw_link."""
+    """The primitives' subcircuits, then gw_link_bias, the two conveyors, gw_decision and gw_link."""
     # each bias diode is a 1:ratio copy of its device with fingers of the same width
     for device in ("sink", "fold"):
         if sizes[device]["ng"] % sizes["ratio"]:
             raise ValueError(f"{device} has {sizes[device]['ng']} fingers, not a multiple of {sizes['ratio']}")
-    return TEMPLATES.get_template("channel_link.spice.j2").render(study=False, **sizes)
+    return TEMPLATES.get_template("channel_link.spice.j2").render(study=False, primitives=primitive_spice(sizes),
+                                                                  **sizes)

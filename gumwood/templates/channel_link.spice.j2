@@ -1,27 +1,19 @@
 {#
   the conveyor pair, its folded link and the decision stage of gw_channel; sizes come from
-  gumwood.blocks.link.CHOSEN, and every bias is mirrored from IBIAS, which gw_bandgap draws 10 uA out of.
+  gumwood.blocks.link.CHOSEN, the matched parts are the library's primitives (rendered into primitives), and every
+  bias is mirrored from IBIAS, which gw_bandgap draws 10 uA out of.
   conveyor() also renders flat for the link study: suffix names the devices (XQ1D) and nets maps the ports.
 #}
-{% macro conveyor(suffix="", nets={}, probe=False, bare=False) %}
+{% macro conveyor(suffix="", nets={}, bare=False) %}
 {% set port = nets.get %}
 {% set inner = suffix | lower %}
 XQ1{{ suffix }} {{ port("C", "C") }} {{ port("VREF", "VREF") }} {{ port("IN", "IN") }} {{ port("VSS", "VSS") }} npn13G2 Nx={{ q1_nx }}
-{% set top = port("IN", "IN") %}
-{% if probe %}
-* study probe: the sink's current, never in the cell
-Vsink {{ top }} sink{{ inner }} 0
-{% set top = "sink" ~ inner %}
-{% endif %}
-XMS{{ suffix }} {{ top }} {{ port("VBN", "VBN") }} {{ port("VSS", "VSS") }} {{ port("VSS", "VSS") }} sg13_lv_nmos w={{ sink.w }}u l={{ sink.l }}u ng={{ sink.ng }}
 {% if not bare %}
 {% for index in range(q2_instances) %}
 XQ2{{ suffix }}_{{ index }} g{{ inner }} {{ port("C", "C") }} {{ port("VSS", "VSS") }} {{ port("VSS", "VSS") }} npn13G2 Nx=1
 {% endfor %}
-XMF{{ suffix }} {{ port("C", "C") }} {{ port("VBP", "VBP") }} {{ port("VDD", "VDD") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ fold.w }}u l={{ fold.l }}u ng={{ fold.ng }}
 XML{{ suffix }} g{{ inner }} {{ port("VBL", "VBL") }} {{ port("VDD", "VDD") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ boost_load.w }}u l={{ boost_load.l }}u ng={{ boost_load.ng }}
 XMC{{ suffix }} {{ port("D", "D") }} g{{ inner }} {{ port("C", "C") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ common_gate.w }}u l={{ common_gate.l }}u ng={{ common_gate.ng }}
-XRD{{ suffix }} {{ port("D", "D") }} {{ port("VSS", "VSS") }} {{ port("VSS", "VSS") }} rppd w={{ load.w }}u l={{ load.l }}u
 * clamp: when the fold cuts off, g rises, and the inverter on g turns the clamp on
 XMB{{ suffix }} k{{ inner }} g{{ inner }} {{ port("VSS", "VSS") }} {{ port("VSS", "VSS") }} sg13_lv_nmos w={{ clamp_driver.w }}u l={{ clamp_driver.l }}u ng=1
 XMP{{ suffix }} k{{ inner }} g{{ inner }} {{ port("VDD", "VDD") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ clamp_pullup.w }}u l={{ clamp_pullup.l }}u ng=1
@@ -30,11 +22,13 @@ XMCL{{ suffix }} {{ port("C", "C") }} k{{ inner }} {{ port("VDD", "VDD") }} {{ p
 {% endmacro %}
 
 {% macro subcircuits() %}
-.subckt gw_conveyor_detector IN VREF D VDD VSS VBN VBP VBL
+{{ primitives }}
+
+.subckt gw_conveyor_detector IN VREF C D VDD VSS VBL
 {{ conveyor() }}
 .ends gw_conveyor_detector
 
-.subckt gw_conveyor_reference IN VREF D VDD VSS VBN VBP VBL
+.subckt gw_conveyor_reference IN VREF C D VDD VSS VBL
 {{ conveyor() }}
 .ends gw_conveyor_reference
 
@@ -58,16 +52,14 @@ XMD{{ net }} {{ net }} {{ net }} VDD VDD sg13_lv_pmos w={{ size.w }}u l={{ size.
 
 .subckt gw_decision DD DR OP OM VDD VSS VBT
 * split tails, so the degeneration carries no bias current
-XMT1 SD VBT VDD VDD sg13_lv_pmos w={{ tail.w }}u l={{ tail.l }}u ng={{ tail.ng }}
-XMT2 SR VBT VDD VDD sg13_lv_pmos w={{ tail.w }}u l={{ tail.l }}u ng={{ tail.ng }}
+XTAILS SD SR VBT VDD VDD gw_decision_tails
 XRS SD SR VSS rppd w={{ degeneration.w }}u l={{ degeneration.l }}u
 XCS SD SR cap_cmim w={{ peaking.w }}u l={{ peaking.l }}u
 XMP1 OP DD SD VDD sg13_lv_pmos w={{ pair.w }}u l={{ pair.l }}u ng={{ pair.ng }}
 XMP2 OM DR SR VDD sg13_lv_pmos w={{ pair.w }}u l={{ pair.l }}u ng={{ pair.ng }}
 
 * loads: resistors beside the reference paper's diode loads M3, M6 and cross-coupled pair M4, M5
-XRL3 OP VSS VSS rppd w={{ resistor_load.w }}u l={{ resistor_load.l }}u
-XRL6 OM VSS VSS rppd w={{ resistor_load.w }}u l={{ resistor_load.l }}u
+XLOADS OP VSS OM VSS VSS gw_decision_loads
 XM3 OP OP VSS VSS sg13_lv_nmos w={{ diode_load.w }}u l={{ diode_load.l }}u ng=1
 XM6 OM OM VSS VSS sg13_lv_nmos w={{ diode_load.w }}u l={{ diode_load.l }}u ng=1
 XM4 OP OM VSS VSS sg13_lv_nmos w={{ cross.w }}u l={{ cross.l }}u ng=1
@@ -79,8 +71,11 @@ XM5 OM OP VSS VSS sg13_lv_nmos w={{ cross.w }}u l={{ cross.l }}u ng=1
 
 .subckt gw_link IN IREF VREF IBIAS OP OM DD DR VDD VSS
 XBIAS IBIAS VDD VSS VBN VBP VBL VBT gw_link_bias
-XCD IN VREF DD VDD VSS VBN VBP VBL gw_conveyor_detector
-XCR IREF VREF DR VDD VSS VBN VBP VBL gw_conveyor_reference
+XSINKS IN IREF VBN VSS VSS gw_link_sinks
+XFOLDS CD CR VBP VDD VDD gw_link_folds
+XLOADS DD VSS DR VSS VSS gw_link_loads
+XCD IN VREF CD DD VDD VSS VBL gw_conveyor_detector
+XCR IREF VREF CR DR VDD VSS VBL gw_conveyor_reference
 XDEC DD DR OP OM VDD VSS VBT gw_decision
 .ends gw_link
 {% endif %}
