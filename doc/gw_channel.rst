@@ -52,14 +52,14 @@ The chosen link folds the collector current instead.
    * - device
      - size
      - role
-   * - ``XMF``
+   * - ``gw_link_folds``, one side
      - sg13_lv_pmos 80/4, 10 fingers
      - fold source, 120 uA from ``VDD`` into the collector
    * - ``XMC``
      - sg13_lv_pmos 8/0.13
      - common gate, carries the fold source's current less Q1's (20 uA at rest) into the load
-   * - ``XRD``
-     - rppd 1/40 (10.4 kohm)
+   * - ``gw_link_loads``, one side
+     - rppd 1/40 in four segments (10.7 kohm)
      - fold load from ``D`` to ``VSS``
    * - ``XQ2_0``, ``XQ2_1``
      - two npn13G2 of Nx = 1
@@ -75,8 +75,8 @@ The chosen link folds the collector current instead.
      - clamp from ``VDD`` into the collector
 
 Q2 holds the collector at its own base-emitter voltage, a regulated cascode. The collector rests at 0.83 V at
-ss_cold and 0.64 V at ss_hot, so the fold source keeps at least 0.3 V across it. The two ``D`` nodes differ by 10.4
-kohm times the difference of the two collector currents, 26 mV at rest and none at the threshold. Above 20 uA of
+ss_cold and 0.64 V at ss_hot, so the fold source keeps at least 0.3 V across it. The two ``D`` nodes differ by 10.7
+kohm times the difference of the two collector currents, 27 mV at rest and none at the threshold. Above 20 uA of
 input the fold current reaches zero, Q2's collector rises, and the inverter turns the clamp on, which then carries
 the rest of the input current. The forward VBC at 1.25 mA is 0.273 to 0.277 V at the four corners. The common gate
 needs most of the collector voltage as source-gate voltage, so Q2's own collector sits at about 0.1 V and Q2 works
@@ -89,7 +89,7 @@ Decision stage
 
 The decision stage compares the two ``D`` nodes with a PMOS pair of 4/0.5 fed by split tails of 8/2 at 40 uA each.
 The tails are joined by an rppd of 0.5/40 in parallel with a 12 by 12 cap_cmim, which lowers the stage's DC gain
-and keeps its high-frequency gain, so the slow ``D`` nodes (10.4 kohm against the pair's gates) see their pole
+and keeps its high-frequency gain, so the slow ``D`` nodes (10.7 kohm against the pair's gates) see their pole
 offset by a zero. Each output is loaded by an rppd of 1.5/60 beside the reference paper's diode load (M3, M6,
 sg13_lv_nmos 0.3/1) and cross-coupled pair (M4, M5, 0.15/1, Figure 5 of *A Current-Mode Photon Counting Circuit for
 Long-Range LiDAR Applications*). The resistors set the load, so the stage is not expected to latch or to show
@@ -100,10 +100,34 @@ does so may stay a listed miss.
 The templates are ``gumwood/templates/channel_link.spice.j2`` (subcircuits ``gw_conveyor_detector``,
 ``gw_conveyor_reference``, ``gw_link_bias``, ``gw_decision`` and ``gw_link``), rendered by
 ``gumwood.blocks.link.link_spice`` from the sizes in ``gumwood.blocks.link.CHOSEN``. Every bias is mirrored from
-``IBIAS`` in ``gw_link_bias``. The detector's Q1 is ``XCD.XQ1`` and its Q2 ``XCD.XQ2_0`` and ``XCD.XQ2_1``. The
-templates place the kit's devices directly. The matched parts (the two sinks, the two fold sources, the fold loads
-and the decision loads) are to become ``MosMirror`` and ``ResistorPair`` instances with the channel's layout, and
-none of the link study's decks uses the primitives' templates yet.
+``IBIAS`` in ``gw_link_bias``. The detector's Q1 is ``XCD.XQ1`` and its Q2 ``XCD.XQ2_0`` and ``XCD.XQ2_1``.
+
+The matched parts are the library's primitives, and the link study simulates them as they are.
+
+.. list-table:: Primitives of the link
+   :header-rows: 1
+
+   * - subcircuit
+     - primitive
+     - units
+   * - ``gw_link_sinks``
+     - ``MosMirror`` sg13_lv_nmos 1:1, ABBA with end dummies
+     - 80/8 in 10 fingers, two a side
+   * - ``gw_link_folds``
+     - ``MosMirror`` sg13_lv_pmos 1:1, ABBA with end dummies
+     - 40/4 in 5 fingers, two a side
+   * - ``gw_link_loads``
+     - ``ResistorPair`` 1:1
+     - four rppd segments of 1/10 a side
+   * - ``gw_decision_tails``
+     - ``MosMirror`` sg13_lv_pmos 1:1, ABBA with end dummies
+     - 4/2, two a side
+   * - ``gw_decision_loads``
+     - ``ResistorPair`` 1:1
+     - four rppd segments of 1.5/15 a side
+
+Q1, Q2, the common gate, the clamp, the decision pair, the degeneration and its cap, and M3 to M6 are kit devices.
+M4 and M5 are 0.15 um wide, too narrow for ``CrossPair``, whose fingers must hold a Via1.
 
 VREF
 ----
@@ -198,7 +222,7 @@ and the sink's gm/Id from an operating point.
      - 0.20 uA
      - 0.20 uA
      - 0.20 uA
-   * - decision pair, 4/0.5 over 10.4 kohm
+   * - decision pair, 4/0.5 over 10.4 kohm (heads left out)
      - 20 uA
      - 0.63 uA
      - 0.63 uA

@@ -281,21 +281,24 @@ FALLING = Vref(offset=0.25, nx=4, current=100e-6)
 FOLD = (
     (dict(degeneration={"w": 0.5, "l": 10}, peaking={"w": 8, "l": 8}, common_gate={"w": 4, "l": 0.13, "ng": 1},
           pair={"w": 4, "l": 1, "ng": 1}, resistor_load={"w": 1, "l": 40}),
-     "20 seeds: threshold met at every corner (-1.08 to +1.07 uA), every 5 uA pulse missed at ss_hot, 2 of 4 "
-     "alternating pulses missed at tt, ss_cold and ss_hot"),
+     "threshold met at every corner (+1.38 uA at ff_cold), every 5 uA pulse missed at ss_hot, 2 of 4 alternating "
+     "pulses missed at tt, ss_cold and ss_hot"),
     (dict(common_gate={"w": 4, "l": 0.13, "ng": 1}, pair={"w": 4, "l": 1, "ng": 1}, resistor_load={"w": 1, "l": 40}),
-     "8 seeds at tt and ss_hot: stronger peaking, every 5 uA pulse still missed at ss_hot"),
+     "stronger peaking: threshold met (+1.45 uA at ff_cold), every 5 uA pulse missed at ss_hot, 2 of 4 alternating "
+     "pulses missed at ss_cold and ss_hot"),
     (dict(pair={"w": 4, "l": 1, "ng": 1}, resistor_load={"w": 1, "l": 40}),
-     "8 seeds at tt, ss_cold and ss_hot: wider common gate, every 5 uA pulse still missed at ss_hot"),
+     "wider common gate: threshold met (+1.45 uA at ff_cold), every 5 uA pulse missed at ss_hot, 2 of 4 alternating "
+     "pulses missed at ss_cold and ss_hot"),
     (dict(pair={"w": 2, "l": 1, "ng": 1}, resistor_load={"w": 1, "l": 40}),
-     "8 seeds at tt, ss_cold and ss_hot: half the pair's gate capacitance, 5 uA pulses counted at ss_hot (574 ps), "
-     "2 of 4 alternating pulses missed there"),
+     "half the pair's gate capacitance: every 5 uA pulse counted (567 ps at ss_hot), 2 of 4 alternating pulses "
+     "missed at ss_hot, threshold error +1.64 uA at ff_cold"),
     (dict(resistor_load={"w": 1, "l": 40}),
-     "shorter pair: every pulse of both trains counted, threshold error +1.50 uA at ff_cold, just past the row"),
-    ({}, "chosen: larger resistor loads, threshold met at every corner"),
+     "shorter pair with smaller decision loads: ngspice stopped on a singular matrix at seed 30 of ss_cold, so this "
+     "sizing has no figures"),
+    ({}, "chosen: every pulse of both trains counted, threshold error +1.65 uA at ff_cold"),
     (dict(tail={"w": 16, "l": 4, "ng": 2}, tail_bias={"w": 4, "l": 4}, resistor_load={"w": 2, "l": 80}),
-     "larger tails and loads: threshold met (+1.42 uA at ff_cold), 5 uA delay 554 ps and 1 alternating pulse "
-     "missed at ss_hot"),
+     "larger tails and loads: threshold error +1.61 uA at ff_cold, 1 of 4 alternating pulses missed and 521 ps of "
+     "5 uA delay at ss_hot"),
 )
 
 ROUTES = {
