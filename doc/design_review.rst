@@ -30,10 +30,11 @@ Findings of the plan review
        together. A 290 ohm load turns 2.5 uA into 0.56 mV.
      - high
      - The channel study closes the link on paper with the kit's figures before layout.
-     - ``make link-study`` at ``e82dac6`` (``doc/reports/link_study.rst``, ``doc/gw_channel.rst``) on the folded
-       link: 40-seed threshold error at mean -/+ 3 sigma between -1.36 and +1.44 uA at the four corners, the 5 uA
-       train at ss_hot counted (4 of 4, 497 ps to the decision output), forward VBC at 1.25 mA 0.274 V at ss_cold.
-       The resistive, clamped and regulated routes each fail a binding figure, as tabulated there.
+     - ``make link-study`` at ``1f24b61`` (``doc/reports/link_study.rst``, ``doc/gw_channel.rst``) on the folded
+       link: 40-seed threshold error at mean -/+ 3 sigma between -1.36 and +1.65 uA at the four corners, past the
+       row at ff_cold only, the 5 uA train at ss_hot counted (4 of 4, 484 ps to the decision output), forward VBC at
+       1.25 mA 0.274 V at ss_cold. Sizings that meet the threshold at ff_cold miss every 5 uA pulse at ss_hot. The
+       resistive, clamped and regulated routes each fail a binding figure, as tabulated there.
    * - R3
      - The kit draws the npn13G2 area factor once per instance with 10 % sigma, whatever Nx is, so a bias set by
        an area ratio carries about 14 uA sigma per conveyor.
@@ -41,8 +42,8 @@ Findings of the plan review
      - No compared current is set by an npn13G2 area ratio. An npn13G2 whose area matters is built from separate
        instances. ``NpnArray`` places every unit as an instance of its own (Nx = 1).
      - Partly built: every unit of ``gw_npn_1x8`` is an npn13G2 instance of its own, in the netlist and in the
-       layout that LVS matches. ``make link-study`` at ``e82dac6``: the bare conveyor pair of the folded link,
-       collectors held and inputs open, gives a balance current of 0.22 uA sigma at tt and 0.25 uA at ss_cold over
+       layout that LVS matches. ``make link-study`` at ``1f24b61``: the bare conveyor pair of the folded link,
+       collectors held and inputs open, gives a balance current of 0.22 uA sigma at tt and 0.24 uA at ss_cold over
        40 seeds. Its compared currents are set by MOS sinks, and Q2 is two separate instances. The
        ``iref_mismatch`` row comes with the reference.
    * - R4
@@ -51,7 +52,7 @@ Findings of the plan review
      - high
      - Both fault entries stay. An entry that does not catch is listed with its clean and patched figures.
      - Not built yet: ``signoff run signoff/channel.toml --only faults`` on the first conveyor. On the nominal
-       schematic link (``studies/q2_area.py`` at ``e82dac6``) halving the detector's Q2 moves the threshold by
+       schematic link (``studies/q2_area.py`` at ``1f24b61``) halving the detector's Q2 moves the threshold by
        -0.13 to -0.60 uA and leaves the nonlinearity at 0.010 to 0.038 %.
    * - R5
      - The threshold row ran at the typical corner only, while the 5 uA pulse reaches the collector at 3.94 uA
@@ -59,8 +60,8 @@ Findings of the plan review
      - high
      - The threshold row runs its 40 seeds at all four corners, and the count margin is budgeted against the
        attenuated peak.
-     - ``make link-study`` at ``e82dac6``: the 5 uA train at ss_hot with ``IREF`` at the Monte Carlo's mean +
-       3 sigma (3.60 uA) misses 4 of 4 pulses. Open: a channel at the upper tail of the threshold spread does not
+     - ``make link-study`` at ``1f24b61``: the 5 uA train at ss_hot with ``IREF`` at the Monte Carlo's mean +
+       3 sigma (3.81 uA) misses 4 of 4 pulses. Open: a channel at the upper tail of the threshold spread does not
        count 5 uA pulses at 125 C, although the threshold row is met. Listed under ``count_5u`` in
        ``signoff/pending``.
    * - R6
@@ -89,8 +90,8 @@ Findings of the plan review
      - At ss_cold no flat ``VREF`` keeps the emitter sink saturated at full input and VBC under 0.3 V.
      - medium
      - The channel study writes a criterion for the sink and may choose a ``VREF`` that falls with temperature.
-     - ``make link-study`` at ``e82dac6``, ss_cold: the emitter sink carries 96.8 uA at rest (emitter 0.271 V) and
-       94.7 uA at 1.25 mA (0.204 V), with 101 fF and 103 fF of drain capacitance, and VBC at 1.25 mA is 0.274 V.
+     - ``make link-study`` at ``1f24b61``, ss_cold: the emitter sink carries 96.8 uA at rest (emitter 0.271 V) and
+       94.7 uA at 1.25 mA (0.204 V), with 102 fF and 103 fF of drain capacitance, and VBC at 1.25 mA is 0.274 V.
        ``VREF`` is Vbe + 0.27 V and falls with temperature, and ``studies/vref_window.py`` bounds the offset to
        0.245 to 0.293 V.
    * - R11

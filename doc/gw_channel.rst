@@ -7,7 +7,7 @@ decision stage, two buffers and an inverter chain make one ``OUT`` pulse per cou
 channel's design as chosen by the link study. The buffers, the inverter chain and the channel's benches come with
 the channel schematic, and the measured rows with its ``signoff run``.
 
-Every figure below names the run that made it. ``make link-study`` at commit ``e82dac6`` wrote
+Every figure below names the run that made it. ``make link-study`` at commit ``1f24b61`` wrote
 ``doc/reports/link_study.rst`` (40 fixed seeds at each corner) and printed the Q2 and ``VREF`` window tables, and
 ``make sizing`` and ``tests/test_sizing.py`` at the same commit gave the hand calculation and the simulated input
 resistance. The study uses ideal sources for ``VREF``, ``IREF`` and the 10 uA of ``IBIAS``, because the reference
@@ -29,15 +29,15 @@ where the sizing code takes the sink's own drain capacitance into account. The 3
 
 The sink must be saturated at rest at every corner, because the threshold is set there and a sink in triode turns
 the emitter voltage difference of the two Q1 into current. At full input it may leave saturation as long as the
-transfer row holds. At ss_cold it carries 96.8 uA at rest and 94.7 uA at 1.25 mA with 101 fF and 103 fF on its
+transfer row holds. At ss_cold it carries 96.8 uA at rest and 94.7 uA at 1.25 mA with 102 fF and 103 fF on its
 drain. At ss_hot it is 26 mV above saturation at rest and 80 mV below it at 1.25 mA, where it carries 87.7 uA and
-675 fF. The lost 10.5 uA is 0.8 % of the input span. The sizing code's sink alone at 0.27 V shows 230 fF at ss_hot
-against 107 fF at the link study's operating point, because its drain capacitance rises steeply near the edge of
+408 fF. The lost 10.5 uA is 0.8 % of the input span. The sizing code's sink alone at 0.27 V shows 230 fF at ss_hot
+against 104 fF at the link study's operating point, because its drain capacitance rises steeply near the edge of
 saturation, so the 182 ps pole above is the slower estimate.
 
 No compared current is set by an npn13G2 area. The two conveyors' currents are set by their matched sinks, and Q1's
 area only moves its emitter voltage. A bare pair (collectors held, inputs open) gives a balance current of 0.22 uA
-sigma at tt and 0.25 uA at ss_cold over 40 seeds.
+sigma at tt and 0.24 uA at ss_cold over 40 seeds.
 
 Link
 ----
@@ -234,22 +234,24 @@ and the sink's gm/Id from an operating point.
      - 1.04 uA
      - 0.91 uA
      - 1.05 uA
-   * - Monte Carlo, 40 seeds, larger side about the mean
+   * - Monte Carlo, 40 seeds, 3 sigma about the mean
      -
-     - 1.12 uA
-     - 1.07 uA
-     - 1.05 uA
-     - 1.40 uA
-   * - Monte Carlo, error at mean plus 3 sigma
+     - 1.24 uA
+     - 1.23 uA
+     - 1.15 uA
+     - 1.51 uA
+   * - Monte Carlo, error at mean minus and plus 3 sigma
      -
-     - +1.17 uA
-     - +1.14 uA
-     - +1.10 uA
-     - +1.44 uA
+     - -1.09, +1.38 uA
+     - -1.09, +1.37 uA
+     - -0.99, +1.30 uA
+     - -1.36, +1.65 uA
 
-The threshold row (1.5 uA) is met at every corner, and the plan's 1.0 uA budget is not. The sizing code leaves out
-the decision stage's tails and loads, which the Monte Carlo includes, and the means sit 0.04 to 0.08 uA above 2.5
-uA.
+The threshold row (1.5 uA) is met at tt, ss_cold and ss_hot and missed at ff_cold by 0.15 uA, and the plan's
+1.0 uA budget is met nowhere. The sizing code leaves out the decision stage's tails and loads, which the Monte
+Carlo includes, and the Monte Carlo's means sit 0.13 to 0.15 uA above 2.5 uA, which the sizing code can't show.
+With 40 samples the 3 sigma figure itself has a spread of about 11 %, so the ff_cold figure lies at the limit
+rather than clearly past it.
 
 Count margin
 ------------
@@ -257,16 +259,16 @@ Count margin
 At ss_hot a 5 uA pulse reaches Q1's collector at 3.46 uA after the 182 ps input pole (sizing code). Less the 2.5 uA
 reference and the 0.91 uA of the sizing code's budget, 0.05 uA is left for the decision stage's overdrive. On the
 schematic the 5 uA train is counted at every corner with no miss, extra or quiet count, and so is the alternating
-125 uA and 5 uA train. The largest delay from the peak to the decision output is 497 ps in the 5 uA train and 544
+125 uA and 5 uA train. The largest delay from the peak to the decision output is 484 ps in the 5 uA train and 532
 ps in the alternating train, both at ss_hot. The study counts ``OP`` rising through ``OM`` however little it rises,
 and the buffers of the channel schematic will need some millivolts of it, so these counts are an upper bound on
 what the channel will count.
 
-The review's case R5 raises ``IREF`` at ss_hot to the Monte Carlo's mean plus 3 sigma, 3.60 uA. Every 5 uA pulse is
-then missed. A channel at the upper tail of the threshold spread therefore does not count 5 uA pulses at 125 C,
-although the threshold row is met. This is a limit of the 0.3 pF input at 100 uA and stays open for the channel
-schematic, together with the delay: the decision output alone takes 497 ps of the 600 ps row at ss_hot, which
-leaves about 100 ps for the buffers and the inverter chain.
+The review's case R5 raises ``IREF`` at ss_hot to the Monte Carlo's mean plus 3 sigma, 3.81 uA. Every 5 uA pulse
+is then missed. A channel at the upper tail of the threshold spread therefore does not count 5 uA pulses at 125 C,
+although the threshold row is met there. This is a limit of the 0.3 pF input at 100 uA and stays open for the
+channel schematic, together with the delay. The decision output alone takes 484 ps of the 600 ps row at ss_hot,
+which leaves about 115 ps for the buffers and the inverter chain.
 
 Q2
 --
@@ -301,7 +303,7 @@ fold current against the reference's, and the threshold moves down. The transfer
      - 0.259 V
    * - ss_hot
      - 2.500 uA
-     - 2.256 uA
+     - 2.257 uA
      - 0.010 %
      - 0.010 %
      - 0.277 V
@@ -348,6 +350,11 @@ The link study ran four routes at the four corners with 40 seeds each. The three
 The falling ``VREF`` is kept in the chosen link. Its own route, the resistive deck with ``VREF`` at Vbe + 0.25 V,
 meets the headroom rows but not the threshold, as above.
 
-The fold route's sizings are listed with their results in ``doc/reports/link_study.rst``. The first ones missed
-every 5 uA pulse at ss_hot, because the decision pair's gates slowed the ``D`` nodes. A 4/0.5 pair with the same
-gate area as 2/1 but a shorter channel counts them, and larger resistor loads brought ff_cold inside the row.
+The fold route's sizings, each run with the primitives in place and 40 seeds, are listed with their results in
+``doc/reports/link_study.rst``. They show where the link binds. Sizings 1 to 3, with a 4/1 decision pair, meet the
+threshold row at every corner (+1.38 to +1.45 uA at ff_cold) and miss every 5 uA pulse at ss_hot. Sizings 4, 6 and
+7, whose pairs put less gate capacitance on the ``D`` nodes, count the 5 uA pulses at ss_hot and miss the threshold
+row at ff_cold by 0.11 to 0.15 uA. Sizing 5 stopped on a singular matrix in one Monte Carlo sample and has no
+figures. The pair sets both sides: a larger pair lowers its offset and slows the ``D`` nodes. The chosen sizing 6
+meets every count row of the study, so the threshold row stays unmet at ff_cold, listed in ``signoff/pending`` with
+its figure of +1.65 uA.

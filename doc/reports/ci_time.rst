@@ -30,7 +30,7 @@ beyond pytest and ``signoff run``.
      -
 
 The channel's link study is not part of CI. ``make link-study`` runs its five route decks, 40 seeds at each of
-the four corners, then the Q2 and ``VREF`` window tables. In the working tree at ``e82dac6``, with two ngspice
-runs at a time, it took about 6.5 min, 323 s of it the routes, while the CI run above shared the machine.
+the four corners, then the Q2 and ``VREF`` window tables. In the working tree at ``1f24b61``, with two ngspice
+runs at a time, it took about 7 min, 345 s of it the routes.
 
 The budget is 60 minutes on two cores. The primitives and the channel's unit tests take under two minutes of it.
