@@ -323,12 +323,14 @@ def chosen_design():
     """The folded link of doc/gw_channel.rst, from gumwood.blocks.link."""
     from .blocks.link import CHOSEN
 
-    fold_current = 1e6 * 100e-6 * CHOSEN["fold_over_sink"]
-    rest = fold_current - 100
+    bias = 100e-6
+    fold_current = 1e6 * bias * CHOSEN["fold_over_sink"]
+    rest = fold_current - 1e6 * bias
     load = CHOSEN["load"]
+    # rppd sheet resistance, heads left out
     transimpedance = 260 * load["l"] / load["w"]
     return Design(
-        bias=100e-6, q1_nx=CHOSEN["q1_nx"], sink_w=CHOSEN["sink"]["w"], sink_l=CHOSEN["sink"]["l"],
+        bias=bias, q1_nx=CHOSEN["q1_nx"], sink_w=CHOSEN["sink"]["w"], sink_l=CHOSEN["sink"]["l"],
         sink_fingers=CHOSEN["sink"]["ng"], mirror_ratio=CHOSEN["ratio"], mirror_current=10e-6, vref_offset=0.27,
         q2_instances=CHOSEN["q2_instances"], boost_current=40e-6,
         contributors=(

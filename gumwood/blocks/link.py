@@ -1,10 +1,6 @@
-from jinja2 import Environment, PackageLoader, StrictUndefined
-
+from ..primitives.base import TEMPLATES
 from ..primitives.mos import MosMirror
 from ..primitives.resistor_pair import ResistorPair
-
-TEMPLATES = Environment(loader=PackageLoader("gumwood", "templates"), undefined=StrictUndefined,
-                        keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 # the chosen link of doc/gw_channel.rst, sizes in um
 CHOSEN = {
