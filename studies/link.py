@@ -360,12 +360,9 @@ def sink_nodes(route, text):
 
 
 def instance(text, name):
-    """(nodes, model, parameter text) of a top-level instance line of a rendered deck."""
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == name.lower():
-            return fields[1:5], fields[5], " ".join(fields[6:])
-    raise StudyError(f"the deck has no instance {name}")
+    """(nodes, model, parameter text) of a top-level device line of a rendered deck."""
+    fields = instance_fields(text, name)
+    return fields[:4], fields[4], " ".join(fields[5:])
 
 
 def header(corner, title, mismatch=False, seed=None):
