@@ -3,9 +3,9 @@ VENV := .venv/installed
 BUILD := build
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layouts benches check test signoff pending npn-study ring-study sizing link-study clean
+.PHONY: all layouts schematics benches check test signoff pending npn-study ring-study sizing link-study clean
 
-all: layouts benches
+all: layouts schematics benches
 
 # the package and its test extras, again whenever pyproject.toml changes
 $(VENV): pyproject.toml
@@ -15,6 +15,9 @@ $(VENV): pyproject.toml
 
 layouts: $(VENV)
 	$(PYTHON) -m gumwood.cli --build $(BUILD) build
+
+schematics: $(VENV)
+	$(PYTHON) -m gumwood.cli --build $(BUILD) schematics
 
 benches: $(VENV)
 	$(PYTHON) -m gumwood.cli --build $(BUILD) benches

@@ -4,7 +4,8 @@ from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from . import devices, geometry
+from . import devices, geometry, stimulus
+from .blocks import channel
 from .kit import Kit
 from . import library
 
@@ -38,14 +39,27 @@ def check(args):
     return 1 if failed else 0
 
 
-def benches(args):
-    environment = Environment(loader=FileSystemLoader(args.source), undefined=StrictUndefined,
+def schematics(args):
+    print(f"wrote {channel.write(Path(args.build) / 'spice')}")
+    return 0
+
+
+def render_bench(name, source="benches", **context):
+    """The deck of benches/NAME.sp.j2; the train benches find their trains in the context."""
+    environment = Environment(loader=FileSystemLoader(source), undefined=StrictUndefined,
                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    return environment.get_template(f"{name}.sp.j2").render(trains=stimulus.TRAINS, **context)
+
+
+def benches(args):
     target = Path(args.build) / "benches"
     target.mkdir(parents=True, exist_ok=True)
+    for train in stimulus.TRAINS.values():
+        print(f"wrote {train.write(target)}")
     for template in sorted(Path(args.source).glob("*.sp.j2")):
-        path = target / template.name.removesuffix(".j2")
-        path.write_text(environment.get_template(template.name).render())
+        name = template.name.removesuffix(".sp.j2")
+        path = target / f"{name}.sp"
+        path.write_text(render_bench(name, args.source))
         print(f"rendered {path}")
     return 0
 
@@ -66,6 +80,8 @@ def main(argv=None):
         command = commands.add_parser(name)
         command.add_argument("cells", nargs="*")
         command.set_defaults(function=function)
+    command = commands.add_parser("schematics")
+    command.set_defaults(function=schematics)
     command = commands.add_parser("benches")
     command.add_argument("--source", default="benches")
     command.set_defaults(function=benches)

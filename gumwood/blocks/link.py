@@ -54,11 +54,15 @@ def primitive_spice(sizes=CHOSEN):
     return "\n".join(primitive.spice() for primitive in primitives(sizes))
 
 
-def link_spice(sizes=CHOSEN):
-    """The primitives' subcircuits, then gw_link_bias, the two conveyors, gw_decision and gw_link."""
-    # each bias diode is a 1:ratio copy of its device with fingers of the same width
+def check_fingers(sizes=CHOSEN):
+    """Each bias diode is a 1:ratio copy of its device with fingers of the same width."""
     for device in ("sink", "fold"):
         if sizes[device]["ng"] % sizes["ratio"]:
             raise ValueError(f"{device} has {sizes[device]['ng']} fingers, not a multiple of {sizes['ratio']}")
+
+
+def link_spice(sizes=CHOSEN):
+    """The primitives' subcircuits, then gw_link_bias, the two conveyors, gw_decision and gw_link."""
+    check_fingers(sizes)
     return TEMPLATES.get_template("channel_link.spice.j2").render(study=False, primitives=primitive_spice(sizes),
                                                                   **sizes)

@@ -66,10 +66,8 @@ XM4 OP OM VSS VSS sg13_lv_nmos w={{ cross.w }}u l={{ cross.l }}u ng=1
 XM5 OM OP VSS VSS sg13_lv_nmos w={{ cross.w }}u l={{ cross.l }}u ng=1
 .ends gw_decision
 {% endmacro %}
-{% if not study %}
-{{ subcircuits() }}
-
-.subckt gw_link IN IREF VREF IBIAS OP OM DD DR VDD VSS
+{# the link's instances, named as gw_channel's nets and probes need them #}
+{% macro link() %}
 XBIAS IBIAS VDD VSS VBN VBP VBL VBT gw_link_bias
 XSINKS IN IREF VBN VSS VSS gw_link_sinks
 XFOLDS CD CR VBP VDD VDD gw_link_folds
@@ -77,5 +75,11 @@ XLOADS DD VSS DR VSS VSS gw_link_loads
 XCD IN VREF CD DD VDD VSS VBL gw_conveyor_detector
 XCR IREF VREF CR DR VDD VSS VBL gw_conveyor_reference
 XDEC DD DR OP OM VDD VSS VBT gw_decision
+{% endmacro %}
+{% if not study %}
+{{ subcircuits() }}
+
+.subckt gw_link IN IREF VREF IBIAS OP OM DD DR VDD VSS
+{{ link() }}
 .ends gw_link
 {% endif %}

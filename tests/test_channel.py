@@ -1,0 +1,114 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+from gumwood import sizing, stimulus
+from gumwood.blocks import channel, link
+from gumwood.cli import render_bench
+from gumwood.kit import Kit
+
+DEVICES = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+BENCHES = ("pulse5u", "alt125", "alt1m25", "threshold", "transfer", "rin")
+
+
+def subcircuits(text):
+    return dict(re.findall(r"^\.subckt (\w+) [^\n]*\n(.*?)^\.ends", text, re.M | re.S))
+
+
+def instances(body):
+    return [line.split() for line in body.splitlines() if line.strip() and not line.startswith("*")]
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    return channel.channel_spice()
+
+
+def test_the_channel_has_the_plan_ports(netlist):
+    header = re.search(r"^\.subckt gw_channel (.*)$", netlist, re.M)[1]
+    assert header.split() == ["VDD", "VSS", "IN", "IREF", "VREF", "IBIAS", "OUT"]
+
+
+def test_every_instance_is_a_kit_device_or_an_own_subcircuit(netlist):
+    cells = subcircuits(netlist)
+    for name, body in cells.items():
+        for fields in instances(body):
+            assert fields[0].startswith("X"), f"{name}: {fields[0]} is an ideal element"
+            model = [field for field in fields[1:] if "=" not in field][-1]
+            assert model in DEVICES | set(cells), f"{name}: {fields[0]} is a {model}"
+            assert not any(field.lower().startswith("m=") for field in fields), f"{name}: {fields[0]} carries m="
+
+
+def test_probed_nets_are_nets_of_the_top_cell(netlist):
+    body = subcircuits(netlist)["gw_channel"]
+    nets = {node for fields in instances(body) for node in fields[1:] if "=" not in node}
+    assert {"CD", "CR", "DD", "DR", "OP", "OM", "OUT"} <= nets
+    names = [fields[0] for fields in instances(body)]
+    assert "XCD" in names and "XDECAP" in names
+
+
+def test_the_decoupling_is_two_picofarads():
+    # the kit's typical cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of perimeter
+    side, width = channel.DECOUPLING["side"], channel.DECOUPLING["width"]
+    unit = 1.5 * width ** 2 + 0.04 * 4 * width
+    assert side ** 2 * unit == pytest.approx(2000, rel=0.05)
+
+
+def test_the_q2_fault_halves_only_the_detector(tmp_path):
+    root = tmp_path / "copy"
+    shutil.copytree("gumwood/templates", root / "gumwood" / "templates")
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(Path("tests/faults/q2_area_halved.patch").resolve())], cwd=root,
+                   check=True, capture_output=True)
+    environment = Environment(loader=FileSystemLoader(root / "gumwood" / "templates"), undefined=StrictUndefined,
+                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    text = environment.get_template("channel_link.spice.j2").render(study=False, primitives="", **link.CHOSEN)
+    cells = subcircuits(text)
+    count = {name: sum(fields[0].startswith("XQ2") for fields in instances(cells[name]))
+             for name in ("gw_conveyor_detector", "gw_conveyor_reference")}
+    assert count == {"gw_conveyor_detector": 1, "gw_conveyor_reference": 2}
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_each_bench_holds_the_channel_on_the_corner_supply(name):
+    deck = render_bench(name)
+    assert deck.startswith(f"* {name}: ")
+    assert re.search(r"^Vdd vdd 0 \{vdd\}$", deck, re.M)
+    assert re.search(r"^XDUT vdd 0 in iref vref ibias out gw_channel$", deck, re.M)
+    assert re.search(r"^Cin in 0 0\.3p$", deck, re.M)
+
+
+@pytest.mark.parametrize("name", ("pulse5u", "alt125", "alt1m25"))
+def test_each_train_bench_has_a_step_cap_and_runs_its_train(name):
+    deck = render_bench(name)
+    step, stop, start, cap = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", deck, re.M).groups()
+    assert cap == "2p"
+    assert float(stop) == pytest.approx(stimulus.TRAINS[name].stop())
+    peaks = [pulse.peak for pulse in stimulus.TRAINS[name].pulses()]
+    assert len(peaks) == 16 and peaks[0] == pytest.approx(21e-9)
+
+
+def test_power_is_averaged_over_the_sixteen_periods():
+    deck = render_bench("alt125")
+    window = re.search(r"^meas tran power_w avg supply_w from=(\S+) to=(\S+)$", deck, re.M).groups()
+    assert [float(value) for value in window] == pytest.approx([20e-9, 52e-9])
+
+
+def corner_deck(bench, corner="tt"):
+    """A bench as signoff runs it at a corner, on the channel's schematic."""
+    settings = sizing.corner_settings(corner)
+    models = Kit().models
+    title, body = bench.split("\n", 1)
+    return (f"{title}\n.lib {models}/cornerMOSlv.lib mos_{settings['process']}\n"
+            f".lib {models}/cornerHBT.lib hbt_{settings['hbt']}\n.lib {models}/cornerRES.lib res_{settings.get('res', 'typ')}\n"
+            f".lib {models}/cornerCAP.lib cap_{settings.get('cap', 'typ')}\n.temp {settings['temp']}\n"
+            f".param vdd={settings['vdd']}\n.option rshunt=1e12 gmin=1e-14\n{channel.channel_spice()}\n{body}\n.end\n")
+
+
+def test_the_threshold_bench_still_gives_a_value_with_the_reference_at_11_ua():
+    deck = corner_deck(render_bench("threshold", reference=11e-6))
+    error = sizing.simulate(deck, ["error_ua"])["error_ua"]
+    assert -1.5 < error < 1.0
