@@ -111,6 +111,18 @@ def figures(pulses, times, values, vdd, width=MINIMUM_WIDTH):
     return found
 
 
+def listing(pulses, counts):
+    """A line for each pulse with its count against its peak, and one for each count that no pulse took."""
+    counted = match(pulses, counts)
+    lines = []
+    for index, ((pulse, _), count) in enumerate(zip(pulses, counted.owned), 1):
+        where = "no count" if count is None else f"count {count * 1e9:.3f} ns, {(count - pulse.peak) * 1e12:+.0f} ps"
+        lines.append(f"pulse {index} of {len(pulses)}, {pulse.amplitude * 1e6:g} uA: peak {pulse.peak * 1e9:.3f} ns, {where}")
+    taken = {count for count in counted.owned if count is not None}
+    lines += [f"count {count * 1e9:.3f} ns taken by no pulse" for count in counts if count not in taken]
+    return lines
+
+
 # files
 
 def _number(word):
@@ -179,6 +191,8 @@ def main(argv=None):
         print(f"counting: {error}", file=sys.stderr)
         return 2
 
+    for line in listing(pulses, rising(times, values, MIDDLE * vdd)):
+        print(line)
     for name, value in figures(pulses, times, values, vdd).items():
         print(f"{name} = {value:.1f}" if name == "delay_ps" else f"{name} = {value}")
     return 0

@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -46,7 +47,7 @@ def test_every_instance_is_a_kit_device_or_an_own_subcircuit(netlist):
 def test_probed_nets_are_nets_of_the_top_cell(netlist):
     body = subcircuits(netlist)["gw_channel"]
     nets = {node for fields in instances(body) for node in fields[1:] if "=" not in node}
-    assert {"CD", "CR", "DD", "DR", "OP", "OM", "OUT"} <= nets
+    assert {"CD", "CR", "DD", "DR", "OP", "OM", "B1P", "B1M", "B2P", "B2M", "B3", "OUT"} <= nets
     names = [fields[0] for fields in instances(body)]
     assert "XCD" in names and "XDECAP" in names
 
@@ -112,3 +113,16 @@ def test_the_threshold_bench_still_gives_a_value_with_the_reference_at_11_ua():
     deck = corner_deck(render_bench("threshold", reference=11e-6))
     error = sizing.simulate(deck, ["error_ua"])["error_ua"]
     assert -1.5 < error < 1.0
+
+
+def test_the_diode_load_fault_shrinks_m3_and_m6_only(tmp_path):
+    root = tmp_path / "copy"
+    shutil.copytree("gumwood", root / "gumwood", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(Path("tests/faults/diode_loads_shrunk.patch").resolve())],
+                   cwd=root, check=True, capture_output=True)
+    done = subprocess.run([sys.executable, "-c", "from gumwood.blocks import channel; print(channel.channel_spice())"],
+                          cwd=root, check=True, capture_output=True, text=True)
+    widths = {fields[0]: fields[6] for fields in instances(subcircuits(done.stdout)["gw_decision"])
+              if fields[0] in ("XM3", "XM4", "XM5", "XM6")}
+    assert widths == {"XM3": "w=0.15u", "XM6": "w=0.15u", "XM4": "w=0.15u", "XM5": "w=0.15u"}
+    assert "w=0.3u" in subcircuits(channel.channel_spice())["gw_decision"]

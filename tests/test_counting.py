@@ -26,9 +26,10 @@ def write_waveform(path, times, values):
 
 
 def run(capsys, *argv):
+    """Exit code, the figure lines (the pulse listing left out) and standard error."""
     code = counting.main([str(word) for word in argv])
     captured = capsys.readouterr()
-    return code, captured.out.splitlines(), captured.err
+    return code, [line for line in captured.out.splitlines() if " = " in line], captured.err
 
 
 def peaks(pulses):
@@ -195,3 +196,10 @@ def test_a_missing_supply_fails(tmp_path, capsys, monkeypatch):
     code, lines, error = run(capsys, stimulus.pulse5u.write(tmp_path), path)
     assert (code, lines) == (2, [])
     assert "SIGNOFF_VDD" in error
+
+
+def test_the_listing_gives_each_count_against_its_peak():
+    pulses = stimulus.Train("two", (125e-6, 5e-6)).listed()
+    lines = counting.listing(pulses, [pulses[0][0].peak - 100e-12, pulses[0][0].peak + 300e-12])
+    assert lines == ["pulse 1 of 2, 125 uA: peak 21.000 ns, count 20.900 ns, -100 ps",
+                     "pulse 2 of 2, 5 uA: peak 23.000 ns, no count", "count 21.300 ns taken by no pulse"]

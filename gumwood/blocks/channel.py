@@ -1,36 +1,48 @@
 from ..primitives.base import TEMPLATES
 from ..primitives.cap_array import CapArray
+from ..primitives.resistor_pair import ResistorPair
 from . import link
 
 PORTS = ("VDD", "VSS", "IN", "IREF", "VREF", "IBIAS", "OUT")
 
-# comparator after the link, sizes in um
+# the link study's decision stage resized, so that a 5 uA pulse takes OP 15 to 40 mV above OM, the swing the
+# buffers need; sizes in um
+SIZES = link.CHOSEN | {
+    "tail": {"w": 24, "l": 2, "ng": 6},
+    "pair": {"w": 8, "l": 0.13, "ng": 2},
+    "degeneration": {"w": 0.5, "l": 30},
+    "peaking": {"w": 7, "l": 7},
+    "resistor_load": {"w": 1.5, "l": 21.6},
+}
+
+# buffers, output stage and inverter chain; each tail is a number of 4/2 fingers of VBT's 10 uA diode
 COMPARATOR = {
-    "first": {"tail": {"w": 20, "l": 0.13}, "pair": {"w": 4, "l": 0.13}, "load": {"w": 2, "l": 0.25},
-              "sink": {"w": 10, "l": 0.13}},
-    "second": {"tail": {"w": 20, "l": 0.13}, "pair": {"w": 4, "l": 0.13}, "load": {"w": 4, "l": 0.13},
-               "sink": {"w": 10, "l": 0.13}},
-    "inverters": [{"n": 1, "p": 2}, {"n": 2, "p": 4}],
+    "buffer": {"tail": 8, "pair": {"w": 8, "l": 0.13, "ng": 2}, "load": {"w": 1, "l": 12}},
+    "output": {"tail": 10, "pair": {"w": 8, "l": 0.13, "ng": 2}, "mirror": {"w": 2.5, "l": 0.26}},
+    "inverters": [{"n": 2, "p": 2}, {"n": 2, "p": 4}],
 }
 
 # 2 pF of cap_cmim from VREF to VSS
 DECOUPLING = {"side": 4, "width": 9.2, "length": 9.2}
 
 
-def primitives(sizes=link.CHOSEN, kit=None):
+def primitives(sizes=SIZES, comparator=COMPARATOR, kit=None):
+    load = comparator["buffer"]["load"]
+    loads = ResistorPair("gw_buffer_loads", ratio=(1, 1), segments=link.SEGMENTS, width=load["w"],
+                         length=load["l"] / link.SEGMENTS, kit=kit)
     decoupling = CapArray("gw_channel_decap", ratio=(1, 1), kit=kit, **DECOUPLING)
-    return link.primitives(sizes, kit) + [decoupling]
+    return link.primitives(sizes, kit) + [loads, decoupling]
 
 
-def channel_spice(sizes=link.CHOSEN, comparator=COMPARATOR):
+def channel_spice(sizes=SIZES, comparator=COMPARATOR):
     """Every subcircuit of gw_channel, then gw_channel itself."""
     link.check_fingers(sizes)
-    primitive_spice = "\n".join(primitive.spice() for primitive in primitives(sizes))
+    primitive_spice = "\n".join(primitive.spice() for primitive in primitives(sizes, comparator))
     return TEMPLATES.get_template("channel.spice.j2").render(study=False, primitives=primitive_spice, ports=PORTS,
                                                             comparator=comparator, **sizes)
 
 
-def write(folder, sizes=link.CHOSEN):
+def write(folder, sizes=SIZES):
     path = folder / "gw_channel.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(channel_spice(sizes))

@@ -1,44 +1,41 @@
 {#
-  gw_channel: the link of channel_link.spice.j2, two self-biased differential buffers, the inverter chain to OUT and
-  the VREF decoupling; every bias comes from IBIAS
+  gw_channel: the link of channel_link.spice.j2, two differential buffers, an output stage, the inverter chain to
+  OUT and the VREF decoupling; every bias comes from IBIAS
 #}
 {% import "channel_link.spice.j2" as link with context %}
 {{ link.subcircuits() }}
 
-* self-biased differential buffer with a PMOS pair, for inputs near the decision stage's 0.3 V; OUT rises with INP
-.subckt gw_buffer_p INP INM OUT VDD VSS
-{% set size = comparator.first %}
-XMT P X VDD VDD sg13_lv_pmos w={{ size.tail.w }}u l={{ size.tail.l }}u ng=2
-XM1 X INP P VDD sg13_lv_pmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng=1
-XM2 OUT INM P VDD sg13_lv_pmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng=1
-XM3 X X N VSS sg13_lv_nmos w={{ size.load.w }}u l={{ size.load.l }}u ng=1
-XM4 OUT X N VSS sg13_lv_nmos w={{ size.load.w }}u l={{ size.load.l }}u ng=1
-XMS N X VSS VSS sg13_lv_nmos w={{ size.sink.w }}u l={{ size.sink.l }}u ng=1
-.ends gw_buffer_p
+* buffer: PMOS pair into an rppd pair; OUTP rises with INP
+.subckt gw_buffer INP INM OUTP OUTM VDD VSS VBT
+{% set size = comparator.buffer %}
+XMT P VBT VDD VDD sg13_lv_pmos w={{ 4 * size.tail }}u l=2u ng={{ size.tail }}
+XM1 OUTP INM P VDD sg13_lv_pmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng={{ size.pair.ng }}
+XM2 OUTM INP P VDD sg13_lv_pmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng={{ size.pair.ng }}
+XLOADS OUTP VSS OUTM VSS VSS gw_buffer_loads
+.ends gw_buffer
 
-* self-biased differential buffer with an NMOS pair; OUT rises with INP
-.subckt gw_buffer_n INP INM OUT VDD VSS
-{% set size = comparator.second %}
-XMT P X VDD VDD sg13_lv_pmos w={{ size.tail.w }}u l={{ size.tail.l }}u ng=2
-XM3 X X P VDD sg13_lv_pmos w={{ size.load.w }}u l={{ size.load.l }}u ng=1
-XM4 OUT X P VDD sg13_lv_pmos w={{ size.load.w }}u l={{ size.load.l }}u ng=1
-XM1 X INP N VSS sg13_lv_nmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng=1
-XM2 OUT INM N VSS sg13_lv_nmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng=1
-XMS N X VSS VSS sg13_lv_nmos w={{ size.sink.w }}u l={{ size.sink.l }}u ng=1
-.ends gw_buffer_n
+* output stage: PMOS pair into an NMOS mirror, whose diode sets OUT's balance near the first inverter's threshold;
+* OUT rises with INP
+.subckt gw_output_stage INP INM OUT VDD VSS VBT
+{% set size = comparator.output %}
+XMT P VBT VDD VDD sg13_lv_pmos w={{ 4 * size.tail }}u l=2u ng={{ size.tail }}
+XM1 X INP P VDD sg13_lv_pmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng={{ size.pair.ng }}
+XM2 OUT INM P VDD sg13_lv_pmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng={{ size.pair.ng }}
+XM3 X X VSS VSS sg13_lv_nmos w={{ size.mirror.w }}u l={{ size.mirror.l }}u ng=1
+XM4 OUT X VSS VSS sg13_lv_nmos w={{ size.mirror.w }}u l={{ size.mirror.l }}u ng=1
+.ends gw_output_stage
 
 .subckt gw_channel {{ ports | join(" ") }}
 {{ link.link() }}
 
-* buffers: OP rising through OM raises B2
-XB1P OP OM B1P VDD VSS gw_buffer_p
-XB1M OM OP B1M VDD VSS gw_buffer_p
-XB2 B1P B1M B2 VDD VSS gw_buffer_n
+* buffers and output stage: OP rising through OM raises B3
+XB1 OP OM B1P B1M VDD VSS VBT gw_buffer
+XB2 B1P B1M B2P B2M VDD VSS VBT gw_buffer
+XB3 B2P B2M B3 VDD VSS VBT gw_output_stage
 
 * inverter chain
-
 {% for size in comparator.inverters %}
-{% set input = "B2" if loop.first else "I%d" % (loop.index - 1) %}
+{% set input = "B3" if loop.first else "I%d" % (loop.index - 1) %}
 {% set output = "OUT" if loop.last else "I%d" % loop.index %}
 XIN{{ loop.index }} {{ output }} {{ input }} VSS VSS sg13_lv_nmos w={{ size.n }}u l=0.13u ng=1
 XIP{{ loop.index }} {{ output }} {{ input }} VDD VDD sg13_lv_pmos w={{ size.p }}u l=0.13u ng=1
