@@ -23,8 +23,12 @@ Findings of the plan review
      - high
      - The stimulus list carries each pulse's crossing of the reference current. A count belongs to pulse k from
        crossing k to crossing k+1, and the delay is signed.
-     - Not built yet: edge counter cases (a count 100 ps before a 125 uA peak, a count just before a 5 uA
-       crossing) and ``alt125`` at ff_cold come with the channel schematic.
+     - ``tests/test_counting.py``: a count 100 ps before a 125 uA peak matches its own pulse with a delay of
+       -100 ps, and a count just before a 5 uA pulse's crossing goes to the pulse before. ``signoff run
+       signoff/channel.toml`` at ``65fd6fa``: ``post.log`` of ``alt125`` at ff_cold lists each count against its
+       peak. Each 125 uA pulse is counted 70 to 71 ps after its peak, and a second count 1.33 ns after the peak
+       falls before the next 5 uA pulse's crossing, so it scores as extra and that 5 uA pulse as missed. This is
+       the clamp's hand-over of the decision path's repair, not a fault of the window (``doc/gw_channel.rst``).
    * - R2
      - At 1.14 V no simple link from the conveyor to the decision stage meets headroom, threshold, count and delay
        together. A 290 ohm load turns 2.5 uA into 0.56 mV.
@@ -51,9 +55,13 @@ Findings of the plan review
        1.0 uA.
      - high
      - Both fault entries stay. An entry that does not catch is listed with its clean and patched figures.
-     - Not built yet: ``signoff run signoff/channel.toml --only faults`` on the first conveyor. On the nominal
-       schematic link (``studies/q2_area.py`` at ``1f24b61``) halving the detector's Q2 moves the threshold by
-       -0.13 to -0.60 uA and leaves the nonlinearity at 0.010 to 0.038 %.
+     - ``signoff run signoff/channel.toml`` at ``65fd6fa``, on the channel schematic. The linearity entry does
+       not catch: 0.0104 to 0.0385 % at the four corners, clean and patched alike. The threshold entry can't
+       catch while the clean threshold fails: clean, 1 sample at tt and 2 at ff_cold of 40 never switch; patched,
+       2 of 160 never switch, and the mean error of the samples that switch moves from -0.08 to -0.37 uA (tt),
+       -0.13 to -0.77 uA (ss_cold), -0.29 to -0.55 uA (ss_hot) and +0.31 to +0.13 uA (ff_cold), read from the
+       runs' ``error_ua`` lines. Both entries are listed in ``signoff/pending`` with these figures. On the
+       nominal link (``studies/q2_area.py`` at ``1f24b61``) halving Q2 moved the threshold by -0.13 to -0.60 uA.
    * - R5
      - The threshold row ran at the typical corner only, while the 5 uA pulse reaches the collector at 3.94 uA
        at ss_hot.
@@ -70,7 +78,9 @@ Findings of the plan review
      - medium
      - Every inner net that a bench probes is labelled in the top cell, and the transfer row probes Q1's
        collector current by device.
-     - Not built yet: ``signoff extract`` and ``--only lvs`` on the channel layout.
+     - Partly built: the ``transfer`` bench reads Q1's collector current by the device probe
+       ``@q.xdut.xcd.xq1.qnpn13g2[ic]``, and every net that a bench probes is a net of ``gw_channel`` itself. The
+       labels, ``signoff extract`` and ``--only lvs`` come with the channel layout.
    * - R7
      - The line row drove the reference to 1.08 V, below the supply range.
      - medium
@@ -99,13 +109,16 @@ Findings of the plan review
      - low
      - A step cap per bench, a step plan for the start-up benches, and measured minutes in
        ``doc/reports/ci_time.rst``.
-     - Each ``signoff run`` is timed by ``make signoff``. The primitives' minutes are in
-       ``doc/reports/ci_time.rst``.
+     - Each ``signoff run`` is timed by ``make signoff``. The primitives' and the channel schematic's minutes
+       are in ``doc/reports/ci_time.rst``. The train benches carry a 2 ps step cap, the threshold is a DC sweep,
+       and each fault runs its own row alone.
    * - R12
      - A threshold sweep to 6 uA gives no value for a sample or fault that moves the threshold further.
      - low
      - The sweep runs to 12 uA, and a sample that never switches fails the row.
-     - Not built yet: the threshold bench with the reference at 11 uA.
+     - ``tests/test_channel.py``: the ``threshold`` bench rendered with 11 uA of reference runs on the channel
+       schematic at tt and still gives ``error_ua``. A sample that never switches gives no value and fails the
+       row, as 3 of the 160 samples of ``signoff run signoff/channel.toml`` at ``65fd6fa`` do.
 
 Cases of the second review
 --------------------------
@@ -133,7 +146,11 @@ been simulated.
        supply scores as a count that no counter after the channel would see.
      - ``OUT`` must reach 80 % of the supply, and fall to 20 % between counts, for a minimum width. A pulse
        whose count does not is scored as missed; every mid-supply edge still counts for ``extra``.
-     - Not built yet: the project row ``out_levels`` of ``signoff/channel.toml``, measured by the edge counter.
+     - The project rows ``out_levels`` (``pulse5u``) and ``out_levels_alternating`` (``alt125``) of
+       ``signoff/channel.toml`` hold the weak counts that ``gumwood.counting`` scores at zero: a count whose
+       ``OUT`` pulse does not hold 80 % of the supply for 100 ps, or does not fall below 20 % before the next
+       count. ``tests/test_counting.py`` puts cases just past each limit. Met on the schematic at every corner
+       (``signoff run`` at ``65fd6fa``). A weak count is scored apart and not as a miss.
 
 Findings of the foundation review
 ---------------------------------

@@ -3,9 +3,9 @@ gw_channel
 
 The channel counts detector pulses in current mode. Two npn13G2 conveyors take the detector current and the
 reference current ``IREF``, a folded link turns the difference of their collector currents into a voltage, and a
-decision stage, two buffers and an inverter chain make one ``OUT`` pulse per counted pulse. This page holds the
-channel's design as chosen by the link study. The buffers, the inverter chain and the channel's benches come with
-the channel schematic, and the measured rows with its ``signoff run``.
+decision stage, two buffers, an output stage and an inverter chain make one ``OUT`` pulse per counted pulse. The
+first sections give the link as the link study chose it. The channel schematic, its benches and its measured rows
+follow from the section "Channel schematic" on.
 
 Every figure below names the run that made it. ``make link-study`` at commit ``1f24b61`` wrote
 ``doc/reports/link_study.rst`` (40 fixed seeds at each corner) and printed the Q2 and ``VREF`` window tables, and
@@ -319,6 +319,319 @@ fold current against the reference's, and the threshold moves down. The transfer
 The threshold shifts by -0.13 to -0.60 uA. With the clean spread (mean minus 3 sigma at -0.99 uA of error at
 ss_cold) the patched channel is expected to fail the threshold row at ss_cold, which the fault run of the channel
 schematic will show. The end-point linearity figure doesn't move, as the review expected.
+
+Channel schematic
+-----------------
+
+``gw_channel`` is written by ``gumwood.blocks.channel`` from ``gumwood/templates/channel.spice.j2``, which places
+the link's instances as nets of the top cell, so that every probed net (``CD``, ``CR``, ``DD``, ``DR``, ``OP``,
+``OM``, ``B1P``, ``B1M``, ``B2P``, ``B2M``, ``B3``, ``OUT``) can be labelled there. ``make schematics`` writes
+``build/spice/gw_channel.spice``. The cell holds kit devices and the library's primitives only.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - description
+   * - ``VDD``, ``VSS``
+     - supply and ground
+   * - ``IN``
+     - detector node; the detector draws its current out of it
+   * - ``IREF``
+     - reference conveyor input; 2.5 uA is drawn out of it
+   * - ``VREF``
+     - common base of the conveyors, decoupled by ``gw_channel_decap``
+   * - ``IBIAS``
+     - 10 uA drawn out of the channel; every bias of the channel is mirrored from it
+   * - ``OUT``
+     - one high pulse for each counted pulse
+
+Decision stage in the channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The link study counted ``OP`` rising through ``OM`` however little it rose. Behind real buffers that criterion is
+no longer met: with the study's decision stage a 5 uA pulse lifts ``OP`` only 5 to 8 mV above ``OM``, and the
+stage's outputs tolerate only a few femtofarads of load, so that trials of self-biased buffers behind it counted no
+5 uA pulse at any corner. The channel therefore runs the decision stage harder and equalises the slow ``D`` nodes
+more strongly.
+
+.. list-table:: Decision stage, study and channel
+   :header-rows: 1
+
+   * - part
+     - link study
+     - channel
+   * - tails, ``gw_decision_tails`` one side
+     - 8/2, 40 uA
+     - 24/2 in 6 fingers, 120 uA
+   * - pair ``XMP1``, ``XMP2``
+     - 4/0.5
+     - 8/0.13, 2 fingers
+   * - degeneration ``XRS``
+     - rppd 0.5/40
+     - rppd 0.5/30
+   * - peaking ``XCS``
+     - cap_cmim 12 x 12
+     - cap_cmim 7 x 7
+   * - loads, ``gw_decision_loads`` one side
+     - rppd 1.5/60
+     - rppd 1.5/21.6 in four segments
+
+The sizes are ``gumwood.blocks.channel.SIZES``, the study's ``CHOSEN`` with these entries replaced, so the link
+study's own decks are unchanged. The diode loads M3 and M6 and the cross-coupled pair M4 and M5 keep the study's
+sizes. The peaking capacitor is smaller than the study's, which shortens the 4.5 ns memory that the review found in
+the study's decision path to about 1.2 ns (15.6 kohm times 75 fF), but does not remove it.
+
+Buffers, output stage and inverter chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two differential buffers (``gw_buffer``, ``XB1`` and ``XB2``) follow the decision stage. Each is a PMOS pair of
+8/0.13 in two fingers with 160 uA of tail, loaded by an rppd pair (``gw_buffer_loads``, 1/12 a side in four
+segments), with a gain of about 2. The output stage (``gw_output_stage``, ``XB3``) is a PMOS pair with 200 uA of
+tail into an NMOS mirror of 2.5/0.26, which turns the difference into one node, ``B3``. Its mirror diode sets the
+level at which ``B3`` rests when the inputs balance; at 2.5/0.26 that level lies near the first inverter's
+threshold. ``signoff sim signoff/channel.toml threshold --samples 0`` at ``65fd6fa`` gives a nominal threshold
+error of -0.05 uA at tt, -0.15 uA at ss_cold, -0.25 uA at ss_hot and +0.29 uA at ff_cold. Two inverters (2/2 and
+2/4 at 0.13 um) drive ``OUT`` and its 20 fF. Every tail is a number of 4/2 fingers of the 10 uA ``VBT`` diode of
+``gw_link_bias``.
+
+The plan names two self-biased differential buffers of the kind in Figure 7 of *A Current-Mode Photon Counting
+Circuit for Long-Range LiDAR Applications*. That form was tried behind the decision stage in both polarities and
+dropped. Its input pair, tail and loads stack four devices between the rails, which at ss_cold and 1.14 V left it a
+few microamperes, and it came out of saturation too slowly to resolve a 5 uA pulse. The buffers here take their
+bias from ``IBIAS``, as the rest of the channel does.
+
+``VREF`` is decoupled by ``gw_channel_decap``, a ``CapArray`` of 4 x 4 cap_cmim units of 9.2 x 9.2 um in a dummy
+ring, both top plates on ``VREF``: 2.05 pF from the kit's typical area and perimeter terms.
+
+Benches
+~~~~~~~
+
+The benches are Jinja2 ngspice decks in ``benches/``, rendered by ``make benches`` into ``build/benches/``. Each
+feeds ``gw_channel`` from the corner's supply, holds ``VREF`` at Vbe of an npn13G2 of Nx = 4 at 100 uA plus 0.27 V
+(the window of the section "VREF"), draws 2.5 uA out of ``IREF`` and 10 uA out of ``IBIAS``, and puts 0.3 pF on
+``IN`` and 20 fF on ``OUT``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - stimulus
+     - prints
+   * - ``pulse5u``
+     - 16 pulses of 5 uA
+     - ``missed``, ``extra``, ``quiet_counts``, ``delay_ps``, ``weak_counts``
+   * - ``alt125``
+     - 125 uA and 5 uA alternating
+     - the same and ``power_mw``, the mean supply power over the 16 periods
+   * - ``alt1m25``
+     - 1.25 mA and 50 uA alternating
+     - the same as ``pulse5u``
+   * - ``threshold``
+     - DC sweep of ``IN`` from 0 to 12 uA in 20 nA steps
+     - ``error_ua``, the input at which ``OUT`` first rises through half the supply, less 2.5 uA
+   * - ``transfer``
+     - DC input from 0 to 1.25 mA in 25 uA steps
+     - ``nonlinearity_pct`` of Q1's collector current, read by the device probe
+       ``@q.xdut.xcd.xq1.qnpn13g2[ic]``
+   * - ``rin``
+     - zero input
+     - ``rin_ac_ohm`` at 10 MHz, ``rin_op_ohm`` from 1 uA either side of zero, ``vt_over_ic_ohm`` of Q1, and
+       ``rin_agreement_pct``
+
+A train starts with 20 ns of zero input, and its 16 pulses (300 ps FWHM, 2 ns apart) peak from 21 ns on.
+``gumwood.stimulus`` writes each train's PWL source (points every 10 ps within five sigma of each peak) and its
+stimulus list, ``build/benches/NAME.stimulus.csv``, from one description. The train benches run a transient with a
+2 ps step cap and write ``OUT`` for the ``post`` script, ``gumwood.counting``, which matches the counts against the
+list. A count is a rising edge of ``OUT`` through half the supply. Pulse k owns the counts from its crossing of the
+reference current to pulse k+1's crossing and takes at most one of them. Counts before the first crossing are quiet
+counts. The script also scores a count as weak when ``OUT`` does not hold 80 % of the supply for 100 ps after it, or
+does not fall below 20 % before the next count (the project rows ``out_levels`` and ``out_levels_alternating``),
+and lists each pulse's count against its peak in ``post.log``.
+
+The project's own rows are in ``signoff/channel.toml``. ``rin_agreement`` holds the three input resistances within
+15 % of VT/IC, which leaves room for the rb/beta, emitter and sink terms that VT/IC leaves out and still catches a
+factor of two. ``out_levels`` and ``out_levels_alternating`` hold the weak counts at zero.
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below is every row of ``signoff/channel.toml`` at every corner from ``spec/values.csv`` of
+``signoff run signoff/channel.toml`` at commit ``65fd6fa``, written by ``python -m gumwood.datasheet
+build/signoff/channel/spec/values.csv --config signoff/channel.toml``. ``gw_channel`` has no layout yet, so every
+figure is the schematic's, and each row also stands in ``signoff/pending`` as not yet held on a layout.
+
+.. generated by python -m gumwood.datasheet from build/signoff/channel/spec/values.csv
+
+.. list-table:: gw_channel on the schematic, signoff run at 65fd6fa
+   :header-rows: 1
+
+   * - row
+     - unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - ``count_5u``
+     - pulses
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``extra_5u``
+     - counts
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``quiet``
+     - counts
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``count_alternating``
+     - pulses
+     - 8
+     - 0
+     - 0
+     - 8
+   * - ``extra_alternating``
+     - counts
+     - 8
+     - 0
+     - 0
+     - 8
+   * - ``linearity``
+     - %
+     - 0.03765
+     - 0.03674
+     - 0.0103
+     - 0.03846
+   * - ``threshold``
+     - uA
+     - no value
+     - no value
+     - no value
+     - no value
+   * - ``delay_5u``
+     - ps
+     - 509.1
+     - 567.2
+     - 918.8
+     - 376.5
+   * - ``delay_alternating``
+     - ps
+     - 167.7
+     - 235.3
+     - 492.7
+     - 71
+   * - ``power``
+     - mW
+     - 1.424
+     - no value
+     - no value
+     - no value
+   * - ``count_1m25``
+     - pulses
+     - 0
+     - 0
+     - 8
+     - 8
+   * - ``extra_1m25``
+     - counts
+     - 0
+     - 0
+     - 0
+     - 8
+   * - ``input_resistance``
+     - ohm
+     - 277.5
+     - 222.4
+     - 371.2
+     - 212.9
+   * - ``width``
+     - um
+     - no value
+     - no value
+     - no value
+     - no value
+   * - ``height``
+     - um
+     - no value
+     - no value
+     - no value
+     - no value
+   * - ``rin_agreement``
+     - %
+     - 5.667
+     - 6.98
+     - 5.791
+     - 5.146
+   * - ``out_levels``
+     - counts
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``out_levels_alternating``
+     - counts
+     - 0
+     - 0
+     - 0
+     - 0
+
+The 5 uA train is counted at every corner with no extra or quiet count. Its delay is met at tt, ss_cold and ff_cold
+and missed at ss_hot, 918.8 ps against 600 ps. Power at tt is 1.42 mW against a budget of 3 mW.
+
+The alternating train misses every 5 uA pulse at tt and ff_cold, with one extra count each. ``post.log`` of those
+runs shows each 125 uA pulse counted 162 to 168 ps (tt) and 70 to 71 ps (ff_cold) after its peak, and ``OUT`` rising a second
+time 1.79 ns (tt) and 1.33 ns (ff_cold) after the peak, before the next pulse's crossing. That second count is the
+clamp's hand-over of the review's repair issue, which swings ``DD`` back across ``DR`` while the large pulse falls.
+The 5 uA pulse then finds ``OUT`` already high and is not counted. At ss_cold and ss_hot the alternating train is
+counted in full. The same mechanism misses 8 of the 16 pulses of the stretch train ``alt1m25`` at ss_hot and
+ff_cold.
+
+The threshold has no figure at mean -/+ 3 sigma, because 1 of the 40 samples at tt and 2 at ff_cold never switch
+in the sweep. In those samples ``OUT`` is already high at zero input, so the comparator's offset exceeds the
+decision stage's 21 mV of rest difference. The table below gives the other samples, read from the ``error_ua``
+lines of the same run's logs (``build/signoff/channel/spec/threshold/CORNER_sample_N/run.log``).
+
+.. list-table:: Threshold error of the 40 samples at each corner, signoff run at 65fd6fa
+   :header-rows: 1
+
+   * - corner
+     - samples that switch
+     - least
+     - greatest
+   * - tt
+     - 39
+     - -1.72 uA
+     - +2.62 uA
+   * - ss_cold
+     - 40
+     - -1.09 uA
+     - +1.43 uA
+   * - ss_hot
+     - 40
+     - -1.74 uA
+     - +1.94 uA
+   * - ff_cold
+     - 38
+     - -2.14 uA
+     - +3.84 uA
+
+The link study's spread at the decision output alone was 1.15 to 1.51 uA at 3 sigma (section "Threshold
+budget"). The buffers' own offset adds to it, because the decision stage's DC gain from the ``D`` nodes is below
+one: its degeneration trades DC gain for the high-frequency gain that counts a 5 uA pulse at ss_hot. A larger
+first buffer pair lowered that offset in trials and lost the 5 uA pulses at ss_hot, and a less degenerated decision
+stage counted the alternating train at every corner and missed the 5 uA pulses at ss_hot. The channel keeps the
+sizing that counts the 5 uA train at every corner, as the link study did, and the threshold, the delay at ss_hot
+and the alternating train stay open for the decision path's repair.
+
+The ``rin`` bench gives 277.5 ohm at 10 MHz at tt against 262.7 ohm of VT/IC and 274.4 ohm from the operating
+point, 5.7 % apart, and 5.1 % to 7.0 % at the other corners. The link study gave 277.2 ohm at 10 MHz and the sizing
+code 258.6 ohm at tt. The nonlinearity of Q1's collector current is 0.010 % to 0.038 %.
 
 Routes that were not chosen
 ---------------------------
