@@ -11,17 +11,10 @@ from gumwood import sizing, stimulus
 from gumwood.blocks import channel, link
 from gumwood.cli import render_bench
 from gumwood.kit import Kit
+from test_link import instances, subcircuits
 
 DEVICES = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 BENCHES = ("pulse5u", "alt125", "alt1m25", "threshold", "transfer", "rin")
-
-
-def subcircuits(text):
-    return dict(re.findall(r"^\.subckt (\w+) [^\n]*\n(.*?)^\.ends", text, re.M | re.S))
-
-
-def instances(body):
-    return [line.split() for line in body.splitlines() if line.strip() and not line.startswith("*")]
 
 
 @pytest.fixture(scope="module")

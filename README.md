@@ -15,9 +15,9 @@ geometry check that reads the GDS and proves the matching structure is really dr
 | cap_cmim array, common centroid core, one ring of dummies | `CapArray` | `gw_cmim_1x1` (4 x 4 core in a 6 x 6 grid) |
 
 `doc/primitives.rst` gives each primitive's ports, layout and measured figures. `doc/gw_channel.rst` holds the
-counting channel's design as chosen by its link study: the conveyors, the folded link, the decision stage (SPICE
-templates in `gumwood/templates/channel_link.spice.j2`), the `VREF` window and the threshold budget. The channel's
-benches and the reference follow. Open work is listed in `signoff/pending`.
+counting channel: the link as its study chose it (conveyors, folded link, decision stage, the `VREF` window and the
+threshold budget), the channel schematic `gw_channel` (`gumwood/templates/channel.spice.j2`), its benches and its
+rows at every corner. The reference follows. Open work is listed in `signoff/pending`.
 
 ## Use
 
@@ -29,6 +29,12 @@ These two commands do the whole set-up on a fresh clone. They need the IHP SG13G
 package with its test extras there, and does it again whenever `pyproject.toml` changes. `.ci/run` checks the
 tools and the kit and runs `make test`.
 
+`make schematics` writes the channel's netlist, `build/spice/gw_channel.spice`, and `make benches` renders the
+ngspice decks of `benches/` into `build/benches/` with the trains' stimulus lists beside them. The train benches
+are counted by `python -m gumwood.counting LIST WAVEFORM`, which prints `missed`, `extra`, `quiet_counts`,
+`delay_ps` and `weak_counts`. `python -m gumwood.datasheet build/signoff/channel/spec/values.csv --config
+signoff/channel.toml` prints every row at every corner as a reStructuredText table.
+
 `make check` runs the geometry checks on the built cells. `make npn-study` runs the study behind
 `doc/reports/npn_ratio.rst`, and `make ring-study` the one behind `doc/reports/ring_contacts.rst`.
 `make link-study` runs the channel's conveyor-to-decision link study, which writes
@@ -39,7 +45,8 @@ minutes on two cores. `make sizing` prints the channel's paper calculation from 
 
 The project needs the `signoff` command, which judges what the project has built: the kit's DRC and LVS,
 extraction, and the benches on the extracted netlists at every corner of the locked specification in
-`signoff/*.limits.toml`. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+`signoff/*.limits.toml`. `make signoff` runs it on `signoff/primitives.toml` and `signoff/channel.toml`; the
+channel has no layout yet, so its rows are held on the schematic. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, and is not a sign-off.
 
 ## Example
