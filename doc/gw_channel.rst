@@ -350,9 +350,9 @@ Decision stage in the channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The link study counted ``OP`` rising through ``OM`` however little it rose. Behind real buffers that criterion is
-no longer met: with the study's decision stage a 5 uA pulse lifts ``OP`` only 5 to 8 mV above ``OM``, and the
-stage's outputs tolerate only a few femtofarads of load, so that trials of self-biased buffers behind it counted no
-5 uA pulse at any corner. The channel therefore runs the decision stage harder and equalises the slow ``D`` nodes
+no longer met: with the study's decision stage a 5 uA pulse lifts ``OP`` only a little above ``OM``, and the
+stage's outputs carry little load, so that trials of self-biased buffers behind it, run in a scratch harness that
+was not kept, counted no 5 uA pulse at any corner. The channel therefore runs the decision stage harder and equalises the slow ``D`` nodes
 more strongly.
 
 .. list-table:: Decision stage, study and channel
@@ -386,9 +386,9 @@ Buffers, output stage and inverter chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Two differential buffers (``gw_buffer``, ``XB1`` and ``XB2``) follow the decision stage. Each is a PMOS pair of
-8/0.13 in two fingers with 160 uA of tail, loaded by an rppd pair (``gw_buffer_loads``, 1/12 a side in four
-segments), with a gain of about 2. The output stage (``gw_output_stage``, ``XB3``) is a PMOS pair with 200 uA of
-tail into an NMOS mirror of 2.5/0.26, which turns the difference into one node, ``B3``. Its mirror diode sets the
+8/0.13 in two fingers with eight 4/2 fingers of tail (160 uA nominal), loaded by an rppd pair
+(``gw_buffer_loads``, 1/12 a side in four segments). The output stage (``gw_output_stage``, ``XB3``) is a PMOS pair with ten 4/2 fingers of
+tail (200 uA nominal) into an NMOS mirror of 2.5/0.26, which turns the difference into one node, ``B3``. Its mirror diode sets the
 level at which ``B3`` rests when the inputs balance; at 2.5/0.26 that level lies near the first inverter's
 threshold. ``signoff sim signoff/channel.toml threshold --samples 0`` at ``65fd6fa`` gives a nominal threshold
 error of -0.05 uA at tt, -0.15 uA at ss_cold, -0.25 uA at ss_hot and +0.29 uA at ff_cold. Two inverters (2/2 and
@@ -397,8 +397,8 @@ error of -0.05 uA at tt, -0.15 uA at ss_cold, -0.25 uA at ss_hot and +0.29 uA at
 
 The plan names two self-biased differential buffers of the kind in Figure 7 of *A Current-Mode Photon Counting
 Circuit for Long-Range LiDAR Applications*. That form was tried behind the decision stage in both polarities and
-dropped. Its input pair, tail and loads stack four devices between the rails, which at ss_cold and 1.14 V left it a
-few microamperes, and it came out of saturation too slowly to resolve a 5 uA pulse. The buffers here take their
+dropped. Its input pair, tail and loads stack four devices between the rails, which at ss_cold and 1.14 V starved it of
+current, and it came out of saturation too slowly to resolve a 5 uA pulse (the same trials, not kept). The buffers here take their
 bias from ``IBIAS``, as the rest of the channel does.
 
 ``VREF`` is decoupled by ``gw_channel_decap``, a ``CapArray`` of 4 x 4 cap_cmim units of 9.2 x 9.2 um in a dummy
