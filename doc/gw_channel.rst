@@ -387,9 +387,9 @@ Buffers, output stage and inverter chain
 
 Two differential buffers (``gw_buffer``, ``XB1`` and ``XB2``) follow the decision stage. Each is a PMOS pair of
 8/0.13 in two fingers with eight 4/2 fingers of tail (160 uA nominal), loaded by an rppd pair
-(``gw_buffer_loads``, 1/12 a side in four segments). The output stage (``gw_output_stage``, ``XB3``) is a PMOS pair with ten 4/2 fingers of
-tail (200 uA nominal) into an NMOS mirror of 2.5/0.26, which turns the difference into one node, ``B3``. Its mirror diode sets the
-level at which ``B3`` rests when the inputs balance; at 2.5/0.26 that level lies near the first inverter's
+(``gw_buffer_loads``, 1/12 a side in four segments). The output stage (``gw_output_stage``, ``XB3``) is a
+PMOS pair with ten 4/2 fingers of tail (200 uA nominal) into an NMOS mirror of 2.5/0.26, which turns the
+difference into one node, ``B3``. Its mirror diode sets the level at which ``B3`` rests when the inputs balance; at 2.5/0.26 that level lies near the first inverter's
 threshold. ``signoff sim signoff/channel.toml threshold --samples 0`` at ``65fd6fa`` gives a nominal threshold
 error of -0.05 uA at tt, -0.15 uA at ss_cold, -0.25 uA at ss_hot and +0.29 uA at ff_cold. Two inverters (2/2 and
 2/4 at 0.13 um) drive ``OUT`` and its 20 fF. Every tail is a number of 4/2 fingers of the 10 uA ``VBT`` diode of
