@@ -3,7 +3,7 @@ VENV := .venv/installed
 BUILD := build
 CONFIGS := signoff/primitives.toml signoff/channel.toml
 
-.PHONY: all layouts schematics benches check test signoff pending npn-study ring-study sizing link-study clean
+.PHONY: all layouts schematics benches check test signoff pending npn-study ring-study sizing link-study repair-study clean
 
 all: layouts schematics benches
 
@@ -57,3 +57,6 @@ link-study: $(VENV)
 	$(PYTHON) studies/link.py --jobs 2 --report doc/reports/link_study.rst
 	$(PYTHON) studies/q2_area.py
 	$(PYTHON) studies/vref_window.py
+
+repair-study: $(VENV)
+	$(PYTHON) studies/channel_repair.py --jobs 2 --report doc/reports/channel_repair.rst

@@ -1,5 +1,5 @@
 {% import "channel.j2" as channel %}
-{% set train = trains["pulse5u"] %}
+{% set train = stimuli["pulse5u"] %}
 * pulse5u: sixteen 5 uA pulses at 500 MHz after 20 ns of quiet input; counted by gumwood.counting
 {{ channel.fixture(input=train.pwl("in")) }}
 {{ channel.train_control(train) }}

@@ -45,17 +45,17 @@ def schematics(args):
 
 
 def render_bench(name, source="benches", **context):
-    """The deck of benches/NAME.sp.j2; the train benches find their trains in the context."""
+    """The deck of benches/NAME.sp.j2; the train and sequence benches find their stimuli in the context."""
     environment = Environment(loader=FileSystemLoader(source), undefined=StrictUndefined,
                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    return environment.get_template(f"{name}.sp.j2").render(trains=stimulus.TRAINS, **context)
+    return environment.get_template(f"{name}.sp.j2").render(stimuli=stimulus.STIMULI, **context)
 
 
 def benches(args):
     target = Path(args.build) / "benches"
     target.mkdir(parents=True, exist_ok=True)
-    for train in stimulus.TRAINS.values():
-        print(f"wrote {train.write(target)}")
+    for listed in stimulus.STIMULI.values():
+        print(f"wrote {listed.write(target)}")
     for template in sorted(Path(args.source).glob("*.sp.j2")):
         name = template.name.removesuffix(".sp.j2")
         path = target / f"{name}.sp"

@@ -11,8 +11,13 @@ SPACING = 2e-9
 PULSES = 16
 STEP = 10e-12
 REACH = 5
+FLOOR = 1e-9
+TAIL_POINTS = 20
 POINTS_PER_LINE = 5
-HEADER = ["peak_s", "amplitude_a", "crossing_s"]
+HEADER = ["peak_s", "amplitude_a", "sigma_s", "fall_s", "crossing_s", "release_s"]
+
+# 10 to 90 % of a Gaussian edge, in sigma
+EDGE_10_90 = math.sqrt(2 * math.log(10)) - math.sqrt(2 * math.log(1 / 0.9))
 
 
 class StimulusError(ValueError):
@@ -21,51 +26,92 @@ class StimulusError(ValueError):
 
 @dataclass(frozen=True)
 class Pulse:
+    """A Gaussian edge of sigma up to the peak, then the same Gaussian, or an exponential fall of time constant fall."""
     peak: float
     amplitude: float
+    sigma: float = SIGMA
+    fall: float = 0.0
+
+    def _above(self, reference):
+        if self.amplitude <= reference:
+            raise StimulusError(f"a {self.amplitude * 1e6:g} uA pulse never rises above {reference * 1e6:g} uA")
+        return math.log(self.amplitude / reference)
 
     def crossing(self, reference=REFERENCE):
         """The time the rising edge passes the reference current."""
-        if self.amplitude <= reference:
-            raise StimulusError(f"a {self.amplitude * 1e6:g} uA pulse never rises above {reference * 1e6:g} uA")
-        return self.peak - SIGMA * math.sqrt(2 * math.log(self.amplitude / reference))
+        return self.peak - self.sigma * math.sqrt(2 * self._above(reference))
+
+    def release(self, reference=REFERENCE):
+        """The time the falling edge passes the reference current."""
+        if self.fall:
+            return self.peak + self.fall * self._above(reference)
+        return self.peak + self.sigma * math.sqrt(2 * self._above(reference))
+
+    def start(self):
+        return self.peak - REACH * self.sigma
+
+    def end(self):
+        if self.fall:
+            return self.peak + self.fall * math.log(max(self.amplitude / FLOOR, 1.0))
+        return self.peak + REACH * self.sigma
 
     def current(self, time):
-        """The pulse at time, cut to zero beyond REACH sigma of its peak."""
-        if abs(time - self.peak) > REACH * SIGMA:
+        """The pulse at time, zero before start() and after end()."""
+        if not self.start() <= time <= self.end():
             return 0.0
-        return self.amplitude * math.exp(-((time - self.peak) / SIGMA) ** 2 / 2)
+        if time > self.peak and self.fall:
+            return self.amplitude * math.exp(-(time - self.peak) / self.fall)
+        return self.amplitude * math.exp(-((time - self.peak) / self.sigma) ** 2 / 2)
+
+    def times(self):
+        """PWL times over the pulse: STEP on a Gaussian part, TAIL_POINTS a time constant on a tail."""
+        before = math.floor(REACH * self.sigma / STEP)
+        found = [self.peak + index * STEP for index in range(-before - 1, 1)]
+        if self.fall:
+            step = max(STEP, self.fall / TAIL_POINTS)
+            count = math.ceil((self.end() - self.peak) / step)
+            found += [self.peak + index * step for index in range(1, count + 2)]
+        else:
+            found += [self.peak + index * STEP for index in range(1, before + 2)]
+        return found
 
 
-@dataclass(frozen=True)
-class Train:
-    name: str
-    amplitudes: tuple
-    quiet: float = QUIET
-    spacing: float = SPACING
-    reference: float = REFERENCE
+def tailed(peak, amplitude, fall, rise=150e-12):
+    """A detector pulse with a 10 to 90 % rise of rise and an exponential fall of time constant fall."""
+    return Pulse(peak, amplitude, sigma=rise / EDGE_10_90, fall=fall)
+
+
+class Stimulus:
+    """What the benches and the counter share: the input current as a PWL source and the list of its pulses."""
 
     def pulses(self):
-        return [Pulse(self.quiet + (index + 0.5) * self.spacing, amplitude)
-                for index, amplitude in enumerate(self.amplitudes)]
+        raise NotImplementedError
+
+    def stop(self):
+        raise NotImplementedError
 
     def listed(self):
         """(pulse, crossing) for every pulse, as the stimulus list holds them."""
         return [(pulse, pulse.crossing(self.reference)) for pulse in self.pulses()]
 
-    def stop(self):
-        return self.pulses()[-1].peak + self.spacing
+    def current(self, time):
+        return sum(pulse.current(time) for pulse in self.pulses())
+
+    def check(self):
+        """Each pulse must cross the reference after the one before has fallen back below it."""
+        pulses = self.pulses()
+        for index, (earlier, later) in enumerate(zip(pulses, pulses[1:]), 2):
+            if later.crossing(self.reference) <= earlier.release(self.reference):
+                raise StimulusError(f"{self.name}: pulse {index} crosses the reference before pulse {index - 1} "
+                                    "falls back below it")
+        return self
 
     def pwl(self, node="IN", name="Iin"):
-        """A current source drawing the train out of node, sampled every STEP within REACH sigma of each peak."""
-        pulses = self.pulses()
-        steps = math.floor(REACH * SIGMA / STEP)
-
-        # one step past the reach on each side is a point at zero, so the source is zero between pulses
+        """A current source drawing the stimulus out of node, zero between pulses."""
         times = {0.0}
-        for pulse in pulses:
-            times.update(round(pulse.peak + index * STEP, 14) for index in range(-steps - 1, steps + 2))
-        points = [(time, sum(pulse.current(time) for pulse in pulses)) for time in sorted(times) if time >= 0]
+        for pulse in self.pulses():
+            times.update(round(time, 14) for time in pulse.times())
+        points = [(time, self.current(time)) for time in sorted(times) if time >= 0]
 
         words = [f"{time:.10g} {current:.6g}" for time, current in points]
         lines = [" ".join(words[start:start + POINTS_PER_LINE]) for start in range(0, len(words), POINTS_PER_LINE)]
@@ -79,8 +125,41 @@ class Train:
             writer = csv.writer(file)
             writer.writerow(HEADER)
             for pulse, crossing in self.listed():
-                writer.writerow([repr(pulse.peak), repr(pulse.amplitude), repr(crossing)])
+                writer.writerow([repr(pulse.peak), repr(pulse.amplitude), repr(pulse.sigma), repr(pulse.fall),
+                                 repr(crossing), repr(pulse.release(self.reference))])
         return path
+
+
+@dataclass(frozen=True)
+class Train(Stimulus):
+    """Gaussian pulses at a fixed spacing after a quiet input, as the specification gives them."""
+    name: str
+    amplitudes: tuple
+    quiet: float = QUIET
+    spacing: float = SPACING
+    reference: float = REFERENCE
+
+    def pulses(self):
+        return [Pulse(self.quiet + (index + 0.5) * self.spacing, amplitude)
+                for index, amplitude in enumerate(self.amplitudes)]
+
+    def stop(self):
+        return self.pulses()[-1].peak + self.spacing
+
+
+@dataclass(frozen=True)
+class Sequence(Stimulus):
+    """Pulses of any shape, amplitude and spacing, in time order."""
+    name: str
+    events: tuple
+    reference: float = REFERENCE
+    settle: float = SPACING
+
+    def pulses(self):
+        return list(self.events)
+
+    def stop(self):
+        return max(pulse.release(self.reference) for pulse in self.events) + self.settle
 
 
 def read_list(path):
@@ -100,12 +179,14 @@ def read_list(path):
         if len(row) != len(HEADER):
             raise StimulusError(f"stimulus list {path} line {line} has {len(row)} fields, not {len(HEADER)}")
         try:
-            peak, amplitude, crossing = (float(word) for word in row)
+            peak, amplitude, sigma, fall, crossing, _ = (float(word) for word in row)
         except ValueError as error:
             raise StimulusError(f"stimulus list {path} line {line}: {error}") from error
-        if not all(math.isfinite(value) for value in (peak, amplitude, crossing)):
+        if not all(math.isfinite(value) for value in (peak, amplitude, sigma, fall, crossing)):
             raise StimulusError(f"stimulus list {path} line {line} has a value that is not a finite number")
-        listed.append((Pulse(peak, amplitude), crossing))
+        if sigma <= 0 or fall < 0:
+            raise StimulusError(f"stimulus list {path} line {line} has a pulse of no width")
+        listed.append((Pulse(peak, amplitude, sigma, fall), crossing))
 
     crossings = [crossing for _, crossing in listed]
     if any(later <= earlier for earlier, later in zip(crossings, crossings[1:])):
@@ -113,7 +194,49 @@ def read_list(path):
     return listed
 
 
+# the specification's trains
 pulse5u = Train("pulse5u", (5e-6,) * PULSES)
 alt125 = Train("alt125", (125e-6, 5e-6) * (PULSES // 2))
 alt1m25 = Train("alt1m25", (1.25e-3, 50e-6) * (PULSES // 2))
 TRAINS = {train.name: train for train in (pulse5u, alt125, alt1m25)}
+
+
+# the project's sequences
+RECOVERY_FIRST = (5e-6, 10e-6, 20e-6, 30e-6, 50e-6, 80e-6, 125e-6, 250e-6, 500e-6, 1.25e-3)
+RECOVERY_PERIOD = 8e-9
+TAIL_FIRST = (125e-6, 1.25e-3)
+TAIL_FALLS = (200e-12, 400e-12, 1e-9)
+SEQUENCE_QUIET = 5e-9
+
+
+def recovery_sequence(name="recovery", firsts=RECOVERY_FIRST, second=5e-6, gap=SPACING, period=RECOVERY_PERIOD,
+                      quiet=SEQUENCE_QUIET):
+    """Each first amplitude followed gap later by a second pulse, a pair every period."""
+    events = []
+    for index, first in enumerate(firsts):
+        peak = quiet + index * period
+        events += [Pulse(peak, first), Pulse(peak + gap, second)]
+    return Sequence(name, tuple(events)).check()
+
+
+def tail_sequence(name="tail", firsts=TAIL_FIRST, second=5e-6, falls=TAIL_FALLS, gap=SPACING, quiet=SEQUENCE_QUIET,
+                  alternating=(125e-6, 5e-6), alternating_fall=400e-12, pairs=PULSES // 2):
+    """For each fall time, each first amplitude followed by a second pulse, each pulse's successor peaking gap after
+    it falls back below the reference; then the alternating train with tails at the specification's spacing."""
+    events = []
+    peak = quiet
+    for fall in falls:
+        for first in firsts:
+            for amplitude in (first, second):
+                pulse = tailed(peak, amplitude, fall)
+                events.append(pulse)
+                peak = pulse.release() + gap
+    for index in range(2 * pairs):
+        events.append(tailed(peak + index * SPACING, alternating[index % 2], alternating_fall))
+    return Sequence(name, tuple(events)).check()
+
+
+recovery = recovery_sequence()
+tail = tail_sequence()
+SEQUENCES = {sequence.name: sequence for sequence in (recovery, tail)}
+STIMULI = TRAINS | SEQUENCES

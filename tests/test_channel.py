@@ -14,7 +14,7 @@ from gumwood.kit import Kit
 from test_link import instances, subcircuits
 
 DEVICES = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
-BENCHES = ("pulse5u", "alt125", "alt1m25", "threshold", "transfer", "rin")
+BENCHES = ("pulse5u", "alt125", "alt1m25", "recovery", "tail", "threshold", "transfer", "rin")
 
 
 @pytest.fixture(scope="module")
@@ -83,6 +83,43 @@ def test_each_train_bench_has_a_step_cap_and_runs_its_train(name):
     assert float(stop) == pytest.approx(stimulus.TRAINS[name].stop())
     peaks = [pulse.peak for pulse in stimulus.TRAINS[name].pulses()]
     assert len(peaks) == 16 and peaks[0] == pytest.approx(21e-9)
+
+
+@pytest.mark.parametrize("name", ("recovery", "tail"))
+def test_each_sequence_bench_runs_its_whole_sequence(name):
+    deck = render_bench(name)
+    _, stop, _, cap = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", deck, re.M).groups()
+    assert cap == "2p"
+    last = stimulus.STIMULI[name].pulses()[-1]
+    assert float(stop) == pytest.approx(last.release() + 2e-9, rel=1e-3)
+    assert "wrdata out.txt v(out)" in deck
+
+
+def test_both_conveyors_carry_the_mirrored_clamp_and_the_deep_clamp(netlist):
+    cells = subcircuits(netlist)
+    for name in ("gw_conveyor_detector", "gw_conveyor_reference"):
+        found = {fields[0]: fields for fields in instances(cells[name])}
+
+        # the small clamp is a 2:1 mirror of the diode on k, at the same length
+        assert found["XMD"][1:5] == ["k", "k", "VDD", "VDD"]
+        assert found["XMCL"][1:3] == ["C", "k"]
+        widths = [float(found[name][6].removeprefix("w=").removesuffix("u")) for name in ("XMCL", "XMD")]
+        assert widths[0] == 2 * widths[1] and found["XMCL"][7] == found["XMD"][7]
+
+        # the common gate's well is its source
+        assert found["XMC"][1:5] == ["D", "g", "C", "C"]
+
+        # the deep clamp hangs on its own inverter from g
+        assert found["XMBX"][1:3] == ["x", "g"] and found["XMPX"][1:3] == ["x", "g"]
+        assert found["XMCX"][1:3] == ["C", "x"]
+        assert found["XMCX"][6:] == ["w=40u", "l=0.13u", "ng=4"]
+
+
+def test_the_link_study_keeps_its_single_clamp_and_common_gate():
+    cells = subcircuits(link.link_spice())
+    found = {fields[0]: fields for fields in instances(cells["gw_conveyor_detector"])}
+    assert "XMCL" in found and not set(found) & {"XMD", "XMBX", "XMPX", "XMCX"}
+    assert found["XMC"][4] == "VDD"
 
 
 def test_power_is_averaged_over_the_sixteen_periods():

@@ -2,7 +2,7 @@ import pytest
 
 from gumwood import counting, stimulus
 from gumwood.counting import CountingError
-from gumwood.stimulus import Train
+from gumwood.stimulus import Pulse, Sequence, Train, tailed
 
 PS = 1e-12
 VDD = 1.2
@@ -104,6 +104,65 @@ def test_a_quiet_count():
 def test_no_count_has_no_delay():
     found = counting.match(stimulus.pulse5u.listed(), [])
     assert (found.missed, found.delay_ps) == (16, None)
+
+
+# tails and sequences
+
+def tail_pair():
+    """A 1.25 mA pulse with a 1 ns tail, then a 5 uA pulse 2 ns after the tail falls back below the reference."""
+    first = tailed(10e-9, 1.25e-3, 1e-9)
+    return Sequence("tail pair", (first, Pulse(first.release() + 2e-9, 5e-6))).listed()
+
+
+def test_a_late_count_in_a_tail_is_the_tails_own():
+    pulses = tail_pair()
+    (first, _), (second, crossing) = pulses
+    late = first.release() + 1e-9
+    assert late < crossing
+    found = counting.match(pulses, [late, second.peak + 500 * PS])
+    assert (found.missed, found.extra, found.quiet) == (0, 0, 0)
+    assert found.delay_ps == pytest.approx((late - first.peak) * 1e12)
+
+
+def test_a_second_count_in_a_tails_window_is_extra():
+    pulses = tail_pair()
+    (first, _), (second, _) = pulses
+    out = [(first.peak + 100 * PS, first.peak + 1e-9, 1.0), (first.peak + 2e-9, first.peak + 3e-9, 1.0),
+           (second.peak + 500 * PS, second.peak + 800 * PS, 1.0)]
+    found = counting.figures(pulses, *waveform(out), VDD)
+    assert (found["missed"], found["extra"], found["counts"]) == (0, 1, 3)
+
+
+@pytest.mark.parametrize("gaps", [(2e-9, 8e-9), (8e-9, 2e-9)])
+def test_unequal_gaps_in_either_order(gaps):
+    peaks = [10e-9, 10e-9 + gaps[0], 10e-9 + gaps[0] + gaps[1]]
+    pulses = Sequence("gaps", tuple(Pulse(peak, 5e-6) for peak in peaks)).listed()
+
+    # a count just before the next crossing is the earlier pulse's; the last pulse has no count
+    counts = [peaks[0] + 300 * PS, pulses[2][1] - 1 * PS]
+    found = counting.match(pulses, counts)
+    assert found.owned == [counts[0], counts[1], None]
+    assert (found.missed, found.extra) == (1, 0)
+
+
+def test_the_command_line_counts_a_sequence_list(tmp_path, capsys):
+    sequence = Sequence("pair", tuple(pulse for pulse, _ in tail_pair()))
+    first, second = sequence.pulses()
+    path = write_waveform(tmp_path / "out.txt", *waveform([(first.peak + 100 * PS, first.release(), 1.0),
+                                                           (second.peak + 400 * PS, second.peak + 700 * PS, 1.0)]))
+    code, lines, _ = run(capsys, sequence.write(tmp_path), path, "--vdd", VDD)
+    assert code == 0
+    assert lines == ["missed = 0", "extra = 0", "quiet_counts = 0", "delay_ps = 400.0", "weak_counts = 0",
+                     "counts = 2"]
+
+
+def test_a_garbled_stimulus_list_fails(tmp_path, capsys):
+    listed = stimulus.recovery.write(tmp_path)
+    listed.write_text(listed.read_text().replace("e-06", "e-O6", 1))
+    path = write_waveform(tmp_path / "out.txt", *waveform([]))
+    code, lines, error = run(capsys, listed, path, "--vdd", VDD)
+    assert (code, lines) == (2, [])
+    assert "line 2" in error
 
 
 # weak counts

@@ -1,9 +1,10 @@
+import math
 import re
 
 import pytest
 
 from gumwood import stimulus
-from gumwood.stimulus import Pulse, StimulusError, Train
+from gumwood.stimulus import Pulse, Sequence, StimulusError, Train, tailed
 
 PS = 1e-12
 
@@ -77,16 +78,24 @@ def test_list_written_and_read_back(tmp_path):
     train = stimulus.alt125
     path = train.write(tmp_path)
     assert path == tmp_path / "alt125.stimulus.csv"
-    assert path.read_text().splitlines()[0] == "peak_s,amplitude_a,crossing_s"
+    assert path.read_text().splitlines()[0] == "peak_s,amplitude_a,sigma_s,fall_s,crossing_s,release_s"
     assert stimulus.read_list(path) == train.listed()
 
 
+HEADER = "peak_s,amplitude_a,sigma_s,fall_s,crossing_s,release_s\n"
+ROW_1 = "2.1e-08,5e-06,1.274e-10,0.0,2.085e-08,2.115e-08\n"
+ROW_2 = "2.3e-08,5e-06,1.274e-10,0.0,2.285e-08,2.315e-08\n"
+
+
 @pytest.mark.parametrize("text, message", [
-    ("peak_s,amplitude_a,crossing_s\n2.1e-08,5e-06,2.085e-08\n2.3e-08,5e-O6,2.285e-08\n", "line 3"),
-    ("2.1e-08,5e-06,2.085e-08\n", "header"),
-    ("peak,amplitude,crossing\n2.1e-08,5e-06,2.085e-08\n", "header"),
-    ("peak_s,amplitude_a,crossing_s\n", "no pulses"),
-    ("peak_s,amplitude_a,crossing_s\n2.3e-08,5e-06,2.285e-08\n2.1e-08,5e-06,2.085e-08\n", "out of order"),
+    (HEADER + ROW_1 + ROW_2.replace("5e-06", "5e-O6"), "line 3"),
+    (ROW_1, "header"),
+    ("peak_s,amplitude_a,crossing_s\n" + ROW_1, "header"),
+    (HEADER, "no pulses"),
+    (HEADER + ROW_2 + ROW_1, "out of order"),
+    (HEADER + ROW_1 + "2.3e-08,5e-06,1.274e-10,0.0,2.285e-08\n", "5 fields"),
+    (HEADER + ROW_1 + ROW_2.replace("1.274e-10,0.0", "1.274e-10,-4e-10"), "no width"),
+    (HEADER + ROW_1 + ROW_2.replace("1.274e-10", "nan"), "not a finite number"),
 ])
 def test_a_bad_list_fails(tmp_path, text, message):
     path = tmp_path / "bad.stimulus.csv"
@@ -98,3 +107,100 @@ def test_a_bad_list_fails(tmp_path, text, message):
 def test_a_missing_list_fails(tmp_path):
     with pytest.raises(StimulusError, match="missing"):
         stimulus.read_list(tmp_path / "pulse5u.stimulus.csv")
+
+
+# pulses with tails
+
+def test_a_tailed_pulse_rises_in_its_rise_time_and_falls_by_e_in_its_fall_time():
+    pulse = tailed(10e-9, 125e-6, 400e-12, rise=150e-12)
+    times = [10e-9 - 500 * PS + index * 0.01 * PS for index in range(50001)]
+    values = [pulse.current(time) for time in times]
+    ten = next(time for time, value in zip(times, values) if value >= 0.1 * 125e-6)
+    ninety = next(time for time, value in zip(times, values) if value >= 0.9 * 125e-6)
+    assert ninety - ten == pytest.approx(150 * PS, abs=0.05 * PS)
+    assert pulse.current(10e-9 + 400 * PS) == pytest.approx(125e-6 / math.e, rel=1e-9)
+
+
+def test_crossing_and_release_of_a_tailed_pulse_by_hand():
+    # sigma = 150 ps / 1.6867 = 88.93 ps; sqrt(2 ln 50) = 2.7971; 400 ps * ln 50 = 1564.8 ps
+    pulse = tailed(10e-9, 125e-6, 400e-12)
+    assert pulse.crossing() == pytest.approx(10e-9 - 248.7 * PS, abs=0.1 * PS)
+    assert pulse.release() == pytest.approx(10e-9 + 1564.8 * PS, abs=0.1 * PS)
+
+
+def test_a_gaussian_releases_as_it_crosses():
+    pulse = Pulse(21e-9, 125e-6)
+    assert pulse.release() - pulse.peak == pytest.approx(pulse.peak - pulse.crossing())
+
+
+@pytest.mark.parametrize("after, fails", [(-1 * PS, True), (1 * PS, False)])
+def test_a_pulse_must_cross_after_the_one_before_falls_back(after, fails):
+    first = tailed(5e-9, 125e-6, 400e-12)
+    second = Pulse(0, 5e-6)
+    second = Pulse(first.release() + (second.peak - second.crossing()) + after, 5e-6)
+    sequence = Sequence("pair", (first, second))
+    if fails:
+        with pytest.raises(StimulusError, match="pulse 2 crosses the reference before pulse 1"):
+            sequence.check()
+    else:
+        assert sequence.check() is sequence
+
+
+def test_the_pwl_of_a_sequence_sums_overlapping_tails():
+    sequence = stimulus.tail_sequence(falls=(), pairs=1)
+    first, second = sequence.pulses()
+    points = dict(pwl_points(sequence.pwl()))
+    tail_left = first.current(second.peak)
+    assert tail_left > 0
+    assert points[round(second.peak, 14)] == pytest.approx(5e-6 + tail_left, rel=1e-5)
+    assert all(value == pytest.approx(sequence.current(time), rel=1e-5, abs=1e-15) for time, value in points.items())
+
+
+def test_a_tail_is_sampled_to_the_floor_and_zero_after():
+    sequence = Sequence("one", (tailed(5e-9, 1.25e-3, 1e-9),))
+    points = pwl_points(sequence.pwl())
+    last = [value for time, value in points if value > 0][-1]
+    assert stimulus.FLOOR * 0.9 < last < stimulus.FLOOR * 1.2
+    assert points[-1][1] == 0
+
+
+def test_the_list_keeps_the_shape(tmp_path):
+    sequence = stimulus.tail
+    assert stimulus.read_list(sequence.write(tmp_path)) == sequence.listed()
+
+
+# the project's sequences
+
+def test_recovery_pairs_each_amplitude_with_a_5u_pulse_2ns_later():
+    pulses = stimulus.recovery.pulses()
+    firsts, seconds = pulses[0::2], pulses[1::2]
+    amplitudes = [pulse.amplitude for pulse in firsts]
+    assert len(amplitudes) >= 10 and amplitudes[0] == 5e-6 and amplitudes[-1] == 1.25e-3
+    assert all(later > earlier for earlier, later in zip(amplitudes, amplitudes[1:]))
+    # a log grid: no step between neighbours above a factor of 2.5
+    assert max(later / earlier for earlier, later in zip(amplitudes, amplitudes[1:])) <= 2.5
+    assert all(second.amplitude == 5e-6 for second in seconds)
+    assert all(second.peak - first.peak == pytest.approx(2e-9) for first, second in zip(firsts, seconds))
+    assert all(pulse.fall == 0 for pulse in pulses)
+
+
+def test_tail_covers_two_fall_times_and_three_amplitudes():
+    pulses = stimulus.tail.pulses()
+    assert {pulse.fall for pulse in pulses} == {200e-12, 400e-12, 1e-9}
+    assert {pulse.amplitude for pulse in pulses} == {5e-6, 125e-6, 1.25e-3}
+    assert all(pulse.sigma == pytest.approx(150e-12 / stimulus.EDGE_10_90) for pulse in pulses)
+
+    # the alternating part at the specification's spacing, 125 uA first
+    alternating = pulses[-16:]
+    assert [pulse.amplitude for pulse in alternating[:2]] == [125e-6, 5e-6]
+    assert all(later.peak - earlier.peak == pytest.approx(2e-9) for earlier, later in zip(alternating, alternating[1:]))
+
+    # each lone pulse's successor peaks 2 ns after it falls back below the reference
+    lone = pulses[:-16]
+    assert all(later.peak - earlier.release() == pytest.approx(2e-9) for earlier, later in zip(lone, lone[1:]))
+
+
+def test_every_stimulus_is_written(tmp_path):
+    assert set(stimulus.STIMULI) == {"pulse5u", "alt125", "alt1m25", "recovery", "tail"}
+    for name, listed in stimulus.STIMULI.items():
+        assert listed.write(tmp_path).name == f"{name}.stimulus.csv"

@@ -15,6 +15,20 @@ SIZES = link.CHOSEN | {
     "resistor_load": {"w": 1.5, "l": 21.6},
 }
 
+# the clamp split in two (doc/gw_channel.rst, repair of the decision path): a small clamp mirrored 2:1 from a
+# diode on k, and the study's 40 um clamp behind an inverter that trips only near VDD; the common gate sits in a
+# well of its own on C, which lowers its threshold and keeps Q2 out of saturation at rest at ss_hot
+SIZES |= {
+    "common_gate": link.CHOSEN["common_gate"] | {"own_well": True},
+    "clamp_driver": {"w": 1.5, "l": 0.13},
+    "clamp_pullup": {"w": 0.5, "l": 0.5},
+    "clamp_diode": {"w": 5, "l": 0.13},
+    "clamp": {"w": 10, "l": 0.13, "ng": 2},
+    "deep_clamp_driver": {"w": 0.2, "l": 1},
+    "deep_clamp_pullup": {"w": 4, "l": 0.13},
+    "deep_clamp": link.CHOSEN["clamp"],
+}
+
 # buffers, output stage and inverter chain; each tail is a number of 4/2 fingers of VBT's 10 uA diode
 COMPARATOR = {
     "buffer": {"tail": 8, "pair": {"w": 8, "l": 0.13, "ng": 2}, "load": {"w": 1, "l": 12}},

@@ -13,11 +13,24 @@ XQ1{{ suffix }} {{ port("C", "C") }} {{ port("VREF", "VREF") }} {{ port("IN", "I
 XQ2{{ suffix }}_{{ index }} g{{ inner }} {{ port("C", "C") }} {{ port("VSS", "VSS") }} {{ port("VSS", "VSS") }} npn13G2 Nx=1
 {% endfor %}
 XML{{ suffix }} g{{ inner }} {{ port("VBL", "VBL") }} {{ port("VDD", "VDD") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ boost_load.w }}u l={{ boost_load.l }}u ng={{ boost_load.ng }}
-XMC{{ suffix }} {{ port("D", "D") }} g{{ inner }} {{ port("C", "C") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ common_gate.w }}u l={{ common_gate.l }}u ng={{ common_gate.ng }}
+{% set well = port("C", "C") if common_gate.own_well | default(false) else port("VDD", "VDD") %}
+XMC{{ suffix }} {{ port("D", "D") }} g{{ inner }} {{ port("C", "C") }} {{ well }} sg13_lv_pmos w={{ common_gate.w }}u l={{ common_gate.l }}u ng={{ common_gate.ng }}
 * clamp: when the fold cuts off, g rises, and the inverter on g turns the clamp on
 XMB{{ suffix }} k{{ inner }} g{{ inner }} {{ port("VSS", "VSS") }} {{ port("VSS", "VSS") }} sg13_lv_nmos w={{ clamp_driver.w }}u l={{ clamp_driver.l }}u ng=1
 XMP{{ suffix }} k{{ inner }} g{{ inner }} {{ port("VDD", "VDD") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ clamp_pullup.w }}u l={{ clamp_pullup.l }}u ng=1
+{% if clamp_diode is defined %}
+* a diode on k makes the clamp a mirror of the driver's current, so it carries what the pulse needs and lets go as
+* soon as g falls
+XMD{{ suffix }} k{{ inner }} k{{ inner }} {{ port("VDD", "VDD") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ clamp_diode.w }}u l={{ clamp_diode.l }}u ng=1
+{% endif %}
 XMCL{{ suffix }} {{ port("C", "C") }} k{{ inner }} {{ port("VDD", "VDD") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ clamp.w }}u l={{ clamp.l }}u ng={{ clamp.ng }}
+{% if deep_clamp is defined %}
+* deep clamp: an inverter that trips only with g near VDD, when the mirrored clamp can't hold C, carries the rest of
+* a 1.25 mA input
+XMBX{{ suffix }} x{{ inner }} g{{ inner }} {{ port("VSS", "VSS") }} {{ port("VSS", "VSS") }} sg13_lv_nmos w={{ deep_clamp_driver.w }}u l={{ deep_clamp_driver.l }}u ng=1
+XMPX{{ suffix }} x{{ inner }} g{{ inner }} {{ port("VDD", "VDD") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ deep_clamp_pullup.w }}u l={{ deep_clamp_pullup.l }}u ng=1
+XMCX{{ suffix }} {{ port("C", "C") }} x{{ inner }} {{ port("VDD", "VDD") }} {{ port("VDD", "VDD") }} sg13_lv_pmos w={{ deep_clamp.w }}u l={{ deep_clamp.l }}u ng={{ deep_clamp.ng }}
+{% endif %}
 {% endif %}
 {% endmacro %}
 
