@@ -249,9 +249,19 @@ and the sink's gm/Id from an operating point.
 
 The threshold row (1.5 uA) is met at tt, ss_cold and ss_hot and missed at ff_cold by 0.15 uA, and the plan's
 1.0 uA budget is met nowhere. The sizing code leaves out the decision stage's tails and loads, which the Monte
-Carlo includes, and the Monte Carlo's means sit 0.13 to 0.15 uA above 2.5 uA, which the sizing code can't show.
-With 40 samples the 3 sigma figure itself has a spread of about 11 %, so the ff_cold figure lies at the limit
-rather than clearly past it.
+Carlo includes.
+
+The Monte Carlo's means sat 0.13 to 0.15 uA above 2.5 uA at all four corners, but they are not a property of the
+design. The study drew seeds 1 to 40 at every corner, so every corner saw the same 40 mismatch draws and the four
+means are one sample mean seen four times. The decision-path review ran the same link with 200 other seeds (5000
+to 5199) and found a mean of 2.497 uA at ff_cold and 2.491 uA at tt, an offset of -0.003 and -0.009 uA.
+
+A figure at 3 sigma from a small sample carries the sample's own uncertainty. With n samples the sample sigma s
+bounds the true sigma between s sqrt((n-1)/q95) and s sqrt((n-1)/q05), where q05 and q95 are the 5 % and 95 %
+points of chi-square with n-1 degrees of freedom. For 40 samples that is 0.845 s to 1.232 s at 90 % confidence,
+for 200 samples 0.924 s to 1.090 s (the review's 1.53 uA at ff_cold gives 1.41 to 1.67 uA, as it stated). The mean
+itself is known to 0.26 s at 90 % with 40 samples. The ff_cold figure of 1.51 uA above is therefore anything from
+about 1.3 to 1.9 uA, and the tt figure of 1.24 uA anything from about 1.0 to 1.5 uA.
 
 Count margin
 ------------
@@ -427,6 +437,14 @@ feeds ``gw_channel`` from the corner's supply, holds ``VREF`` at Vbe of an npn13
    * - ``alt1m25``
      - 1.25 mA and 50 uA alternating
      - the same as ``pulse5u``
+   * - ``recovery``
+     - a pulse of 5, 10, 20, 30, 50, 80, 125, 250, 500 uA and 1.25 mA, each followed 2 ns later by 5 uA, a pair
+       every 8 ns
+     - the same as ``pulse5u``
+   * - ``tail``
+     - pulses with a 150 ps rise and an exponential fall of 200 ps, 400 ps and 1 ns, at 125 uA and 1.25 mA, each
+       followed by 5 uA of the same shape; then 125 uA and 5 uA alternating at 500 MHz with a 400 ps fall
+     - the same as ``pulse5u``
    * - ``threshold``
      - DC sweep of ``IN`` from 0 to 12 uA in 20 nA steps
      - ``error_ua``, the input at which ``OUT`` first rises through half the supply, less 2.5 uA
@@ -441,7 +459,17 @@ feeds ``gw_channel`` from the corner's supply, holds ``VREF`` at Vbe of an npn13
 
 A train starts with 20 ns of zero input, and its 16 pulses (300 ps FWHM, 2 ns apart) peak from 21 ns on.
 ``gumwood.stimulus`` writes each train's PWL source (points every 10 ps within five sigma of each peak) and its
-stimulus list, ``build/benches/NAME.stimulus.csv``, from one description. The train benches run a transient with a
+stimulus list, ``build/benches/NAME.stimulus.csv``, from one description.
+
+The specification's trains are the least a channel must count. A detector's pulses come in any amplitude and
+order and fall with a tail, so the project's ``recovery`` and ``tail`` benches run sequences of such pulses after 5
+ns of zero input. A tailed pulse rises on a Gaussian edge (150 ps from 10 % to 90 %) and falls exponentially; its
+PWL points are 10 ps apart on the edge and one twentieth of the fall time apart on the tail, which is sampled down
+to 1 nA. In the lone part of ``tail`` each pulse peaks 2 ns after the one before has fallen back below 2.5 uA, so a
+1.25 mA pulse with a 1 ns tail is given 8.2 ns. The stimulus list also holds each pulse's Gaussian sigma, its fall
+time and the time it falls back below the reference, and ``gumwood.stimulus`` refuses a sequence in which a pulse
+crosses the reference before the one before has fallen back below it. Rows ``recovery_missed``,
+``recovery_extra``, ``tail_missed`` and ``tail_extra`` of ``signoff/channel.toml`` hold each at zero. The train benches run a transient with a
 2 ps step cap and write ``OUT`` for the ``post`` script, ``gumwood.counting``, which matches the counts against the
 list. A count is a rising edge of ``OUT`` through half the supply. Pulse k owns the counts from its crossing of the
 reference current to pulse k+1's crossing and takes at most one of them. Counts before the first crossing are quiet

@@ -20,6 +20,8 @@ from gumwood.kit import Kit  # noqa: E402
 
 TRAINS = ("pulse5u", "alt125", "recovery", "tail")
 CASE_CORNERS = ("tt", "ss_hot")
+MARGIN_CORNER = "ss_hot"
+MARGIN_REFERENCES = (2.5e-6, 3.0e-6, 3.5e-6, 3.805e-6)
 NEW_PARTS = ("clamp_diode", "deep_clamp_driver", "deep_clamp_pullup", "deep_clamp")
 
 
@@ -116,12 +118,13 @@ def spiceinit():
     return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in sorted(osdi.glob("*.osdi")))
 
 
-def run(cells, bench, corner):
+def run(cells, bench, corner, **context):
     """(printed values, OUT waveform or None) of one bench at one corner, in a folder of its own."""
     with tempfile.TemporaryDirectory(prefix="repair-") as folder:
         Path(folder, ".spiceinit").write_text(spiceinit())
         Path(folder, "cells.spice").write_text(cells)
-        Path(folder, "run.sp").write_text(header(corner) + render_bench(bench, ROOT / "benches") + "\n.end\n")
+        deck = render_bench(bench, ROOT / "benches", **context)
+        Path(folder, "run.sp").write_text(header(corner) + deck + "\n.end\n")
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
         failure = re.search(r"^\s*(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)", done.stdout + done.stderr,
                             re.M)
@@ -156,12 +159,17 @@ def count(bench, corner, waveform):
 
 def study(chosen, jobs):
     every = corners()
-    tasks = [(attempt, bench, corner) for attempt in chosen for bench in TRAINS + ("transfer",) for corner in every]
+    tasks = [(attempt, bench, corner, 2.5e-6) for attempt in chosen for bench in TRAINS + ("transfer",)
+             for corner in every]
+    margin = next(corner for corner in every if corner["name"] == MARGIN_CORNER)
+    compared = [attempt for attempt in chosen if attempt.name in (chosen[0].name, "chosen")]
+    tasks += [(attempt, "pulse5u", margin, reference) for attempt in compared for reference in MARGIN_REFERENCES[1:]]
     cells = {attempt.name: attempt.netlist() for attempt in chosen}
 
     def one(task):
-        attempt, bench, corner = task
-        values, waveform = run(cells[attempt.name], bench, corner)
+        attempt, bench, corner, reference = task
+        values, waveform = run(cells[attempt.name], bench, corner, **({"reference": reference} if bench == "pulse5u"
+                                                                        else {}))
         if bench == "transfer":
             if "nonlinearity_pct" not in values:
                 raise StudyError(f"{attempt.name}: transfer at {corner['name']} printed no nonlinearity_pct")
@@ -172,7 +180,11 @@ def study(chosen, jobs):
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         done = list(pool.map(one, tasks))
-    return {(attempt.name, bench, corner["name"]): outcome for (attempt, bench, corner), outcome in done}
+    results = {}
+    for (attempt, bench, corner, reference), outcome in done:
+        key = (attempt.name, bench, corner["name"])
+        results[key if reference == 2.5e-6 else key + (reference,)] = outcome
+    return results
 
 
 # report
@@ -236,6 +248,17 @@ def report(chosen, results, commit):
               ".. list-table::", "   :header-rows: 1", "",
               "   * - attempt\n     - corner\n     - case 1\n     - case 2, lone\n     - case 2, alternating"]
     lines += review_cases(results, chosen[0].name, "chosen")
+
+    lines += ["", "Count margin", "------------", "",
+              f"The 5 uA train at {MARGIN_CORNER} with ``IREF`` raised, as the decision-path review's case 4 ran it at "
+              "the link study's mean plus 3 sigma (3.805 uA): missed/extra and the largest delay.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - attempt"]
+    lines += [f"     - IREF {reference * 1e6:g} uA" for reference in MARGIN_REFERENCES]
+    for name in (chosen[0].name, "chosen"):
+        lines.append(f"   * - {name}")
+        lines.append(f"     - {cell(results[name, 'pulse5u', MARGIN_CORNER])}")
+        lines += [f"     - {cell(results[name, 'pulse5u', MARGIN_CORNER, reference])}"
+                  for reference in MARGIN_REFERENCES[1:]]
     return "\n".join(lines) + "\n"
 
 

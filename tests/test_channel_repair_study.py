@@ -52,6 +52,6 @@ def test_the_header_follows_the_corner():
 
 def test_a_missing_figure_is_an_error(monkeypatch):
     attempt = repair.attempts()[0]
-    monkeypatch.setattr(repair, "run", lambda cells, bench, corner: ({}, None))
+    monkeypatch.setattr(repair, "run", lambda cells, bench, corner, **context: ({}, None))
     with pytest.raises(repair.StudyError, match="printed no nonlinearity_pct|wrote no out.txt"):
         repair.study([attempt], jobs=1)
