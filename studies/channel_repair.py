@@ -31,8 +31,8 @@ class StudyError(RuntimeError):
 
 # attempts
 
-def issue5_sizes():
-    """The channel as issue 5 left it: the link study's single clamp and common gate."""
+def first_sizes():
+    """The first channel schematic (65fd6fa): the link study's single clamp and common gate."""
     sizes = {key: value for key, value in channel.SIZES.items() if key not in NEW_PARTS}
     return sizes | {key: link.CHOSEN[key] for key in ("clamp_driver", "clamp_pullup", "clamp", "common_gate")}
 
@@ -61,12 +61,12 @@ class Attempt:
 
 
 def attempts():
-    before = issue5_sizes()
+    before = first_sizes()
     chosen = channel.SIZES
     shared_well = chosen | {"common_gate": link.CHOSEN["common_gate"]}
     mirrored = {key: value for key, value in shared_well.items() if not key.startswith("deep_")}
     return [
-        Attempt("issue 5", "the channel before the repair", before),
+        Attempt("first schematic", "the channel schematic before the repair, as at 65fd6fa", before),
         Attempt("peaking 4 x 4", "peaking time constant well below a period: 7 x 7 um cut to 4 x 4 um",
                 before | {"peaking": {"w": 4, "l": 4}}),
         Attempt("no peaking", "no peaking capacitor", before, without_peaking),
@@ -262,11 +262,16 @@ def report(chosen, results, commit):
     return "\n".join(lines) + "\n"
 
 
+# what the runs are made of; a change elsewhere, such as a document, does not mark the run
+INPUTS = ("gumwood", "benches", "studies", "signoff")
+
+
 def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
-        raise StudyError(f"git describe failed: {done.stderr.strip()}")
-    return done.stdout.strip()
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *INPUTS], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode or changed.returncode:
+        raise StudyError(f"git failed: {done.stderr.strip()}{changed.stderr.strip()}")
+    return done.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
 def main(argv=None):

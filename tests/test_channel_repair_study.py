@@ -15,7 +15,7 @@ SPEC.loader.exec_module(repair)
 
 
 def test_the_first_attempt_is_the_channel_before_the_repair():
-    sizes = repair.issue5_sizes()
+    sizes = repair.first_sizes()
     assert not set(repair.NEW_PARTS) & set(sizes)
     assert sizes["clamp"] == link.CHOSEN["clamp"] and sizes["clamp_driver"] == link.CHOSEN["clamp_driver"]
     assert sizes["peaking"] == channel.SIZES["peaking"]
@@ -27,7 +27,7 @@ def test_the_chosen_attempt_is_the_product():
 
 
 def test_the_bound_replaces_only_the_detectors_clamp():
-    text = repair.proportional_clamp(channel.channel_spice(repair.issue5_sizes()))
+    text = repair.proportional_clamp(channel.channel_spice(repair.first_sizes()))
     assert text.count("*XMCL C k VDD VDD") == 1
     assert text.index("*XMCL C k VDD VDD") < text.index(".subckt gw_conveyor_reference")
     assert "BCLAMP VDD CD I = max(0, v(CR) - 0.06 - v(CD)) * 5m" in text
@@ -55,3 +55,12 @@ def test_a_missing_figure_is_an_error(monkeypatch):
     monkeypatch.setattr(repair, "run", lambda cells, bench, corner, **context: ({}, None))
     with pytest.raises(repair.StudyError, match="printed no nonlinearity_pct|wrote no out.txt"):
         repair.study([attempt], jobs=1)
+
+
+def test_a_failing_git_is_an_error(monkeypatch):
+    class Done:
+        returncode, stdout, stderr = 128, "", "not a git repository"
+
+    monkeypatch.setattr(repair.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(repair.StudyError, match="not a git repository"):
+        repair.commit()

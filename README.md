@@ -30,7 +30,10 @@ package with its test extras there, and does it again whenever `pyproject.toml` 
 tools and the kit and runs `make test`.
 
 `make schematics` writes the channel's netlist, `build/spice/gw_channel.spice`, and `make benches` renders the
-ngspice decks of `benches/` into `build/benches/` with the trains' stimulus lists beside them. The train benches
+ngspice decks of `benches/` into `build/benches/` with the stimulus lists beside them: the specification's three
+trains, and the project's `recovery` (each amplitude from 5 uA to 1.25 mA followed 2 ns later by 5 uA) and `tail`
+(pulses with an exponential fall). `gumwood.stimulus` builds any sequence of Gaussian or tailed pulses, for
+example `Sequence("mine", (tailed(5e-9, 125e-6, 400e-12), Pulse(9e-9, 5e-6))).check()`. The train benches
 are counted by `python -m gumwood.counting LIST WAVEFORM`, which prints `missed`, `extra`, `quiet_counts`,
 `delay_ps` and `weak_counts`. `python -m gumwood.datasheet build/signoff/channel/spec/values.csv --config
 signoff/channel.toml` prints every row at every corner as a reStructuredText table.
@@ -39,7 +42,9 @@ signoff/channel.toml` prints every row at every corner as a reStructuredText tab
 `doc/reports/npn_ratio.rst`, and `make ring-study` the one behind `doc/reports/ring_contacts.rst`.
 `make link-study` runs the channel's conveyor-to-decision link study, which writes
 `doc/reports/link_study.rst` and prints the Q2 and `VREF` window tables of `doc/gw_channel.rst`; it takes a few
-minutes on two cores. `make sizing` prints the channel's paper calculation from `gumwood/sizing.py`.
+minutes on two cores. `make repair-study` runs the attempts at the channel's decision path on the counting
+benches at every corner and writes `doc/reports/channel_repair.rst` (about an hour on two cores). `make sizing`
+prints the channel's paper calculation from `gumwood/sizing.py`.
 
 ## Sign-off
 
