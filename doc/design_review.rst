@@ -152,6 +152,69 @@ been simulated.
        count. ``tests/test_counting.py`` puts cases just past each limit. Met on the schematic at every corner
        (``signoff run`` at ``65fd6fa``). A weak count is scored apart and not as a miss.
 
+Findings of the decision-path review
+------------------------------------
+
+The link study's chosen link was run on pulse shapes and sequences beyond the specification's trains, with ideal
+``VREF``, ``IREF`` and ``IBIAS``, a count being ``OP`` rising through ``OM``. The channel schematic was repaired on
+these findings (``doc/gw_channel.rst``, section "Repair of the decision path"). The runs before and after are
+``make repair-study`` (``doc/reports/channel_repair.rst``): its first attempt is the first channel schematic
+(``65fd6fa``), its attempt "chosen" the repaired one, both on the whole channel with the benches' fixtures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - test or run
+   * - P1
+     - Memory. At tt a 5 uA pulse 2 ns after a single 30 or 50 uA pulse is missed, and 1.2 to 2.0 ns after a 50
+       uA pulse at tt and ss_hot. ``OP - OM`` is still 44 mV below its rest 1.9 ns after a 50 uA pulse. The
+       degeneration and the peaking capacitor make a 4.5 ns time constant.
+     - The channel's peaking network is 15.6 kohm times 75 fF. The clamp no longer overshoots, which removes most
+       of the swing that the decision stage remembered.
+     - The ``recovery`` bench and its rows ``recovery_missed`` and ``recovery_extra``. The repair study's review
+       cases: the 5 uA pulse after 30 and after 50 uA is counted at tt both before and after, and at ss_hot missed
+       before and counted after. ``recovery`` itself still misses after 250 uA to 1.25 mA at tt, ss_hot and
+       ff_cold (``signoff run`` at ``e64fb5d``), listed in ``signoff/pending``.
+   * - P2
+     - Counted twice. A pulse with a 150 ps rise and a 400 ps exponential fall, 125 uA alternating with 5 uA at 500
+       MHz, gives 8 extra counts at tt, ss_cold and ff_cold, and a lone such pulse two or three counts. The clamp
+       turns on late, ``C`` jumps, Q2 saturates, the common gate pours the fold current into ``DD`` and ``DD - DR``
+       swings to +390 mV while 26 uA still flows.
+     - A small clamp mirrored 2:1 from a diode on its gate, a deep clamp behind an inverter that trips only near
+       ``VDD``, and the common gate in a well of its own.
+     - The ``tail`` bench and its rows ``tail_missed`` and ``tail_extra``. The repair study's review cases at tt:
+       the lone tailed 125 uA pulse is counted 2, 2 and 3 times (falls of 200 ps, 400 ps, 1 ns) before and 1, 2
+       and 3 times after; each 125 uA pulse of the alternating part twice, before and after. At ss_hot once each
+       in the alternating part before and after. Still open, listed in ``signoff/pending``; a behavioural
+       proportional clamp, run as a bound in the same study, gives no extra count.
+   * - P3
+     - Threshold seeds. With 200 fresh seeds the threshold's mean is 2.497 uA at ff_cold and 2.491 uA at tt. The
+       link study's +0.14 uA mean at every corner came from the same seeds 1 to 40 at every corner, and
+       ``doc/gw_channel.rst`` read it as a property of the design.
+     - The document says the means are one draw, gives the review's means, and gives each 3 sigma figure with its
+       confidence at the sample size.
+     - ``doc/gw_channel.rst``, section "Threshold budget": a 90 % interval of 0.845 to 1.232 times the sample
+       sigma at 40 samples and 0.924 to 1.090 at 200, from chi-square with n - 1 degrees of freedom, which gives
+       the review's 1.41 to 1.67 uA for its 1.53 uA. The same document gives the channel's samples of
+       ``signoff run`` at ``e64fb5d`` with their means and sigmas.
+   * - P4
+     - Count margin. At ss_hot with ``IREF`` at 3.805 uA (the study's mean plus 3 sigma) a 16-pulse train is
+       counted only from 6.7 uA.
+     - Not fixed: the margin at ss_hot follows the 0.3 pF input at 100 uA of bias and the decision stage's speed.
+     - The repair study's count margin at ss_hot: the 5 uA train is missed in full at 3.5 and 3.805 uA before and
+       after the repair; at 3.0 uA it is counted after (868 ps) and missed before. The threshold row stays in
+       ``signoff/pending``.
+   * - P5
+     - A probe with the peaking capacitor cut to 4 x 4 um counted the 5 uA pulse after every first amplitude at
+       tt, but the tailed 125 uA train was still counted twice.
+     - Taken as a route of the repair and not chosen.
+     - The repair study's attempts "peaking 4 x 4" and "no peaking" on the whole channel: every 5 uA pulse missed
+       at ss_hot, and the tail bench's extras unchanged at tt (8/15 and 10/15 missed/extra against 8/15).
+
 Findings of the foundation review
 ---------------------------------
 

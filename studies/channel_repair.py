@@ -262,8 +262,8 @@ def report(chosen, results, commit):
     return "\n".join(lines) + "\n"
 
 
-# what the runs are made of; a change elsewhere, such as a document, does not mark the run
-INPUTS = ("gumwood", "benches", "studies", "signoff")
+# what the runs are made of; a change elsewhere, such as a document or the pending list, does not mark the run
+INPUTS = ("gumwood", "benches", "studies", "signoff/channel.toml", "signoff/channel.limits.toml")
 
 
 def commit():
