@@ -29,6 +29,8 @@ Findings of the plan review
        peak. Each 125 uA pulse is counted 70 to 71 ps after its peak, and a second count 1.33 ns after the peak
        falls before the next 5 uA pulse's crossing, so it scores as extra and that 5 uA pulse as missed. This is
        the clamp's hand-over of the decision path's repair, not a fault of the window (``doc/gw_channel.rst``).
+       After the repair (``signoff run`` at ``e64fb5d``) ``alt125`` is counted in full at every corner, each count
+       in its own pulse's window.
    * - R2
      - At 1.14 V no simple link from the conveyor to the decision stage meets headroom, threshold, count and delay
        together. A 290 ohm load turns 2.5 uA into 0.56 mV.
@@ -62,6 +64,10 @@ Findings of the plan review
        -0.13 to -0.77 uA (ss_cold), -0.29 to -0.55 uA (ss_hot) and +0.31 to +0.13 uA (ff_cold), read from the
        runs' ``error_ua`` lines. Both entries are listed in ``signoff/pending`` with these figures. On the
        nominal link (``studies/q2_area.py`` at ``1f24b61``) halving Q2 moved the threshold by -0.13 to -0.60 uA.
+       After the repair (``signoff run`` at ``e64fb5d``, new mismatch draws): clean, 1 at tt and 4 at ff_cold
+       never switch; patched, 1 of 160, and the mean error of the samples that switch moves from -0.32 to -0.22
+       uA (tt), -0.25 to -0.82 uA (ss_cold), -0.45 to -0.55 uA (ss_hot) and +0.07 to +0.30 uA (ff_cold). The
+       linearity entry gives 0.0103 to 0.0385 %, clean and patched alike.
    * - R5
      - The threshold row ran at the typical corner only, while the 5 uA pulse reaches the collector at 3.94 uA
        at ss_hot.
@@ -150,7 +156,7 @@ been simulated.
        ``signoff/channel.toml`` hold the weak counts that ``gumwood.counting`` scores at zero: a count whose
        ``OUT`` pulse does not hold 80 % of the supply for 100 ps, or does not fall below 20 % before the next
        count. ``tests/test_counting.py`` puts cases just past each limit. Met on the schematic at every corner
-       (``signoff run`` at ``65fd6fa``). A weak count is scored apart and not as a miss.
+       (``signoff run`` at ``65fd6fa`` and at ``e64fb5d``). A weak count is scored apart and not as a miss.
 
 Findings of the decision-path review
 ------------------------------------
@@ -158,7 +164,7 @@ Findings of the decision-path review
 The link study's chosen link was run on pulse shapes and sequences beyond the specification's trains, with ideal
 ``VREF``, ``IREF`` and ``IBIAS``, a count being ``OP`` rising through ``OM``. The channel schematic was repaired on
 these findings (``doc/gw_channel.rst``, section "Repair of the decision path"). The runs before and after are
-``make repair-study`` (``doc/reports/channel_repair.rst``): its first attempt is the first channel schematic
+``make repair-study`` at ``03edbf6`` (``doc/reports/channel_repair.rst``): its first attempt is the first channel schematic
 (``65fd6fa``), its attempt "chosen" the repaired one, both on the whole channel with the benches' fixtures.
 
 .. list-table::

@@ -82,7 +82,8 @@ the rest of the input current. The forward VBC at 1.25 mA is 0.273 to 0.277 V at
 needs most of the collector voltage as source-gate voltage, so Q2's own collector sits at about 0.1 V and Q2 works
 at the edge of saturation, most of all at ss_hot. Its loop gain is therefore small. In a trial that was not kept, a
 source follower that lifted Q2 out of saturation made the loop ring, and the compensation it needs was not designed
-in this study.
+in this study. The channel schematic replaces this clamp and puts the common gate in a well of its own (section
+"Repair of the decision path").
 
 Decision stage
 --------------
@@ -703,11 +704,11 @@ Repair of the decision path
 
 The decision-path review ran the link study's link on pulses beyond the specification's trains and found that it
 remembered a pulse for about 4.5 ns and counted a slowly falling pulse twice. The first channel schematic
-(``65fd6fa``) had the same faults in a milder form. Its peaking network (15.6 kohm times 75 fF) was already shorter, but the clamp
-still handed over as the link study's did, and the ``recovery`` and ``tail`` benches missed or added counts at
-every corner. The figures below are from ``make repair-study`` (``doc/reports/channel_repair.rst``), which runs
-each attempt on ``pulse5u``, ``alt125``, ``recovery``, ``tail`` and ``transfer`` at the four corners without
-mismatch, as ``missed/extra``.
+(``65fd6fa``) had the same faults in a milder form. Its peaking network (15.6 kohm times 75 fF) was already
+shorter, but the clamp still handed over as the link study's did. The ``recovery`` bench missed or added counts
+at tt, ss_hot and ff_cold, and the ``tail`` bench at every corner. The figures below are from ``make repair-study`` at ``03edbf6`` (``doc/reports/channel_repair.rst``),
+which runs each attempt on ``pulse5u``, ``alt125``, ``recovery``, ``tail`` and ``transfer`` at the four corners
+without mismatch, as ``missed/extra``.
 
 Node waveforms of single pulses, run in a scratch harness that was not kept, showed two mechanisms. When a pulse
 exceeds the fold's 20 uA surplus the common gate cuts off and the collector ``C`` falls. Q2 turns off and its
