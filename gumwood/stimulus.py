@@ -179,10 +179,10 @@ def read_list(path):
         if len(row) != len(HEADER):
             raise StimulusError(f"stimulus list {path} line {line} has {len(row)} fields, not {len(HEADER)}")
         try:
-            peak, amplitude, sigma, fall, crossing, _ = (float(word) for word in row)
+            peak, amplitude, sigma, fall, crossing, release = (float(word) for word in row)
         except ValueError as error:
             raise StimulusError(f"stimulus list {path} line {line}: {error}") from error
-        if not all(math.isfinite(value) for value in (peak, amplitude, sigma, fall, crossing)):
+        if not all(math.isfinite(value) for value in (peak, amplitude, sigma, fall, crossing, release)):
             raise StimulusError(f"stimulus list {path} line {line} has a value that is not a finite number")
         if sigma <= 0 or fall < 0:
             raise StimulusError(f"stimulus list {path} line {line} has a pulse of no width")

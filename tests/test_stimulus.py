@@ -96,6 +96,7 @@ ROW_2 = "2.3e-08,5e-06,1.274e-10,0.0,2.285e-08,2.315e-08\n"
     (HEADER + ROW_1 + "2.3e-08,5e-06,1.274e-10,0.0,2.285e-08\n", "5 fields"),
     (HEADER + ROW_1 + ROW_2.replace("1.274e-10,0.0", "1.274e-10,-4e-10"), "no width"),
     (HEADER + ROW_1 + ROW_2.replace("1.274e-10", "nan"), "not a finite number"),
+    (HEADER + ROW_1 + ROW_2.replace("2.315e-08", "inf"), "not a finite number"),
 ])
 def test_a_bad_list_fails(tmp_path, text, message):
     path = tmp_path / "bad.stimulus.csv"
