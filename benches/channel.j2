@@ -1,5 +1,8 @@
 {# the channel's testbench: supply, VREF, the reference block's current sinks, detector and output loads #}
-{% macro fixture(reference="2.5u", input="Iin in 0 0") %}
+{# wiring allowance: IN to VSS and to IREF, and each compared node of the link and decision stage to VSS #}
+{% set WIRING = [("in", "in", "0", "10f"), ("in_iref", "in", "iref", "2.5f"), ("dd", "xdut.dd", "0", "5f"),
+                 ("dr", "xdut.dr", "0", "5f"), ("op", "xdut.op", "0", "5f"), ("om", "xdut.om", "0", "5f")] %}
+{% macro fixture(reference="2.5u", input="Iin in 0 0", wired=False) %}
 Vdd vdd 0 {vdd}
 
 * VREF as the reference block holds it: Vbe of an npn13G2 of Nx = 4 at 100 uA, plus 0.27 V
@@ -18,6 +21,13 @@ Cin in 0 0.3p
 Cout out 0 20f
 
 XDUT vdd 0 in iref vref ibias out gw_channel
+{% if wired %}
+
+* the layout's wiring allowance, on the channel's own nets
+{% for name, net, far, value in WIRING %}
+Cwire_{{ name }} {{ net }} {{ far }} {{ value }}
+{% endfor %}
+{% endif %}
 {% endmacro %}
 
 {# a 2 ps step cap keeps the 300 ps pulses' edges to within a few ps of their count #}

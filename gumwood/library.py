@@ -20,4 +20,8 @@ def cells(kit=None):
         CapArray("gw_cmim_1x1", ratio=(1, 1), side=4, width=5.0, length=5.0, kit=kit),
         ResistorPair("gw_rppd_1x1", ratio=(1, 1), segments=2, width=1.0, length=4.0, kit=kit),
         ResistorPair("gw_rppd_1x4", ratio=(1, 4), segments=1, width=1.0, length=4.0, kit=kit),
+        MosMirror("gw_nsink_1x1", "nmos", ratio=(1, 1), w=80, l=8, fingers=2, style="common centroid",
+                  apart=("D1", "D2"), current=100e-6, kit=kit),
+        MosMirror("gw_nsink_1x1_row", "nmos", ratio=(1, 1), w=80, l=8, fingers=2, apart=("D1", "D2"), current=100e-6,
+                  kit=kit),
     ]

@@ -307,7 +307,7 @@ ROUTES = {
     "clamped": Route("clamped", "clamped", FALLING, CLAMPED_BASE, CLAMPED, chosen=3),
     "regulated": Route("regulated", "regulated", Vref(flat=1.05), REGULATED_BASE, REGULATED, chosen=6),
     "fold": Route("fold", "fold", Vref(offset=0.27, nx=4, current=100e-6), CHOSEN, FOLD, chosen=6,
-                  sink_pins=(0, 2, 3, 4), sink_other=1, sink_device="n.xmsd.xm0_1.nsg13_lv_nmos", library=True),
+                  sink_pins=(0, 2, 3, 4), sink_other=1, sink_device="n.xmsd.xm0_2.nsg13_lv_nmos", library=True),
 }
 
 

@@ -43,8 +43,19 @@ def test_fault_devices_are_named(netlist):
 
 
 def test_a_bias_diode_needs_whole_fingers():
-    with pytest.raises(ValueError, match="fold has 8 fingers"):
-        link_spice(CHOSEN | {"fold": {"w": 80, "l": 4, "ng": 8}})
+    with pytest.raises(ValueError, match="fold has 6 fingers, not a multiple of 4"):
+        link_spice(CHOSEN | {"fold": {"w": 60, "l": 4, "ng": 6}})
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"tail_bias": {"w": 6, "l": 2, "ng": 2}}, "tail_bias has fingers of 3/2 um, tail of 2/2 um"),
+    ({"tail": {"w": 8, "l": 2, "ng": 2}}, "tail_bias has fingers of 2/2 um, tail of 4/2 um"),
+    ({"boost_bias": {"w": 5, "l": 1, "ng": 5}}, "boost_bias has fingers of 1/1 um, boost_load of 1/0.5 um"),
+    ({"bias_copy": {"w": 10, "l": 2, "ng": 4}}, "bias_pmos has fingers of 2/2 um, bias_copy of 2.5/2 um"),
+])
+def test_a_bias_diode_takes_the_finger_of_its_devices(changes, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        link_spice(CHOSEN | changes)
 
 
 def test_the_link_switches_at_the_reference_at_tt():

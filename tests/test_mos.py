@@ -5,7 +5,9 @@ from gumwood import devices, geometry
 from gumwood.kit import Kit
 from gumwood.geometry import GeometryError
 from gumwood.primitives.base import BuildError
-from gumwood.primitives.mos import UNIT_SPACE, CrossPair, MosMirror, common_centroid, interdigitated
+from gumwood.blocks import channel
+from gumwood.primitives.mos import (UNBALANCED_LIMIT, CrossPair, MosMirror, common_centroid, interdigitated,
+                                     track_voltages)
 
 KIT = Kit()
 MOS_CELLS = {
@@ -137,8 +139,7 @@ def moved_unit(gds, path, unit_x, dx):
 @pytest.mark.parametrize("dx, passed", [(10, True), (11, False), (-11, False)])
 def test_input_unit_moved_off_centre(built, tmp_path, dx, passed):
     cell, gds = built["gw_nmirror_1x4"]
-    unit_pitch = cell.unit_width + UNIT_SPACE
-    centroid, *_ = cell.check(moved_unit(gds, tmp_path / "moved.gds", 3 * unit_pitch, dx))
+    centroid, *_ = cell.check(moved_unit(gds, tmp_path / "moved.gds", cell.slot_x(3), dx))
     assert centroid.passed == passed, centroid.text
     if not passed:
         assert f"group D1 centroid is {abs(dx)}.0 nm from the array centre" in centroid.text
@@ -215,3 +216,136 @@ def test_missing_and_garbled_layouts(tmp_path):
     (tmp_path / "garbled.gds").write_bytes(b"\x00\x06\x00\x02\x00\x03 not a layout")
     with pytest.raises(GeometryError, match="not a readable layout"):
         MOS_CELLS["gw_ncross"].check(tmp_path / "garbled.gds")
+
+
+# source feed and track order, read from the canvas
+
+SINK = dict(kind="nmos", ratio=(1, 1), w=80, l=8, fingers=2, apart=("D1", "D2"), current=100e-6)
+VIAS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4"),
+        "via4": ("metal4", "metal5")}
+
+
+def canvas_nets(canvas):
+    """{rect: net} of the canvas's metal and via rects, joined where they touch, named by the labels on them."""
+    rects = [rect for rect in canvas.rects if rect.layer.startswith(("metal", "via"))]
+    parent = list(range(len(rects)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    def layers(rect):
+        return VIAS.get(rect.layer, (rect.layer,)) + ((rect.layer,) if rect.layer in VIAS else ())
+
+    for first, one in enumerate(rects):
+        for second in range(first + 1, len(rects)):
+            other = rects[second]
+            if set(layers(one)) & set(layers(other)) and one.x0 <= other.x1 and other.x0 <= one.x1 \
+                    and one.y0 <= other.y1 and other.y0 <= one.y1:
+                parent[root(first)] = root(second)
+    names = {}
+    for label in canvas.labels:
+        for index, rect in enumerate(rects):
+            if rect.layer == label.layer and rect.x0 <= label.x <= rect.x1 and rect.y0 <= label.y <= rect.y1:
+                names[root(index)] = label.text
+    return {rect: names.get(root(index), "") for index, rect in enumerate(rects)}
+
+
+def feeds(cell):
+    """x of every Via3 that feeds the source track, and the span of the units' diffusion, both in nm."""
+    canvas = cell.canvas()
+    nets = canvas_nets(canvas)
+    vias = sorted((rect.x0 + rect.x1) // 2 for rect, net in nets.items() if rect.layer == "via3" and net == "S")
+    units = [placement.x for placement in canvas.placements if placement.name.startswith("XM")]
+    return vias, (min(units), max(units) + cell.unit_width)
+
+
+def test_single_row_sink_feeds_its_source_from_both_ends_and_the_middle():
+    vias, (left, right) = feeds(MosMirror("row", **SINK))
+    assert len(vias) == 3
+    assert vias[0] < left and vias[2] > right
+    assert abs(vias[1] - (left + right) / 2) <= 5
+
+
+def test_two_row_sink_feeds_each_row_from_its_middle():
+    vias, (left, right) = feeds(MosMirror("rows", style="common centroid", **SINK))
+    assert len(vias) == 2
+    assert all(abs(via - (left + right) / 2) <= 5 for via in vias)
+
+
+def drain_spans(cell):
+    """(row y, net, x0, x1) of each Metal3 piece of D1 and D2, and (row y, group net, x0, x1) of each unit."""
+    canvas = cell.canvas()
+    nets = canvas_nets(canvas)
+    pieces = [((rect.y0 + cell.row_pitch // 2) // cell.row_pitch, net, rect.x0, rect.x1) for rect, net in nets.items()
+              if rect.layer == "metal3" and net in ("D1", "D2") and rect.x1 - rect.x0 > rect.y1 - rect.y0]
+    units = {}
+    for slot in cell.slots():
+        if slot.group:
+            units[(slot.row, cell.slot_x(slot.column))] = cell.groups[slot.group]
+    return pieces, units
+
+
+@pytest.mark.parametrize("style", ["interdigitated", "common centroid"])
+def test_each_drain_track_runs_only_over_its_own_units(style):
+    cell = MosMirror("sink", style=style, **SINK)
+    pieces, units = drain_spans(cell)
+    assert {net for _, net, _, _ in pieces} == {"D1", "D2"}
+    for row, net, x0, x1 in pieces:
+        for (unit_row, x), owner in units.items():
+            if unit_row == row and owner != net:
+                assert x1 <= x or x0 >= x + cell.unit_width, f"{net} runs over a {owner} unit in row {row}"
+
+
+def test_in_and_iref_tracks_have_the_source_between():
+    cell = MosMirror("sink", style="common centroid", **SINK)
+    assert cell.below[:3] == ["D1", "S", "D2"]
+
+
+def test_track_order_with_the_two_nets_side_by_side_is_refused():
+    with pytest.raises(BuildError, match="put D1 beside D2"):
+        MosMirror("sink", style="common centroid", tracks=["S", "D1", "D2", "VSS"],
+                  **{**SINK, "apart": ("D1", "D2")})
+    MosMirror("sink", style="common centroid", tracks=["D1", "S", "D2", "VSS"], **SINK)
+
+
+def test_unknown_net_names_fail():
+    with pytest.raises(BuildError, match="no net 'IN'"):
+        MosMirror("sink", **{**SINK, "apart": ("IN", "IREF")})
+    with pytest.raises(BuildError, match="no net 'D3'"):
+        MosMirror("sink", tracks=["D1", "S", "D3", "VSS"], **SINK)
+
+
+def test_track_voltages_against_a_hand_calculation():
+    # three unit loads on a track of 1 ohm a step fed at both ends: 1.5, 2, 1.5
+    assert track_voltages({1: 1.0, 2: 1.0, 3: 1.0}, [0, 4]) == pytest.approx({1: 1.5, 2: 2.0, 3: 1.5})
+    # fed at one end, the far load sees both currents over the first step
+    assert track_voltages({1: 1.0, 2: 1.0}, [0]) == pytest.approx({1: 2.0, 2: 3.0})
+    with pytest.raises(BuildError, match="no feed"):
+        track_voltages({1: 1.0, 2: 1.0}, [])
+
+
+@pytest.mark.parametrize("pattern, balanced", [(["ABBA"], True), (["AB", "BA"], True), (["AB"], True), (["BBABB"], False),
+                                               (["BAB"], False), (["ABBBB"], False), (["BBBBA"], False)])
+def test_source_feed_balance(pattern, balanced):
+    ratio = (pattern[0].count("A"), pattern[0].count("B"))
+    cell = MosMirror("feed", ratio=ratio, pattern=pattern)
+    assert cell.plan.balanced == balanced
+    if not balanced:
+        assert cell.plan.drops["A"] != pytest.approx(cell.plan.drops["B"])
+
+
+def test_unbalanced_row_is_refused_just_past_its_current():
+    MosMirror("at", ratio=(1, 4), current=UNBALANCED_LIMIT)
+    with pytest.raises(BuildError, match="refused above 20 uA a unit"):
+        MosMirror("past", ratio=(1, 4), current=UNBALANCED_LIMIT * 1.01)
+    MosMirror("balanced", ratio=(1, 1), current=1e-3)
+
+
+def test_the_channel_mirrors_fit_inside_the_strip():
+    for primitive in channel.primitives():
+        rects = primitive.canvas().rects
+        width = max(rect.x1 for rect in rects) - min(rect.x0 for rect in rects)
+        assert width <= 126000, f"{primitive.name} is {width / 1000} um wide"

@@ -8,7 +8,7 @@ PORTS = ("VDD", "VSS", "IN", "IREF", "VREF", "IBIAS", "OUT")
 # the link study's decision stage resized, so that a 5 uA pulse takes OP 15 to 40 mV above OM, the swing the
 # buffers need; sizes in um
 SIZES = link.CHOSEN | {
-    "tail": {"w": 24, "l": 2, "ng": 6},
+    "tail": {"w": 28, "l": 2, "ng": 14},
     "pair": {"w": 8, "l": 0.13, "ng": 2},
     "degeneration": {"w": 0.5, "l": 30},
     "peaking": {"w": 7, "l": 7},
@@ -29,10 +29,11 @@ SIZES |= {
     "deep_clamp": link.CHOSEN["clamp"],
 }
 
-# buffers, output stage and inverter chain; each tail is a number of 4/2 fingers of VBT's 10 uA diode
+# buffers, output stage and inverter chain; each tail is a number of 4/2 pieces, each two 2/2 fingers of the VBT
+# diode
 COMPARATOR = {
-    "buffer": {"tail": 8, "pair": {"w": 8, "l": 0.13, "ng": 2}, "load": {"w": 1, "l": 12}},
-    "output": {"tail": 10, "pair": {"w": 8, "l": 0.13, "ng": 2}, "mirror": {"w": 2.5, "l": 0.26}},
+    "buffer": {"tail": 9, "pair": {"w": 8, "l": 0.13, "ng": 2}, "load": {"w": 1, "l": 12}},
+    "output": {"tail": 11, "pair": {"w": 8, "l": 0.13, "ng": 2}, "mirror": {"w": 2.5, "l": 0.26}},
     "inverters": [{"n": 2, "p": 2}, {"n": 2, "p": 4}],
 }
 

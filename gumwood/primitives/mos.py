@@ -26,6 +26,9 @@ TRUNK_SPACE = 400
 # Magic's squares-grid border around a via cut
 MAGIC_BORDER = 5
 
+# a unit's current above which a pattern whose source track can't be fed evenly is refused (doc/primitives.rst)
+UNBALANCED_LIMIT = 20e-6
+
 
 @dataclass(frozen=True)
 class Slot:
@@ -65,7 +68,7 @@ class MosArray(Primitive):
 
     spice_template = "mos_array.spice.j2"
 
-    def __init__(self, name, kind, w, l, fingers, pattern, kit=None):
+    def __init__(self, name, kind, w, l, fingers, pattern, kit=None, apart=None, tracks=None, current=10e-6):
         super().__init__(name, kit)
         if kind not in KINDS:
             raise BuildError(f"a MOS array is one of {', '.join(KINDS)}, not {kind!r}")
@@ -87,6 +90,13 @@ class MosArray(Primitive):
         # the PCell's column is narrower than a Via1 cut with its enclosure
         self.column_metal = self.kit.rule("V1.a") + 2 * self.kit.rule("V1.c") + 2 * MAGIC_BORDER
         self._check_rules()
+        self.below = self._order_tracks(apart, tracks)
+        self.current = current
+        self.plan = self._plan()
+        if not self.plan.balanced and current > UNBALANCED_LIMIT:
+            raise BuildError(f"{name}: pattern {self.pattern} can't feed its source track so that every group sees "
+                             f"the same drop, so it is refused above {UNBALANCED_LIMIT * 1e6:g} uA a unit "
+                             f"({current * 1e6:g} uA asked); draw it as two rows")
 
     def _check_rules(self):
         self.require(self.length, "Gat.a", "the gate length")
@@ -101,6 +111,7 @@ class MosArray(Primitive):
         self.require(UNIT_SPACE, "Act.b", "the space between units")
         self.require(TRACK_SPACE, "Mn.b", "the space between tracks")
         self.require(TRUNK_SPACE, "Mn.b", "the space between trunks")
+        self.require(self.trunk_gap(1) - 2 * SELECT_X, "pSD.b", "the select between units split by a trunk")
 
     @property
     def pitch(self):
@@ -122,6 +133,12 @@ class MosArray(Primitive):
     def ports(self):
         raise NotImplementedError
 
+    def trunk_gap(self, count):
+        """The room between two units that holds count trunks."""
+        if not count:
+            return UNIT_SPACE
+        return count * self.wire + (count + 1) * TRUNK_SPACE
+
     def slots(self):
         """The pattern with a dummy at each end of each row, row 0 at the bottom."""
         rows = [["", *row, ""] for row in reversed(self.pattern)]
@@ -138,20 +155,99 @@ class MosArray(Primitive):
     def _instance(slot):
         return f"XM{slot.row}_{slot.column}" if slot.group else f"XD{slot.row}_{slot.column}"
 
-    def _track_nets(self):
-        """Metal3 tracks below each row for the columns, above it for the gates, nearest the row first."""
-        below = ["S", "D1", "D2", self.ring_net]
-        above = sorted({self.gate_net(group) for group in self.groups})
-        return below, above
+    # tracks and trunks
+
+    def _order_tracks(self, apart, tracks):
+        """The Metal3 tracks below each row, nearest the row first; the two nets of apart get the source between."""
+        nets = ["S", *dict.fromkeys(self.groups.values()), self.ring_net]
+        named = set(nets) | {self.gate_net(group) for group in self.groups}
+        for net in [*(apart or ()), *(tracks or ())]:
+            if net not in named:
+                raise BuildError(f"{self.name}: no net {net!r} in the array; its nets are {', '.join(sorted(named))}")
+        if apart is not None:
+            apart = tuple(apart)
+            if len(apart) != 2 or len(set(apart)) != 2 or "S" in apart or not set(apart) <= set(nets):
+                raise BuildError(f"{self.name}: apart names two drain or ring tracks, not {apart}")
+        if tracks is None:
+            order = ["S", *nets[1:]]
+            if apart:
+                order = [apart[0], "S", apart[1], *[net for net in nets[1:] if net not in apart]]
+        else:
+            order = list(tracks)
+            if sorted(order) != sorted(nets):
+                raise BuildError(f"{self.name}: tracks {order} are not the array's tracks {nets}")
+        if apart and abs(order.index(apart[0]) - order.index(apart[1])) < 2:
+            raise BuildError(f"{self.name}: tracks {order} put {apart[0]} beside {apart[1]}")
+        return order
+
+    def _rows(self):
+        rows = {}
+        for slot in self.slots():
+            rows.setdefault(slot.row, []).append(slot)
+        return [sorted(row, key=lambda slot: slot.column) for _, row in sorted(rows.items())]
+
+    def _plan(self):
+        """Where the trunks stand: gaps between slots hold the source and drain trunks, the rest stand at the right."""
+        rows = self._rows()
+        columns = len(rows[0])
+        active = columns - 2
+        ends, middle = [1, columns - 1], ([1 + active // 2] if active % 2 == 0 else [])
+
+        drains = {}
+        for net in dict.fromkeys(self.groups.values()):
+            runs = []
+            for row in rows:
+                run = []
+                for slot in row + [Slot(-1, columns, "")]:
+                    if slot.group and self.groups[slot.group] == net:
+                        run.append(slot.column)
+                    elif run:
+                        runs.append((run[0], run[-1]))
+                        run = []
+            drains[net] = self._cover(runs, columns)
+
+        candidates = [middle, ends, sorted(ends + middle)] if middle else [ends]
+        for feeds in candidates:
+            plan = Plan(self, rows, {"S": feeds, **drains})
+            if plan.balanced:
+                return plan
+        return plan
+
+    def gap_order(self, nets):
+        """Trunks of one gap from left to right: the source in the middle, the others by track order on either side."""
+        others = sorted((net for net in nets if net != "S"), key=self._trunk_order)
+        if "S" not in nets:
+            return others
+        left, right = others[0::2], others[1::2]
+        width = max(len(left), len(right))
+        return [None] * (width - len(left)) + left[::-1] + ["S"] + right + [None] * (width - len(right))
+
+    @staticmethod
+    def _cover(runs, columns):
+        """The fewest gaps that give every run of a drain a trunk beside it or inside it, nearest the centre first."""
+        wanted, chosen = list(runs), []
+        centre = columns / 2
+        while wanted:
+            reach = {}
+            for first, last in wanted:
+                for gap in range(first, last + 2):
+                    reach.setdefault(gap, []).append((first, last))
+            gap = min(reach, key=lambda gap: (-len(reach[gap]), abs(gap - centre), gap))
+            chosen.append(gap)
+            wanted = [run for run in wanted if run not in reach[gap]]
+        return sorted(chosen)
+
+    def slot_x(self, column):
+        return self.plan.x[column]
 
     def canvas(self):
         canvas = Canvas()
-        slots = self.slots()
-        rows = max(slot.row for slot in slots) + 1
-        columns = max(slot.column for slot in slots) + 1
+        plan = self.plan
+        rows = len(plan.rows)
         half = self.wire // 2
         step = self.wire + TRACK_SPACE
-        below, above = self._track_nets()
+        below = self.below
+        above = sorted({self.gate_net(group) for group in self.groups})
 
         # a row: tracks below, the units, the gate bar, tracks above
         bottom_track = -GATE_OVERHANG - TRACK_SPACE - half - (len(below) - 1) * step
@@ -162,35 +258,103 @@ class MosArray(Primitive):
         row_pitch = top_track + (len(above) - 1) * step + half + TRACK_SPACE + half - bottom_track
         self.row_pitch = row_pitch
 
-        unit_pitch = self.unit_width + UNIT_SPACE
-        nets = list(dict.fromkeys([*below, *above]))
-        right = (columns - 1) * unit_pitch + self.unit_width + SELECT_X
-        trunks = {net: right + TRUNK_SPACE + half + index * (self.wire + TRUNK_SPACE) for index, net in enumerate(nets)}
-        track_end = trunks[nets[-1]] + half
+        # trunks in the gaps, the source in the middle of its own; the others at the right
+        trunks = {}
+        for net, x in plan.trunk_x:
+            trunks.setdefault(net, []).append(x)
+        right = plan.x[-1] + self.unit_width + SELECT_X
+        outside = [net for net in dict.fromkeys([*below, *above]) if net not in trunks]
+        for index, net in enumerate(outside):
+            trunks[net] = [right + TRUNK_SPACE + half + index * (self.wire + TRUNK_SPACE)]
+        track_end = max(max(xs) for xs in trunks.values()) + half
         left = -SELECT_X - WELL_MARGIN
 
-        for slot in slots:
-            x, y = slot.column * unit_pitch, slot.row * row_pitch
-            canvas.place(self.unit, self._instance(slot), x, y)
-            self._wire_unit(canvas, x, y, slot, tracks, bottom_track, top_track + (len(above) - 1) * step)
+        for row in plan.rows:
+            for slot in row:
+                x, y = plan.x[slot.column], slot.row * row_pitch
+                canvas.place(self.unit, self._instance(slot), x, y)
+                self._wire_unit(canvas, x, y, slot, tracks, bottom_track, top_track + (len(above) - 1) * step)
 
-        for row in range(rows):
-            y = row * row_pitch
-            for (_, net), centre in tracks.items():
-                canvas.paint("metal3", left, y + centre - half, track_end, y + centre + half)
-                self.paint_via(canvas, "via3", trunks[net], y + centre)
+        # tracks: each drain over its own runs, reaching out to a trunk beside them
+        lowest = {}
+        for row in plan.rows:
+            y = row[0].row * row_pitch
+            for (side, net), centre in tracks.items():
+                for start, stop in self._track_spans(row, side, net, trunks[net], left, track_end):
+                    canvas.paint("metal3", start, y + centre - half, stop, y + centre + half)
+                    for x in trunks[net]:
+                        if start <= x - half and x + half <= stop:
+                            self.paint_via(canvas, "via3", x, y + centre)
+                            lowest[(net, x)] = min(lowest.get((net, x), y + centre), y + centre)
 
         top = (rows - 1) * row_pitch + max(tracks.values()) + half
+        joined = [net for net, xs in trunks.items() if len(xs) > 1]
+        top += len(joined) * (self.wire + TRACK_SPACE)
         ring = draw_ring(self, canvas, self.ring_kind, (left, bottom_track - half, track_end, top))
         strap = ring.strap_centre("bottom")
-        for net, centre in trunks.items():
-            low = strap if net == self.ring_net else min(centre for (_, name), centre in tracks.items() if name == net)
-            canvas.paint("metal4", centre - half, min(low - self.via // 2, top - self.trunk), centre + half, top)
-            canvas.label(net, "metal4", centre, top - half)
+        for net, xs in trunks.items():
+            for x in xs:
+                low = strap if net == self.ring_net else lowest.get((net, x), top)
+                canvas.paint("metal4", x - half, min(low - self.via // 2, top - self.trunk), x + half, top)
+            canvas.label(net, "metal4", xs[0], top - half)
+
+        # a net with trunks in several gaps joins them on Metal5 across the top
+        for index, net in enumerate(joined):
+            y = top - half - (index + 1) * (self.wire + TRACK_SPACE)
+            canvas.paint("metal5", min(trunks[net]) - half, y - half, max(trunks[net]) + half, y + half)
+            for x in trunks[net]:
+                self.paint_via(canvas, "via4", x, y)
 
         # the ring joins its net through a via stack on its bottom strap
-        self.via_stack(canvas, trunks[self.ring_net], strap)
+        self.via_stack(canvas, trunks[self.ring_net][0], strap)
         return canvas
+
+    def _trunk_order(self, net):
+        return self.below.index(net) if net in self.below else len(self.below)
+
+    def _track_spans(self, row, side, net, trunks, left, track_end):
+        """(start, stop) of each piece of a net's track along one row."""
+        half = self.wire // 2
+
+        def reaching(low, high):
+            nearest = min(trunks, key=lambda x: 0 if low <= x <= high else min(abs(x - low), abs(x - high)))
+            return min(low, nearest) - half, max(high, nearest) + half
+
+        if side == "above":
+            xs = [self.plan.x[slot.column] + self.unit_width // 2 for slot in row
+                  if slot.group and self.gate_net(slot.group) == net]
+            return [reaching(min(xs), max(xs))] if xs else []
+        if net == "S":
+            xs = [x for slot in row if slot.group for x, _ in self.source_shares(slot, self.plan.x)]
+            return [(min(xs + trunks) - half, max(xs + trunks) + half)]
+        if net in self.groups.values():
+            spans = []
+            for first, last in self._runs(row, net):
+                xs = [x for slot in row[first:last + 1] for x in self._columns(slot, source=False)]
+                spans.append(reaching(min(xs), max(xs)))
+            return spans
+        return [(left, track_end)]
+
+    def _runs(self, row, net):
+        runs, run = [], []
+        for slot in row + [Slot(-1, len(row), "")]:
+            if slot.group and self.groups[slot.group] == net:
+                run.append(slot.column)
+            elif run:
+                runs.append((run[0], run[-1]))
+                run = []
+        return runs
+
+    def _columns(self, slot, source):
+        """x of a unit's source (even) or drain (odd) contact columns."""
+        x = self.plan.x[slot.column] + COLUMN[0] + (COLUMN[1] - COLUMN[0]) // 2
+        return [x + column * self.pitch for column in range(self.fingers + 1) if (column % 2 == 0) == source]
+
+    def source_shares(self, slot, xs):
+        """(x, share of the unit's current) of each source column; an edge column serves one finger, others two."""
+        x = xs[slot.column] + COLUMN[0] + (COLUMN[1] - COLUMN[0]) // 2
+        return [(x + column * self.pitch, ((column > 0) + (column < self.fingers)) / self.fingers)
+                for column in range(0, self.fingers + 1, 2)]
 
     def _wire_unit(self, canvas, x, y, slot, tracks, lowest, highest):
         half = self.wire // 2
@@ -238,6 +402,90 @@ class MosArray(Primitive):
                 geometry.ring_check(drawing, self.ring_kind)]
 
 
+class Plan:
+    """Slot positions, the trunks that stand in the gaps between slots, and whether the source feed is balanced."""
+
+    def __init__(self, array, rows, trunks):
+        self.array, self.rows, self.trunks = array, rows, trunks
+        columns = len(rows[0])
+        nets = {gap: [net for net, gaps in trunks.items() if gap in gaps] for gap in range(1, columns)}
+        order = {gap: array.gap_order(found) for gap, found in nets.items()}
+
+        # every gap that feeds the source is as wide as the widest, and the widths mirror about the centre
+        slots = {gap: len(found) for gap, found in order.items()}
+        feeding = [gap for gap in order if "S" in order[gap]]
+        widest = max((slots[gap] for gap in feeding), default=0)
+        for gap in feeding:
+            slots[gap] = widest
+        for gap in order:
+            slots[gap] = max(slots[gap], slots[columns - gap])
+
+        self.x, self.trunk_x = [0], []
+        for gap in range(1, columns):
+            left = self.x[-1] + array.unit_width
+            width = array.trunk_gap(slots[gap])
+            self.x.append(left + width)
+            padding = (slots[gap] - len(order[gap])) // 2
+            for index, net in enumerate(order[gap]):
+                if net:
+                    position = padding + index
+                    self.trunk_x.append((net, left + TRUNK_SPACE + array.wire // 2 + position * (array.wire + TRUNK_SPACE)))
+        self.feeds = [x for net, x in self.trunk_x if net == "S"]
+        self.drops = self._drops()
+        spread = max(abs(value) for value in self.drops.values()) or 1
+        self.balanced = abs(self.drops["A"] - self.drops["B"]) <= 1e-9 * spread
+
+    def _drops(self):
+        """Each group's mean source drop along its rows' tracks, for a unit current and a track of 1 ohm per nm."""
+        totals, counts = {"A": 0.0, "B": 0.0}, {"A": 0, "B": 0}
+        for row in self.rows:
+            loads = {}
+            for slot in row:
+                if slot.group:
+                    for x, share in self.array.source_shares(slot, self.x):
+                        loads[x] = loads.get(x, 0.0) + share
+            voltages = track_voltages(loads, self.feeds)
+            for slot in row:
+                if slot.group:
+                    totals[slot.group] += sum(voltages[x] * share for x, share in self.array.source_shares(slot, self.x))
+                    counts[slot.group] += 1
+        return {group: totals[group] / counts[group] if counts[group] else 0.0 for group in totals}
+
+
+def track_voltages(loads, feeds):
+    """Voltages along a uniform track held at 0 at the feeds, with currents drawn at loads {x: current}.
+
+    The track's resistance is one per nm; returns {x: voltage} for every load.
+    """
+    points = sorted(set(loads) | set(feeds))
+    held = set(feeds)
+    free = [x for x in points if x not in held]
+    index = {x: position for position, x in enumerate(free)}
+    size = len(free)
+    matrix = [[0.0] * size for _ in range(size)]
+    vector = [-loads.get(x, 0.0) for x in free]
+    for left, right in zip(points, points[1:]):
+        conductance = 1.0 / (right - left)
+        for here, there in ((left, right), (right, left)):
+            if here in index:
+                matrix[index[here]][index[here]] -= conductance
+                if there in index:
+                    matrix[index[here]][index[there]] += conductance
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        if matrix[pivot][column] == 0:
+            raise BuildError("a source track with no feed on one of its pieces")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        vector[column], vector[pivot] = vector[pivot], vector[column]
+        for row in range(size):
+            if row != column and matrix[row][column]:
+                factor = matrix[row][column] / matrix[column][column]
+                matrix[row] = [a - factor * b for a, b in zip(matrix[row], matrix[column])]
+                vector[row] -= factor * vector[column]
+    solved = {x: vector[index[x]] / matrix[index[x]][index[x]] for x in free}
+    return {x: solved.get(x, 0.0) for x in loads}
+
+
 class MosMirror(MosArray):
     """A 1:N current mirror: group A (drain D1) and group B (drain D2) on one gate G and one source S.
 
@@ -246,7 +494,7 @@ class MosMirror(MosArray):
     """
 
     def __init__(self, name, kind="nmos", ratio=(1, 4), w=2, l=1, fingers=2, style="interdigitated", pattern=None,
-                 kit=None):
+                 kit=None, apart=None, tracks=None, current=10e-6):
         styles = {"interdigitated": interdigitated, "common centroid": common_centroid}
         if style not in styles:
             raise BuildError(f"a mirror is {' or '.join(styles)}, not {style!r}")
@@ -255,7 +503,7 @@ class MosMirror(MosArray):
         if counts[0] * ratio[1] != counts[1] * ratio[0]:
             raise BuildError(f"pattern {pattern} holds {counts[0]}:{counts[1]}, not {ratio[0]}:{ratio[1]}")
         self.ratio = tuple(ratio)
-        super().__init__(name, kind, w, l, fingers, pattern, kit)
+        super().__init__(name, kind, w, l, fingers, pattern, kit, apart, tracks, current)
 
     def gate_net(self, group):
         return "G"
@@ -271,8 +519,8 @@ class CrossPair(MosArray):
     Ports are D1 D2 S and the ring's net.
     """
 
-    def __init__(self, name, kind="nmos", w=1, l=0.5, fingers=2, kit=None):
-        super().__init__(name, kind, w, l, fingers, ["ABBA"], kit)
+    def __init__(self, name, kind="nmos", w=1, l=0.5, fingers=2, kit=None, current=10e-6):
+        super().__init__(name, kind, w, l, fingers, ["ABBA"], kit, current=current)
 
     def gate_net(self, group):
         return {"A": "D2", "B": "D1"}[group]

@@ -8,7 +8,7 @@
 * buffer: PMOS pair into an rppd pair; OUTP rises with INP
 .subckt gw_buffer INP INM OUTP OUTM VDD VSS VBT
 {% set size = comparator.buffer %}
-XMT P VBT VDD VDD sg13_lv_pmos w={{ 4 * size.tail }}u l=2u ng={{ size.tail }}
+XMT P VBT VDD VDD sg13_lv_pmos w={{ 4 * size.tail }}u l=2u ng={{ 2 * size.tail }}
 XM1 OUTP INM P VDD sg13_lv_pmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng={{ size.pair.ng }}
 XM2 OUTM INP P VDD sg13_lv_pmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng={{ size.pair.ng }}
 XLOADS OUTP VSS OUTM VSS VSS gw_buffer_loads
@@ -18,7 +18,7 @@ XLOADS OUTP VSS OUTM VSS VSS gw_buffer_loads
 * OUT rises with INP
 .subckt gw_output_stage INP INM OUT VDD VSS VBT
 {% set size = comparator.output %}
-XMT P VBT VDD VDD sg13_lv_pmos w={{ 4 * size.tail }}u l=2u ng={{ size.tail }}
+XMT P VBT VDD VDD sg13_lv_pmos w={{ 4 * size.tail }}u l=2u ng={{ 2 * size.tail }}
 XM1 X INP P VDD sg13_lv_pmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng={{ size.pair.ng }}
 XM2 OUT INM P VDD sg13_lv_pmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng={{ size.pair.ng }}
 XM3 X X VSS VSS sg13_lv_nmos w={{ size.mirror.w }}u l={{ size.mirror.l }}u ng=1

@@ -46,20 +46,21 @@ XMCX{{ suffix }} {{ port("C", "C") }} x{{ inner }} {{ port("VDD", "VDD") }} {{ p
 .ends gw_conveyor_reference
 
 .subckt gw_link_bias IBIAS VDD VSS VBN VBP VBL VBT
-XMI IBIAS IBIAS VDD VDD sg13_lv_pmos w={{ bias_pmos.w }}u l={{ bias_pmos.l }}u ng=1
+* every diode is drawn in the finger of the devices it biases, so each copy carries its share of the diode's current
+XMI IBIAS IBIAS VDD VDD sg13_lv_pmos w={{ bias_pmos.w }}u l={{ bias_pmos.l }}u ng={{ bias_pmos.ng | default(1) }}
 
-* sinks
-XMIN VBN IBIAS VDD VDD sg13_lv_pmos w={{ bias_pmos.w }}u l={{ bias_pmos.l }}u ng=1
+* sinks: one sink finger, fed by a copy of IBIAS in bias_pmos's finger
+XMIN VBN IBIAS VDD VDD sg13_lv_pmos w={{ bias_copy.w }}u l={{ bias_copy.l }}u ng={{ bias_copy.ng | default(1) }}
 XMN VBN VBN VSS VSS sg13_lv_nmos w={{ sink.w / ratio }}u l={{ sink.l }}u ng={{ sink.ng // ratio }}
 
 * fold sources, a fraction above the sinks
 XMNF VBP VBN VSS VSS sg13_lv_nmos w={{ sink.w / ratio * fold_over_sink }}u l={{ sink.l }}u ng={{ sink.ng // ratio }}
 XMFB VBP VBP VDD VDD sg13_lv_pmos w={{ fold.w / ratio }}u l={{ fold.l }}u ng={{ fold.ng // ratio }}
 
-* boost loads and decision tails, 10 uA into each diode
+* boost loads and decision tails, a sink's diode current into each diode
 {% for net, size in (("VBL", boost_bias), ("VBT", tail_bias)) %}
 XMN{{ net }} {{ net }} VBN VSS VSS sg13_lv_nmos w={{ sink.w / ratio }}u l={{ sink.l }}u ng={{ sink.ng // ratio }}
-XMD{{ net }} {{ net }} {{ net }} VDD VDD sg13_lv_pmos w={{ size.w }}u l={{ size.l }}u ng=1
+XMD{{ net }} {{ net }} {{ net }} VDD VDD sg13_lv_pmos w={{ size.w }}u l={{ size.l }}u ng={{ size.ng | default(1) }}
 {% endfor %}
 .ends gw_link_bias
 
