@@ -296,7 +296,9 @@ class MosArray(Primitive):
             for x in xs:
                 low = strap if net == self.ring_net else lowest.get((net, x), top)
                 canvas.paint("metal4", x - half, min(low - self.via // 2, top - self.trunk), x + half, top)
-            canvas.label(net, "metal4", xs[0], top - half)
+            # a net with several trunks takes its port on the middle one, so the outer trunks draw through equal
+            # lengths of the Metal5 join
+            canvas.label(net, "metal4", sorted(xs)[len(xs) // 2], top - half)
 
         # a net with trunks in several gaps joins them on Metal5 across the top
         for index, net in enumerate(joined):
