@@ -17,14 +17,32 @@ one W, L and finger count, placed in rows with 0.3 um of field between diffusion
 at both ends. Sources sit on the even contact columns of a unit and its drain on the odd ones, so a unit of two
 fingers has its drain in the middle and sources at both edges. Every contact column climbs on Metal2 across all
 Metal3 tracks below the row and drops a Via2 on its own net's track. The fingers of a unit join in a poly bar with
-a contact strip above the diffusion, and the gate climbs to the tracks above the row. Every net has a Metal4 trunk
-at the right. An NMOS array sits in a substrate ring on VSS and a PMOS array in an n-well ring on VDD. Every
-terminal of a dummy is on the ring's net, and a dummy's gate joins its first source column on Metal1.
+a contact strip above the diffusion, and the gate climbs to the tracks above the row. An NMOS array sits in a
+substrate ring on VSS and a PMOS array in an n-well ring on VDD. Every terminal of a dummy is on the ring's net,
+and a dummy's gate joins its first source column on Metal1.
+
+The source and drain nets leave on Metal4 trunks that stand in the gaps between units, and a gap that holds
+trunks is widened to fit them. The gate and the ring's net have their trunks at the right. The source track is
+fed at the middle of the row, at both ends of its units, or at both, whichever gives every group the same mean
+drop along the track. The generator finds this with a resistive model of the track, in which each source column
+draws the share of its unit's current that its fingers carry. AB over BA is fed from the middle of each row, ABBA
+from both ends and the middle. A pattern that no feed balances, such as the 1:N rows with the single unit in the
+middle, is refused above 20 uA a unit (``current``, the unit's current at rest, 10 uA unless given). For the 1:4
+test row, fed from both ends, the model gives the input unit 4.95 um of track times a unit's current more drop than
+the mean of the others. On a 0.3 um Metal3 track at 88 mohm/sq that is 1.45 ohm, or 29 uV at 20 uA.
+
+Each drain track runs only over its own group's units and out to a trunk beside them, never over a unit of the
+other group. The tracks below a row are ordered nearest the row first, ``S``, ``D1``, ``D2`` and the ring's net.
+``apart`` names two nets that must never be neighbours, and puts the source track between them (``D1``, ``S``,
+``D2``); an explicit ``tracks`` order that puts them side by side is refused, as is a name that is not a net of
+the array. Where a gap holds the source trunk it stands in the middle of the gap, with the other trunks on either
+side, so the apart nets keep the source between them on Metal4 too. A net with trunks in several gaps joins them
+on Metal5 across the top of the array and takes its port on the middle trunk.
 
 The finger width ``w / fingers`` must be a multiple of 10 nm, because the PCell draws no contacts on a narrow
 finger that is off that grid. It must also hold a Via1 on its columns (0.29 um).
 
-.. list-table:: ``MosMirror(name, kind, ratio, w, l, fingers, style, pattern)``
+.. list-table:: ``MosMirror(name, kind, ratio, w, l, fingers, style, pattern, apart, tracks, current)``
    :header-rows: 1
 
    * - port
@@ -57,27 +75,37 @@ and ties A's gate to ``D2`` and B's gate to ``D1``. Its ports are ``D1 D2 S`` an
      - sg13_lv_nmos
      - 2 / 1, 2
      - D B A D over D A B D
-     - 252.8
+     - 254.1
    * - ``gw_nmirror_1x4``
      - sg13_lv_nmos
      - 2 / 1, 2
      - D B B A B B D
-     - 226.3
+     - 281.6
    * - ``gw_pmirror_1x2``
      - sg13_lv_pmos
      - 2 / 1, 2
      - D B A B D
-     - 213.5
+     - 265.5
    * - ``gw_ncross``
      - sg13_lv_nmos
      - 1 / 0.5, 2
      - D A B B A D
-     - 151.7
+     - 227.2
    * - ``gw_pcross``
      - sg13_lv_pmos
      - 1 / 0.5, 2
      - D A B B A D
-     - 185.7
+     - 269.7
+   * - ``gw_nsink_1x1``
+     - sg13_lv_nmos
+     - 80 / 8, 2
+     - D B A D over D A B D, ``apart`` D1 and D2
+     - 6896.5
+   * - ``gw_nsink_1x1_row``
+     - sg13_lv_nmos
+     - 80 / 8, 2
+     - D A B B A D, ``apart`` D1 and D2
+     - 5565.0
 
 The geometry check finds each unit as a diffusion crossed by gate fingers and names it by the net of its drain
 column, right of its first finger. It then requires the centroids of ``D1`` and ``D2`` within 10 nm of the centre
@@ -86,10 +114,20 @@ closed guard ring of the right kind around all of it.
 
 The row ``mirror_ratio`` drives the input of ``gw_nmirror_1x4`` diode-connected from 10 uA and holds the output at
 the input's voltage. The cell is extracted with wire resistance, since the source wiring degenerates each unit.
-Without mismatch the ratio is 4 to within 0.003 % at every corner (see Measured rows). With mismatch, 30 samples at tt (``signoff sim signoff/primitives.toml mirror_ratio
+Without mismatch the ratio is 4 to within 0.01 % at every corner (see Measured rows). With mismatch, 30 samples at tt (``signoff sim signoff/primitives.toml mirror_ratio
 --corner tt --samples 30`` at commit ``4a5ab7c``, then extracted with capacitance only) spread the error from -4.4 % to +5.7 % with a sigma of 2.7 %,
 which is what a 2 um2 input unit gives. A mirror that must hold 1 % over mismatch needs units of about seven
 times that area.
+
+``gw_nsink_1x1`` holds the channel's sinks as the channel draws them, two 80/8 units a side in fingers of 40 um,
+AB over BA with ``IN`` on ``D1`` and ``IREF`` on ``D2``. ``gw_nsink_1x1_row`` holds the same units in one ABBA row
+beside it. The bench ``mirror_match`` drives each diode-connected from 100 uA and holds its output at the input's
+voltage. Both cells are extracted with wire resistance, and the project rows ``mirror_match_100u`` and
+``mirror_match_100u_row`` hold the output within 0.1 % of the input. AB over BA is within 0.003 % at every corner.
+With its port on the end trunk of the three source trunks (``signoff run`` at ``295752a``), the single row measured
+-0.18, -0.22, -0.13 and -0.23 % at tt, ss_cold, ss_hot and ff_cold, because the middle trunk carries the B units'
+current and the end trunks the A units', each through its own length of Metal4 and Metal5. With the port on the
+middle trunk it is within 0.05 %.
 
 rppd pair
 ---------
@@ -204,7 +242,7 @@ and 11 fF of it couples A to B.
 Measured rows
 -------------
 
-``signoff run signoff/primitives.toml`` at commit ``6f31856`` gives the following figures on the extracted test
+``signoff run signoff/primitives.toml`` at commit ``ab9e7ae`` gives the following figures on the extracted test
 cells (``build/signoff/primitives/spec/values.csv`` and the benches' run logs of that run). ``npn_ratio`` is out
 of reach, as ``doc/reports/npn_ratio.rst`` shows.
 
@@ -219,10 +257,22 @@ of reach, as ``doc/reports/npn_ratio.rst`` shows.
      - ff_cold
    * - ``mirror_ratio`` (``gw_nmirror_1x4``)
      - within 1 %
-     - -0.0002 %
-     - +0.0022 %
-     - -0.0012 %
-     - +0.0006 %
+     - +0.0053 %
+     - +0.0082 %
+     - +0.0031 %
+     - +0.0071 %
+   * - ``mirror_match_100u`` (``gw_nsink_1x1``)
+     - within 0.1 %
+     - -0.0019 %
+     - -0.0015 %
+     - -0.0014 %
+     - -0.0026 %
+   * - ``mirror_match_100u_row`` (``gw_nsink_1x1_row``)
+     - within 0.1 %
+     - +0.036 %
+     - +0.046 %
+     - +0.025 %
+     - +0.046 %
    * - ``resistor_ratio`` (``gw_rppd_1x4``)
      - within 1 %
      - +0.014 %
@@ -254,5 +304,7 @@ of reach, as ``doc/reports/npn_ratio.rst`` shows.
      - +4.49 %
      - +1.61 %
 
-The mirror and the resistor pair are extracted with wire resistance, and the others with capacitance only. None
+The mirrors and the resistor pairs are extracted with wire resistance, and the others with capacitance only.
+Before the source feed of the single rows (commit ``6f31856``), ``mirror_ratio`` was -0.0002, +0.0022, -0.0012 and
++0.0006 % with the track fed from its right end. None
 of these rows simulates mismatch.

@@ -216,6 +216,8 @@ class Route:
     sink_device: str = "n.xmsd.nsg13_lv_nmos"
     # the deck places the library's primitives, whose subcircuits are rendered from the sizing
     library: bool = False
+    # where the results of the sizings tried were not all run on the base printed above them
+    history: str = ""
 
     @property
     def size(self):
@@ -295,7 +297,7 @@ FOLD = (
     (dict(resistor_load={"w": 1, "l": 40}),
      "shorter pair with smaller decision loads: ngspice stopped on a singular matrix at seed 30 of ss_cold, so this "
      "sizing has no figures"),
-    ({}, "chosen: every pulse of both trains counted, threshold error +1.65 uA at ff_cold"),
+    ({}, "chosen: every pulse of both trains counted, threshold error +1.66 uA at ff_cold"),
     (dict(tail={"w": 16, "l": 4, "ng": 2}, tail_bias={"w": 4, "l": 4}, resistor_load={"w": 2, "l": 80}),
      "larger tails and loads: threshold error +1.61 uA at ff_cold, 1 of 4 alternating pulses missed and 521 ps of "
      "5 uA delay at ss_hot"),
@@ -307,7 +309,10 @@ ROUTES = {
     "clamped": Route("clamped", "clamped", FALLING, CLAMPED_BASE, CLAMPED, chosen=3),
     "regulated": Route("regulated", "regulated", Vref(flat=1.05), REGULATED_BASE, REGULATED, chosen=6),
     "fold": Route("fold", "fold", Vref(offset=0.27, nx=4, current=100e-6), CHOSEN, FOLD, chosen=6,
-                  sink_pins=(0, 2, 3, 4), sink_other=1, sink_device="n.xmsd.xm0_2.nsg13_lv_nmos", library=True),
+                  sink_pins=(0, 2, 3, 4), sink_other=1, sink_device="n.xmsd.xm0_2.nsg13_lv_nmos", library=True,
+                  history="Every result but the chosen one's is from its run at commit 1f24b61, on a base with the sinks "
+                          "in 8 um fingers (ratio 10), the folds in 8 um fingers, the tails in 4 um fingers and "
+                          "narrower bias diodes, both mirrors ABBA. The chosen one's is from this run."),
 }
 
 
@@ -768,7 +773,8 @@ def section(figures, chosen):
     rows = [[index, ", ".join(f"{key}={setting(value)}" for key, value in changes.items()) or "base", note]
             for index, (changes, note) in enumerate(route.sizings, start=1)]
     lines += ["Sizings tried, as changes to the base sizing (widths and lengths in um, currents in A): "
-              + ", ".join(f"{key}={setting(value)}" for key, value in route.base.items()) + ".", "",
+              + ", ".join(f"{key}={setting(value)}" for key, value in route.base.items()) + "."
+              + (f" {route.history}" if route.history else ""), "",
               table(["#", "changes", "result"], rows),
               f"ngspice time for this route: {figures.seconds:.0f} s summed over its runs.", ""]
     return "\n".join(lines)
