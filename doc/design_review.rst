@@ -221,6 +221,74 @@ these findings (``doc/gw_channel.rst``, section "Repair of the decision path"). 
      - The repair study's attempts "peaking 4 x 4" and "no peaking" on the whole channel: every 5 uA pulse missed
        at ss_hot, and the tail bench's extras unchanged at tt (8/15 and 10/15 missed/extra against 8/15).
 
+Findings of the block layout review
+-----------------------------------
+
+The block layout plan was reviewed before the channel's layout. The reviewer computed the primitives' canvases from
+the library's code, simulated the studied link with the kit's models and extracted test wires with the kit's Magic
+tech. L1 to L4 changed the schematic and ``MosMirror`` before anything is drawn. Their runs are ``signoff run
+signoff/primitives.toml`` at ``295752a`` and ``ab9e7ae``, ``signoff run signoff/channel.toml`` at ``ab9e7ae``, and
+``make link-study`` at ``e6bfb6c`` (``doc/reports/link_study.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - test or run
+   * - L1
+     - Width. ``gw_link_sinks`` (80/8 in 10 fingers a unit, ABBA) was 512.9 um wide and ``gw_link_folds`` 142.7
+       um, against 126 um between the strip's edge keep-outs. A 40 um sink finger against the 8 um bias diode
+       gave 149 uA for 98.6 uA at tt in the review's deck.
+     - Sinks, folds and decision tails AB over BA, in fingers of 40, 10 and 2 um. Every bias diode takes the finger
+       of the devices it feeds, and ``gumwood.blocks.link.check_fingers`` refuses one that does not. The sink
+       diode is one 40/8 finger at 25 uA, so the sinks are a 1:4 copy.
+     - ``tests/test_mos.py`` holds every primitive of the channel within 126 um: the sinks are 76.0 by 90.6 um,
+       the folds 80.3 by 31.8 um and the tails 76.9 by 15.8 um. ``tests/test_link.py`` refuses a diode off its
+       devices' finger. The link study at ``e6bfb6c`` gives 99.7 uA of sink current at rest at tt and 98.0 to
+       100.5 uA at the other corners, against 98.6 and 96.8 to 99.3 uA with the earlier fingering.
+   * - L2
+     - Source track. ``MosArray`` fed every source column from one end of one 0.30 um Metal3 track, so the B
+       units of an ABBA row saw more of its drop. At 100 uA a unit the review's per-finger model moved the
+       threshold by -0.70 to -1.12 uA.
+     - ``MosMirror`` feeds the source track where a resistive model of the track gives every group the same mean
+       drop: AB over BA at the middle of each row, ABBA at both ends and the middle. A pattern that no feed
+       balances is refused above 20 uA a unit.
+     - ``gw_nsink_1x1`` (the channel's sinks, AB over BA) and ``gw_nsink_1x1_row`` (the same units in one ABBA
+       row), extracted with wire resistance at 100 uA a side. ``mirror_match_100u`` is -0.0014 to -0.0026 % and
+       ``mirror_match_100u_row`` +0.025 to +0.046 % at ``ab9e7ae``. With its port on an end trunk the single row
+       was -0.13 to -0.23 % (``295752a``), because the middle trunk carries the B units' current. Tests read the
+       feed and the track order from the canvas. The extracted threshold against the schematic's waits for the
+       channel's layout (listed in ``signoff/pending``).
+   * - L3
+     - ``D`` nodes on the long route. At ss_hot 5 fF on each of ``DD`` and ``DR`` took the studied link's 5 uA
+       delay from 483 to 541 ps, and 10 fF missed 2 of 4 pulses.
+     - The common gates sit beside the fold loads and the decision pair, and the long route runs on the
+       collectors. The ``wired`` benches put 5 fF on each of ``DD``, ``DR``, ``OP`` and ``OM``.
+     - ``pulse5u_wired`` and ``alt125_wired`` with their rows at every corner (``ab9e7ae``). Every pulse of both
+       trains is counted with no extra count. ``wired_delay_5u`` is 548.3, 619.3, 882.2 and 405.3 ps at tt,
+       ss_cold, ss_hot and ff_cold against 493.9, 557.0, 776.7 and 364.6 ps without the allowance, so it is
+       missed at ss_cold and ss_hot and listed in ``signoff/pending``. The alternating train's largest delay rises
+       from 417.3 to 676.9 ps at ss_hot. A link that takes 5 fF on each compared node is still to be designed.
+   * - L4
+     - Input wiring. In ``MosArray`` the ``IN`` track ran between the source and ``IREF`` tracks, about 37 fF to
+       each in an AB over BA sink, which lowered the largest ``IREF`` that still counts every 5 uA pulse at ss_hot
+       from 2.83 to 2.65 uA.
+     - ``apart`` keeps ``IN`` and ``IREF`` apart with the source between them, and each drain track runs only
+       over its own units. The ``wired`` benches put 10 fF from ``IN`` to ``VSS`` and 2.5 fF from ``IN`` to
+       ``IREF``, the 15 fF allowance with the coupling to ``IREF`` counted twice.
+     - ``tests/test_mos.py``: a track order that puts two named nets side by side is refused, an unknown net
+       fails, and no drain track runs over a unit of the other group. The ``wired`` rows as in L3. The sink's
+       40 um fingers add 12.5 fF to its drain at rest at tt against the earlier fingering (112.6 against 100.1
+       fF, link study). The extracted ``IREF`` step waits for the layout (listed in ``signoff/pending``).
+   * - L5
+     - Neighbouring channels. At ff_cold a neighbour's 1.25 mA pulse made a quiet channel count through 3.8 fF
+       into ``IN`` or 3.4 fF into ``IREF``.
+     - Each ``IN`` between ``VSS`` shields, 5 um from any other channel's ``IN`` or ``IREF``.
+     - Not run yet: the two-channel bench needs the channel's extracted routing (listed in ``signoff/pending``).
+
 Findings of the foundation review
 ---------------------------------
 

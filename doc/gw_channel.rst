@@ -482,6 +482,44 @@ The project's own rows are in ``signoff/channel.toml``. ``rin_agreement`` holds 
 15 % of VT/IC, which leaves room for the rb/beta, emitter and sink terms that VT/IC leaves out and still catches a
 factor of two. ``out_levels`` and ``out_levels_alternating`` hold the weak counts at zero.
 
+Wiring allowance
+~~~~~~~~~~~~~~~~
+
+The layout will add wiring capacitance to the nets that set the count. ``pulse5u_wired`` and ``alt125_wired`` are
+``pulse5u`` and ``alt125`` with the allowance of the strip's floorplan added to the schematic as capacitors in the
+bench, so the rows can be judged before the layout exists. ``IN`` is allowed 15 fF in all, with its coupling to
+``IREF`` counted twice, because a rise of ``IN`` also pulls ``IREF``. ``DD``, ``DR``, ``OP`` and ``OM`` get the 5 fF
+that a real route can hold, more than the 2 fF that the studied link takes.
+
+.. list-table:: Wiring allowance of the wired benches
+   :header-rows: 1
+
+   * - net
+     - to
+     - capacitance
+   * - ``IN``
+     - ``VSS``
+     - 10 fF
+   * - ``IN``
+     - ``IREF``
+     - 2.5 fF
+   * - ``DD``
+     - ``VSS``
+     - 5 fF
+   * - ``DR``
+     - ``VSS``
+     - 5 fF
+   * - ``OP``
+     - ``VSS``
+     - 5 fF
+   * - ``OM``
+     - ``VSS``
+     - 5 fF
+
+The project rows ``wired_missed_5u``, ``wired_extra_5u``, ``wired_delay_5u``, ``wired_missed_alternating`` and
+``wired_extra_alternating`` hold the wired trains to the limits of their plain rows. Once the channel is extracted,
+its own wiring replaces this allowance.
+
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -14,7 +14,8 @@ from gumwood.kit import Kit
 from test_link import instances, subcircuits
 
 DEVICES = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
-BENCHES = ("pulse5u", "alt125", "alt1m25", "recovery", "tail", "threshold", "transfer", "rin")
+BENCHES = ("pulse5u", "alt125", "alt1m25", "recovery", "tail", "threshold", "transfer", "rin", "pulse5u_wired",
+           "alt125_wired")
 
 
 @pytest.fixture(scope="module")
@@ -156,3 +157,40 @@ def test_the_diode_load_fault_shrinks_m3_and_m6_only(tmp_path):
               if fields[0] in ("XM3", "XM4", "XM5", "XM6")}
     assert widths == {"XM3": "w=0.15u", "XM6": "w=0.15u", "XM4": "w=0.15u", "XM5": "w=0.15u"}
     assert "w=0.3u" in subcircuits(channel.channel_spice())["gw_decision"]
+
+
+def allowance_in_the_document():
+    """{(net, other net, capacitance)} of the wiring allowance table in doc/gw_channel.rst, as the benches name them."""
+    text = (Path(__file__).resolve().parent.parent / "doc" / "gw_channel.rst").read_text()
+    found = re.search(r"^\.\. list-table:: Wiring allowance of the wired benches\n(.*?)(?=\n\S)", text, re.M | re.S)
+    assert found, "doc/gw_channel.rst has no wiring allowance table"
+    cells = re.findall(r"^   [* ] - (.*)$", found[1], re.M)
+    assert cells[:3] == ["net", "to", "capacitance"] and len(cells) % 3 == 0
+
+    def node(name):
+        name = name.strip("`")
+        return {"VSS": "0", "IN": "in", "IREF": "iref"}.get(name, f"xdut.{name.lower()}")
+
+    def farad(value):
+        number, unit = value.split()
+        assert unit == "fF"
+        return float(number) * 1e-15
+
+    return {(node(net), node(other), farad(value)) for net, other, value in zip(*[iter(cells[3:])] * 3)}
+
+
+def allowance_in_the_deck(deck):
+    return {(net, other, float(value.removesuffix("f")) * 1e-15)
+            for net, other, value in re.findall(r"^Cwire_\w+ (\S+) (\S+) (\S+f)$", deck, re.M)}
+
+
+@pytest.mark.parametrize("name", ("pulse5u_wired", "alt125_wired"))
+def test_the_wired_benches_render_exactly_the_documented_allowance(name):
+    wanted = allowance_in_the_document()
+    assert len(wanted) == 6
+    assert allowance_in_the_deck(render_bench(name)) == wanted
+    plain = render_bench(name.removesuffix("_wired"))
+    assert not allowance_in_the_deck(plain)
+    # the wired bench is its plain bench with the allowance added, the title aside
+    extra = [line for line in render_bench(name).splitlines()[1:] if line not in plain.splitlines()]
+    assert all(line.startswith(("Cwire_", "*")) or not line.strip() for line in extra)

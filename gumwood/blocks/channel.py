@@ -8,7 +8,7 @@ PORTS = ("VDD", "VSS", "IN", "IREF", "VREF", "IBIAS", "OUT")
 # the link study's decision stage resized, so that a 5 uA pulse takes OP 15 to 40 mV above OM, the swing the
 # buffers need; sizes in um
 SIZES = link.CHOSEN | {
-    "tail": {"w": 28, "l": 2, "ng": 14},
+    "tail": {"w": 24, "l": 2, "ng": 12},
     "pair": {"w": 8, "l": 0.13, "ng": 2},
     "degeneration": {"w": 0.5, "l": 30},
     "peaking": {"w": 7, "l": 7},
