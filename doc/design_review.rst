@@ -226,9 +226,10 @@ Findings of the block layout review
 
 The block layout plan was reviewed before the channel's layout. The reviewer computed the primitives' canvases from
 the library's code, simulated the studied link with the kit's models and extracted test wires with the kit's Magic
-tech. L1 to L4 changed the schematic and ``MosMirror`` before anything is drawn. Their runs are ``signoff run
-signoff/primitives.toml`` at ``295752a`` and ``ab9e7ae``, ``signoff run signoff/channel.toml`` at ``ab9e7ae``, and
-``make link-study`` at ``e6bfb6c`` (``doc/reports/link_study.rst``).
+tech. L1 to L4 changed the schematic and ``MosMirror`` before anything is drawn (``doc/gw_channel.rst``, section
+"Fingering for the strip"). Their runs are ``signoff run signoff/primitives.toml`` at ``295752a`` and ``ab9e7ae``,
+``signoff run signoff/channel.toml`` at ``ab9e7ae`` and ``7df4965``, and ``make link-study`` at ``e6bfb6c``
+(``doc/reports/link_study.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -267,11 +268,13 @@ signoff/primitives.toml`` at ``295752a`` and ``ab9e7ae``, ``signoff run signoff/
        delay from 483 to 541 ps, and 10 fF missed 2 of 4 pulses.
      - The common gates sit beside the fold loads and the decision pair, and the long route runs on the
        collectors. The ``wired`` benches put 5 fF on each of ``DD``, ``DR``, ``OP`` and ``OM``.
-     - ``pulse5u_wired`` and ``alt125_wired`` with their rows at every corner (``ab9e7ae``). Every pulse of both
-       trains is counted with no extra count. ``wired_delay_5u`` is 548.3, 619.3, 882.2 and 405.3 ps at tt,
-       ss_cold, ss_hot and ff_cold against 493.9, 557.0, 776.7 and 364.6 ps without the allowance, so it is
-       missed at ss_cold and ss_hot and listed in ``signoff/pending``. The alternating train's largest delay rises
-       from 417.3 to 676.9 ps at ss_hot. A link that takes 5 fF on each compared node is still to be designed.
+     - ``pulse5u_wired`` and ``alt125_wired`` with their rows at every corner (``signoff run`` at ``7df4965``).
+       Every pulse of both trains is counted with no extra count. ``wired_delay_5u`` is 536.9, 598.9, 851.3 and
+       406.6 ps at tt, ss_cold, ss_hot and ff_cold against 483.8, 540.4, 756.7 and 365.1 ps without the
+       allowance, so it is met at ss_cold by 1.1 ps and missed at ss_hot, listed in ``signoff/pending``. The
+       alternating train's largest delay rises from 352.0 to 654.2 ps at ss_hot, which no row holds. With the
+       decision tails in 14 fingers (``ab9e7ae``) ``wired_delay_5u`` was 619.3 ps at ss_cold. A link that takes
+       5 fF on each compared node is still to be designed.
    * - L4
      - Input wiring. In ``MosArray`` the ``IN`` track ran between the source and ``IREF`` tracks, about 37 fF to
        each in an AB over BA sink, which lowered the largest ``IREF`` that still counts every 5 uA pulse at ss_hot

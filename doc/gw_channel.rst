@@ -7,37 +7,39 @@ decision stage, two buffers, an output stage and an inverter chain make one ``OU
 first sections give the link as the link study chose it. The channel schematic, its benches and its measured rows
 follow from the section "Channel schematic" on.
 
-Every figure below names the run that made it. ``make link-study`` at commit ``1f24b61`` wrote
+Every figure below names the run that made it. ``make link-study`` at commit ``1f24b61`` wrote the first
 ``doc/reports/link_study.rst`` (40 fixed seeds at each corner) and printed the Q2 and ``VREF`` window tables, and
 ``make sizing`` and ``tests/test_sizing.py`` at the same commit gave the hand calculation and the simulated input
-resistance. The study uses ideal sources for ``VREF``, ``IREF`` and the 10 uA of ``IBIAS``, because the reference
+resistance. The mirrors were later redrawn to fit the strip (section "Fingering for the strip"), and the link
+study was rerun at ``e6bfb6c``. The sink, threshold and train figures of the link below are from that run, and the
+rest from ``1f24b61``. The study uses ideal sources for ``VREF``, ``IREF`` and the 10 uA of ``IBIAS``, because the reference
 block does not exist yet. All sizes are W/L in um.
 
 Conveyor
 --------
 
 Q1 is an npn13G2 of Nx = 4 with its base on ``VREF`` and its emitter on the input node. Its emitter sink is an
-sg13_lv_nmos of 160/8 in 20 fingers, a 10:1 copy of the 10 uA taken from ``IBIAS``, so both conveyors rest at 100
-uA. The detector draws its current out of the emitter, and Q1 carries the bias plus the input current.
+sg13_lv_nmos of 160/8 in four fingers of 40 um, a 4:1 copy of a one-finger diode that carries 25 uA, two and a half
+times the 10 uA taken from ``IBIAS``, so both conveyors rest at 100 uA. The detector draws its current out of the emitter, and Q1 carries the bias plus the input current.
 
 The input resistance at rest is close to VT/IC. The sizing code gives 258.6 ohm at 27 C, a bare conveyor gives
 271.8 ohm from a DC sweep and 277.2 ohm from an AC run at 10 MHz (``tests/test_sizing.py``), and the link study
-gives 278 ohm at tt with the sink's drain capacitance in place. The reference paper ran its conveyor at 3.5 mA,
+gives 275 ohm at tt with the sink's drain capacitance in place. The reference paper ran its conveyor at 3.5 mA,
 which gives 7.4 ohm and a 2.2 ps input pole with 0.3 pF. At 100 uA the pole is 105 ps at tt and 182 ps at ss_hot,
 where the sizing code takes the sink's own drain capacitance into account. The 30 ohm stretch row would need about
 0.9 mA, nine times the bias and nine times the sinks' share of the threshold error, so it is left unmet.
 
 The sink must be saturated at rest at every corner, because the threshold is set there and a sink in triode turns
 the emitter voltage difference of the two Q1 into current. At full input it may leave saturation as long as the
-transfer row holds. At ss_cold it carries 96.8 uA at rest and 94.7 uA at 1.25 mA with 102 fF and 103 fF on its
-drain. At ss_hot it is 26 mV above saturation at rest and 80 mV below it at 1.25 mA, where it carries 87.7 uA and
-408 fF. The lost 10.5 uA is 0.8 % of the input span. The sizing code's sink alone at 0.27 V shows 230 fF at ss_hot
-against 104 fF at the link study's operating point, because its drain capacitance rises steeply near the edge of
-saturation, so the 182 ps pole above is the slower estimate.
+transfer row holds. At ss_cold it carries 98.0 uA at rest and 96.0 uA at 1.25 mA with 114 fF and 116 fF on its
+drain. At ss_hot it is 24 mV above saturation at rest and 81 mV below it at 1.25 mA, where it carries 88.4 uA and
+582 fF. The lost 10.8 uA is 0.9 % of the input span. The sizing code's sink alone at 0.27 V shows 230 fF at ss_hot
+against 104 fF at the first link study's operating point (118 fF at ``e6bfb6c``), because its drain capacitance
+rises steeply near the edge of saturation, so the 182 ps pole above is the slower estimate.
 
 No compared current is set by an npn13G2 area. The two conveyors' currents are set by their matched sinks, and Q1's
-area only moves its emitter voltage. A bare pair (collectors held, inputs open) gives a balance current of 0.22 uA
-sigma at tt and 0.24 uA at ss_cold over 40 seeds.
+area only moves its emitter voltage. A bare pair (collectors held, inputs open) gives a balance current of 0.17 uA
+sigma at tt and 0.20 uA at ss_cold over 40 seeds.
 
 Link
 ----
@@ -53,7 +55,7 @@ The chosen link folds the collector current instead.
      - size
      - role
    * - ``gw_link_folds``, one side
-     - sg13_lv_pmos 80/4, 10 fingers
+     - sg13_lv_pmos 80/4, 8 fingers
      - fold source, 120 uA from ``VDD`` into the collector
    * - ``XMC``
      - sg13_lv_pmos 8/0.13
@@ -65,7 +67,7 @@ The chosen link folds the collector current instead.
      - two npn13G2 of Nx = 1
      - common-emitter amplifier on the collector, drives the common gate
    * - ``XML``
-     - sg13_lv_pmos 8/0.5, 4 fingers
+     - sg13_lv_pmos 8/0.5, 8 fingers
      - Q2's load, 40 uA
    * - ``XMB``, ``XMP``
      - 2/0.13 and 4/0.13
@@ -88,7 +90,7 @@ in this study. The channel schematic replaces this clamp and puts the common gat
 Decision stage
 --------------
 
-The decision stage compares the two ``D`` nodes with a PMOS pair of 4/0.5 fed by split tails of 8/2 at 40 uA each.
+The decision stage compares the two ``D`` nodes with a PMOS pair of 4/0.5 fed by split tails of 8/2 in four fingers.
 The tails are joined by an rppd of 0.5/40 in parallel with a 12 by 12 cap_cmim, which lowers the stage's DC gain
 and keeps its high-frequency gain, so the slow ``D`` nodes (10.7 kohm against the pair's gates) see their pole
 offset by a zero. Each output is loaded by an rppd of 1.5/60 beside the reference paper's diode load (M3, M6,
@@ -112,17 +114,17 @@ The matched parts are the library's primitives, and the link study simulates the
      - primitive
      - units
    * - ``gw_link_sinks``
-     - ``MosMirror`` sg13_lv_nmos 1:1, ABBA with end dummies
-     - 80/8 in 10 fingers, two a side
+     - ``MosMirror`` sg13_lv_nmos 1:1, AB over BA with end dummies, ``IN`` and ``IREF`` apart
+     - 80/8 in 2 fingers, two a side
    * - ``gw_link_folds``
-     - ``MosMirror`` sg13_lv_pmos 1:1, ABBA with end dummies
-     - 40/4 in 5 fingers, two a side
+     - ``MosMirror`` sg13_lv_pmos 1:1, AB over BA with end dummies
+     - 40/4 in 4 fingers, two a side
    * - ``gw_link_loads``
      - ``ResistorPair`` 1:1
      - four rppd segments of 1/10 a side
    * - ``gw_decision_tails``
-     - ``MosMirror`` sg13_lv_pmos 1:1, ABBA with end dummies
-     - 4/2, two a side
+     - ``MosMirror`` sg13_lv_pmos 1:1, AB over BA with end dummies
+     - 4/2 in 2 fingers, two a side
    * - ``gw_decision_loads``
      - ``ResistorPair`` 1:1
      - four rppd segments of 1.5/15 a side
@@ -373,8 +375,8 @@ more strongly.
      - link study
      - channel
    * - tails, ``gw_decision_tails`` one side
-     - 8/2, 40 uA
-     - 24/2 in 6 fingers, 120 uA
+     - 8/2 in 4 fingers
+     - 24/2 in 12 fingers
    * - pair ``XMP1``, ``XMP2``
      - 4/0.5
      - 8/0.13, 2 fingers
@@ -397,14 +399,15 @@ Buffers, output stage and inverter chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Two differential buffers (``gw_buffer``, ``XB1`` and ``XB2``) follow the decision stage. Each is a PMOS pair of
-8/0.13 in two fingers with eight 4/2 fingers of tail (160 uA nominal), loaded by an rppd pair
+8/0.13 in two fingers with a tail of nine 4/2 pieces, loaded by an rppd pair
 (``gw_buffer_loads``, 1/12 a side in four segments). The output stage (``gw_output_stage``, ``XB3``) is a
-PMOS pair with ten 4/2 fingers of tail (200 uA nominal) into an NMOS mirror of 2.5/0.26, which turns the
+PMOS pair with a tail of eleven 4/2 pieces into an NMOS mirror of 2.5/0.26, which turns the
 difference into one node, ``B3``. Its mirror diode sets the level at which ``B3`` rests when the inputs balance; at 2.5/0.26 that level lies near the first inverter's
 threshold. ``signoff sim signoff/channel.toml threshold --samples 0`` at ``65fd6fa`` gives a nominal threshold
 error of -0.05 uA at tt, -0.15 uA at ss_cold, -0.25 uA at ss_hot and +0.29 uA at ff_cold. Two inverters (2/2 and
-2/4 at 0.13 um) drive ``OUT`` and its 20 fF. Every tail is a number of 4/2 fingers of the 10 uA ``VBT`` diode of
-``gw_link_bias``.
+2/4 at 0.13 um) drive ``OUT`` and its 20 fF. Every tail is drawn in fingers of 2/2, the finger of the ``VBT``
+diode of ``gw_link_bias`` (three fingers at 25 uA), and each 4/2 piece is two of them. The nominal thresholds above
+are from the channel before the mirrors were redrawn.
 
 The plan names two self-biased differential buffers of the kind in Figure 7 of *A Current-Mode Photon Counting
 Circuit for Long-Range LiDAR Applications*. That form was tried behind the decision stage in both polarities and
@@ -524,13 +527,13 @@ Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table below is every row of ``signoff/channel.toml`` at every corner from ``spec/values.csv`` of
-``signoff run signoff/channel.toml`` at commit ``e64fb5d``, after the repair of the decision path, written by
+``signoff run signoff/channel.toml`` at commit ``7df4965``, after the mirrors were redrawn for the strip, written by
 ``python -m gumwood.datasheet build/signoff/channel/spec/values.csv --config signoff/channel.toml``. ``gw_channel`` has no layout yet, so every
 figure is the schematic's, and each row also stands in ``signoff/pending`` as not yet held on a layout.
 
 .. generated by python -m gumwood.datasheet from build/signoff/channel/spec/values.csv
 
-.. list-table:: gw_channel on the schematic, signoff run at e64fb5d
+.. list-table:: gw_channel on the schematic, signoff run at 7df4965
    :header-rows: 1
 
    * - row
@@ -571,10 +574,10 @@ figure is the schematic's, and each row also stands in ``signoff/pending`` as no
      - 0
    * - ``linearity``
      - %
-     - 0.03765
-     - 0.03674
-     - 0.01029
-     - 0.03846
+     - 0.03672
+     - 0.03639
+     - 0.01085
+     - 0.03815
    * - ``threshold``
      - uA
      - no value
@@ -583,19 +586,19 @@ figure is the schematic's, and each row also stands in ``signoff/pending`` as no
      - no value
    * - ``delay_5u``
      - ps
-     - 498.9
-     - 554.6
-     - 773.9
-     - 369.4
+     - 483.8
+     - 540.4
+     - 756.7
+     - 365.1
    * - ``delay_alternating``
      - ps
-     - 376.8
-     - 510.5
-     - 424.2
-     - 309
+     - 301.3
+     - 487.8
+     - 352
+     - 310.3
    * - ``power``
      - mW
-     - 1.421
+     - 1.498
      - no value
      - no value
      - no value
@@ -603,7 +606,7 @@ figure is the schematic's, and each row also stands in ``signoff/pending`` as no
      - pulses
      - 0
      - 0
-     - 8
+     - 5
      - 8
    * - ``extra_1m25``
      - counts
@@ -613,10 +616,10 @@ figure is the schematic's, and each row also stands in ``signoff/pending`` as no
      - 8
    * - ``input_resistance``
      - ohm
-     - 277.5
-     - 222.4
-     - 371.2
-     - 212.9
+     - 274.6
+     - 219.7
+     - 367.5
+     - 210.4
    * - ``width``
      - um
      - no value
@@ -631,10 +634,10 @@ figure is the schematic's, and each row also stands in ``signoff/pending`` as no
      - no value
    * - ``rin_agreement``
      - %
-     - 5.667
-     - 6.98
-     - 5.798
-     - 5.145
+     - 5.734
+     - 7.086
+     - 5.866
+     - 5.217
    * - ``out_levels``
      - counts
      - 0
@@ -647,16 +650,46 @@ figure is the schematic's, and each row also stands in ``signoff/pending`` as no
      - 0
      - 0
      - 0
+   * - ``wired_missed_5u``
+     - pulses
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``wired_extra_5u``
+     - counts
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``wired_delay_5u``
+     - ps
+     - 536.9
+     - 598.9
+     - 851.3
+     - 406.6
+   * - ``wired_missed_alternating``
+     - pulses
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``wired_extra_alternating``
+     - counts
+     - 0
+     - 0
+     - 0
+     - 0
    * - ``recovery_missed``
      - pulses
-     - 1
+     - 2
      - 0
      - 2
      - 3
    * - ``recovery_extra``
      - counts
+     - 2
      - 1
-     - 0
      - 0
      - 3
    * - ``tail_missed``
@@ -668,25 +701,27 @@ figure is the schematic's, and each row also stands in ``signoff/pending`` as no
    * - ``tail_extra``
      - counts
      - 15
-     - 15
+     - 18
      - 5
      - 21
 
 The 5 uA train is counted at every corner with no extra or quiet count. Its delay is met at tt, ss_cold and ff_cold
-and missed at ss_hot, 773.9 ps against 600 ps (918.8 ps before the repair, ``signoff run`` at ``65fd6fa``). The
-alternating train is counted in full at every corner, 309 to 510.5 ps after each peak; before the repair it missed
-every 5 uA pulse at tt and ff_cold. Power at tt is 1.42 mW against a budget of 3 mW. The stretch train ``alt1m25``
-misses 8 of its 16 pulses at ss_hot and ff_cold. ``recovery`` and ``tail`` are discussed in the section "Repair
-of the decision path".
+and missed at ss_hot, 756.7 ps against 600 ps (773.9 ps at ``e64fb5d``, before the mirrors were redrawn, and 918.8
+ps before the repair of the decision path, ``signoff run`` at ``65fd6fa``). The alternating train is counted in full
+at every corner, 301.3 to 487.8 ps after each peak. Power at tt is 1.50 mW against a budget of 3 mW. The stretch
+train ``alt1m25`` misses 5 of its 16 pulses at ss_hot and 8 at ff_cold. With the wiring allowance both trains are
+still counted in full at every corner, and the 5 uA delay is 536.9, 598.9, 851.3 and 406.6 ps, so
+``wired_delay_5u`` is met at ss_cold by 1.1 ps and missed at ss_hot. ``recovery`` and ``tail`` are discussed in the
+section "Repair of the decision path", and the changes since ``e64fb5d`` in the section "Fingering for the strip".
 
-The threshold has no figure at mean -/+ 3 sigma, because 1 of the 40 samples at tt and 4 at ff_cold never switch
-in the sweep. In those samples ``OUT`` is already high at zero input, so the comparator's offset exceeds the
-decision stage's 21 mV of rest difference. The table below gives the other samples, read from the ``error_ua``
-lines of the same run's logs (``build/signoff/channel/spec/threshold/CORNER_sample_N/run.log``). The repair added
-devices to both conveyors, which changes the order in which ngspice draws the mismatch parameters, so these samples
-are new draws and not the 65fd6fa samples with a new circuit around them.
+The threshold has no figure at mean -/+ 3 sigma, because 2 of the 40 samples at ff_cold never switch in the sweep.
+In those samples ``OUT`` is already high at zero input, so the comparator's offset exceeds the decision stage's
+rest difference. The table below gives the other samples, read from the ``error_ua`` lines of the same run's logs
+(``build/signoff/channel/spec/threshold/CORNER_sample_N/run.log``). Adding or reordering devices changes the order
+in which ngspice draws the mismatch parameters, so these samples are new draws and not the ``e64fb5d`` samples with
+a new circuit around them.
 
-.. list-table:: Threshold error of the samples that switch, signoff run at e64fb5d
+.. list-table:: Threshold error of the samples that switch, signoff run at 7df4965
    :header-rows: 1
 
    * - corner
@@ -696,34 +731,35 @@ are new draws and not the 65fd6fa samples with a new circuit around them.
      - mean
      - sigma
    * - tt
-     - 39
-     - -2.31 uA
-     - +1.72 uA
-     - -0.32 uA
-     - 1.02 uA
+     - 40
+     - -2.19 uA
+     - +2.39 uA
+     - +0.08 uA
+     - 1.13 uA
    * - ss_cold
      - 40
-     - -1.65 uA
-     - +0.89 uA
-     - -0.25 uA
-     - 0.56 uA
+     - -1.39 uA
+     - +0.93 uA
+     - -0.08 uA
+     - 0.60 uA
    * - ss_hot
      - 40
-     - -2.37 uA
-     - +1.01 uA
-     - -0.45 uA
-     - 0.75 uA
+     - -1.94 uA
+     - +1.43 uA
+     - -0.14 uA
+     - 0.76 uA
    * - ff_cold
-     - 36
-     - -2.41 uA
-     - +2.92 uA
-     - +0.07 uA
-     - 1.43 uA
+     - 38
+     - -2.33 uA
+     - +4.15 uA
+     - +0.70 uA
+     - 1.64 uA
 
 With about 40 samples the true sigma lies between 0.845 and 1.232 times the sample sigma at 90 % confidence
-(section "Threshold budget"), so even at ss_cold, the tightest corner, 3 sigma is 1.43 to 2.08 uA and the row is
-missed. Only at ff_cold does the mean lie within the 0.26 sigma that 40 samples resolve; at tt, ss_cold and
-ss_hot it lies 0.31, 0.44 and 0.59 sigma below zero.
+(section "Threshold budget"), so even at ss_cold, the tightest corner, 3 sigma is 1.52 to 2.22 uA and the row is
+missed. At tt, ss_cold and ss_hot the mean lies within the 0.26 sigma that 40 samples resolve, and at ff_cold it
+lies 0.43 sigma above zero. At ``e64fb5d`` the samples at ss_cold spread with a sigma of 0.56 uA, which is within
+this sample's confidence.
 
 The link study's spread at the decision output alone was 1.15 to 1.51 uA at 3 sigma (section "Threshold
 budget"). The buffers' own offset adds to it, because the decision stage's DC gain from the ``D`` nodes is below
@@ -733,8 +769,8 @@ stage counted the alternating train at every corner and missed the 5 uA pulses a
 sizing that counts the 5 uA train at every corner, as the link study did, and the threshold and the delay at
 ss_hot stay open.
 
-The ``rin`` bench gives 277.5 ohm at 10 MHz at tt against 262.7 ohm of VT/IC and 274.4 ohm from the operating
-point, 5.7 % apart, and 5.1 % to 7.0 % at the other corners. The link study gave 277.2 ohm at 10 MHz and the sizing
+The ``rin`` bench gives 274.6 ohm at 10 MHz at tt, and the three input resistances lie 5.7 % apart at tt and 5.2 %
+to 7.1 % at the other corners. The link study gave 277.2 ohm at 10 MHz and the sizing
 code 258.6 ohm at tt. The nonlinearity of Q1's collector current is 0.010 % to 0.038 %.
 
 Repair of the decision path
@@ -854,6 +890,92 @@ no current at rest is the next route. In the harness, a PMOS pair on ``D`` steer
 20 uA into ``C`` at rest, an NMOS diode on ``g`` left the clamp's gate slow to let go, and a follower on ``C``
 (NMOS or npn13G2) needs a gate above the supply at ss_cold. The count margin also improved. With ``IREF`` raised to 3.0 uA at ss_hot the chosen design still counts
 the 5 uA train (868 ps), which the first schematic missed. At 3.5 uA and at the review's 3.805 uA both miss every pulse.
+
+Fingering for the strip
+-----------------------
+
+The channel is a strip 130 um wide, with 126 um between the edge keep-outs. As the link study first sized them,
+the sinks (80/8 in 10 fingers a unit, ABBA with end dummies) were 512.9 um wide and the folds 142.7 um, and a
+single ABBA row fed its source track from one end, so at 100 uA a unit the B units sat on more of the track's drop
+(design review, L1 and L2). Every compared mirror is now drawn AB over BA, one A and one B unit in each row, and
+``MosMirror`` feeds each row's source track from its middle. The sinks keep the IN and IREF drain tracks apart
+with the source track between them, and each drain track runs only over its own units.
+
+.. list-table:: Compared mirrors as drawn
+   :header-rows: 1
+
+   * - primitive
+     - unit
+     - size with ring (um)
+   * - ``gw_link_sinks``
+     - 80/8 in two 40 um fingers
+     - 76.0 x 90.6
+   * - ``gw_link_folds``
+     - 40/4 in four 10 um fingers
+     - 80.3 x 31.8
+   * - ``gw_decision_tails``
+     - 12/2 in six 2 um fingers
+     - 76.9 x 15.8
+
+Every bias diode takes the finger of the devices it feeds, because the kit's model gives a narrow finger another
+current density at the same gate voltage (a 40 um sink finger against an 8 um diode gave 149 uA for 98.6 uA at tt
+in the review's deck). ``gumwood.blocks.link.check_fingers`` refuses a sizing that breaks this.
+
+.. list-table:: Bias copies in ``gw_link_bias``
+   :header-rows: 1
+
+   * - diode or copy
+     - size
+     - feeds
+   * - ``XMI``, ``IBIAS`` diode
+     - 4/2 in two fingers, 10 uA
+     - ``XMIN``, 10/2 in five fingers, 25 uA into the sink diode
+   * - ``XMN``, ``VBN`` diode
+     - 40/8, one finger
+     - the sinks (1:4), ``XMNF`` and the ``VBL`` and ``VBT`` copies
+   * - ``XMFB``, ``VBP`` diode
+     - 20/4 in two 10 um fingers
+     - the folds (1:4), fed by ``XMNF`` of 48/8
+   * - ``XMDVBL``
+     - 5/0.5 in five 1 um fingers
+     - the boost loads, 8/0.5 in eight fingers
+   * - ``XMDVBT``
+     - 6/2 in three 2 um fingers
+     - the decision tails and the buffers' tails, all in 2/2 fingers
+
+Each diode now carries about two and a half times its earlier current, and power at tt rose from 1.42 mW
+(``e64fb5d``) to 1.50 mW (``7df4965``). The link
+study at ``e6bfb6c`` gives 99.7 uA of sink current at rest at tt and 98.0 to 100.5 uA at the other corners, against
+98.6 uA and 96.8 to 99.3 uA with the earlier fingering. The 40 um fingers put 112.6 fF on the sink's drain at rest at
+tt against 100.1 fF before, and its threshold sigma is 0.43 to 0.55 uA against 0.38 to 0.50 uA, within the
+confidence of 40 samples.
+
+The decision tails were first drawn in 14 fingers of 2/2 a side (``signoff run`` at ``ab9e7ae``). Twelve fingers
+(``7df4965``) counted the 5 uA train sooner and met ``wired_delay_5u`` at ss_cold. The table compares the two runs
+where they differ.
+
+.. list-table:: Decision tails in 14 and 12 fingers a side, signoff runs at ab9e7ae and 7df4965
+   :header-rows: 1
+
+   * - row
+     - 14 fingers
+     - 12 fingers
+   * - ``delay_5u``, tt / ss_cold / ss_hot / ff_cold
+     - 493.9 / 557.0 / 776.7 / 364.6 ps
+     - 483.8 / 540.4 / 756.7 / 365.1 ps
+   * - ``wired_delay_5u``
+     - 548.3 / 619.3 / 882.2 / 405.3 ps
+     - 536.9 / 598.9 / 851.3 / 406.6 ps
+   * - ``recovery_missed`` / ``recovery_extra``
+     - 2/2, 0/0, 3/0, 3/3
+     - 2/2, 0/1, 2/0, 3/3
+   * - ``tail_extra``
+     - 15, 16, 5, 22
+     - 15, 18, 5, 21
+
+Against ``e64fb5d``, before the mirrors were redrawn, ``recovery`` now also misses the 5 uA pulse after 250 uA at
+tt, and counts once more at ss_cold, 0.5 ns after the 5 uA pulse that follows 1.25 mA. ``tail`` counts three more
+extras at ss_cold. Both rows were already unmet and stay in ``signoff/pending``.
 
 Routes that were not chosen
 ---------------------------

@@ -9,7 +9,7 @@ geometry check that reads the GDS and proves the matching structure is really dr
 |---|---|---|
 | matched npn13G2 array, common centroid, one ring of dummies, substrate guard ring | `NpnArray` | `gw_npn_1x1` (cross-quad), `gw_npn_1x8` (3 x 3 core, single unit in the centre) |
 | guard ring, substrate (ptap) or n-well (ntap), closed Metal1 strap contacted along every side | `GuardRing` | `gw_ring_sub` (around an npn13G2), `gw_ring_nwell` (around a PMOS) |
-| MOS current mirror, sg13_lv_nmos or sg13_lv_pmos, 1:N, interdigitated or common centroid, end dummies, in a guard ring | `MosMirror` | `gw_nmirror_1x1` (two rows, AB over BA), `gw_nmirror_1x4` (BBABB), `gw_pmirror_1x2` (BAB) |
+| MOS current mirror, sg13_lv_nmos or sg13_lv_pmos, 1:N, interdigitated or common centroid, end dummies, source track fed where every group sees the same drop, named drain tracks kept apart, in a guard ring | `MosMirror` | `gw_nmirror_1x1` (two rows, AB over BA), `gw_nmirror_1x4` (BBABB), `gw_pmirror_1x2` (BAB), `gw_nsink_1x1` (the channel's sinks, AB over BA at 100 uA), `gw_nsink_1x1_row` (the same in one ABBA row) |
 | cross-coupled pair in ABBA, end dummies, in a guard ring | `CrossPair` | `gw_ncross`, `gw_pcross` |
 | rppd pair, interdigitated segments in series, 1:N by segment count, end dummies, substrate guard ring | `ResistorPair` | `gw_rppd_1x1` (DABBAD), `gw_rppd_1x4` (DBBABBD) |
 | cap_cmim array, common centroid core, one ring of dummies | `CapArray` | `gw_cmim_1x1` (4 x 4 core in a 6 x 6 grid) |
@@ -32,7 +32,8 @@ tools and the kit and runs `make test`.
 `make schematics` writes the channel's netlist, `build/spice/gw_channel.spice`, and `make benches` renders the
 ngspice decks of `benches/` into `build/benches/` with the stimulus lists beside them: the specification's three
 trains, and the project's `recovery` (each amplitude from 5 uA to 1.25 mA followed 2 ns later by 5 uA) and `tail`
-(pulses with an exponential fall). `gumwood.stimulus` builds any sequence of Gaussian or tailed pulses, for
+(pulses with an exponential fall), and `pulse5u_wired` and `alt125_wired`, two of the trains with the layout's wiring
+allowance on the channel's nets. `gumwood.stimulus` builds any sequence of Gaussian or tailed pulses, for
 example `Sequence("mine", (tailed(5e-9, 125e-6, 400e-12), Pulse(9e-9, 5e-6))).check()`. The train benches
 are counted by `python -m gumwood.counting LIST WAVEFORM`, which prints `missed`, `extra`, `quiet_counts`,
 `delay_ps` and `weak_counts`. `python -m gumwood.datasheet build/signoff/channel/spec/values.csv --config
