@@ -239,32 +239,34 @@ and the sink's gm/Id from an operating point.
      - 1.05 uA
    * - Monte Carlo, 40 seeds, 3 sigma about the mean
      -
-     - 1.24 uA
-     - 1.23 uA
-     - 1.15 uA
-     - 1.51 uA
+     - 1.38 uA
+     - 1.33 uA
+     - 1.29 uA
+     - 1.66 uA
    * - Monte Carlo, error at mean minus and plus 3 sigma
      -
-     - -1.09, +1.38 uA
-     - -1.09, +1.37 uA
-     - -0.99, +1.30 uA
-     - -1.36, +1.65 uA
+     - -1.36, +1.40 uA
+     - -1.32, +1.33 uA
+     - -1.23, +1.35 uA
+     - -1.67, +1.66 uA
 
-The threshold row (1.5 uA) is met at tt, ss_cold and ss_hot and missed at ff_cold by 0.15 uA, and the plan's
-1.0 uA budget is met nowhere. The sizing code leaves out the decision stage's tails and loads, which the Monte
-Carlo includes.
+The sizing code's rows are from ``1f24b61`` and the Monte Carlo's from the link study at ``e6bfb6c``, with the
+mirrors as redrawn for the strip. The threshold row (1.5 uA) is met at tt, ss_cold and ss_hot and missed at
+ff_cold by 0.17 uA, and the plan's 1.0 uA budget is met nowhere. The sizing code leaves out the decision stage's
+tails and loads, which the Monte Carlo includes. At ``1f24b61`` the Monte Carlo gave 1.15 to 1.51 uA at 3 sigma.
 
-The Monte Carlo's means sat 0.13 to 0.15 uA above 2.5 uA at all four corners, but they are not a property of the
-design. The study drew seeds 1 to 40 at every corner, so every corner saw the same 40 mismatch draws and the four
-means are one sample mean seen four times. The decision-path review ran the same link with 200 other seeds (5000
+At ``1f24b61`` the Monte Carlo's means sat 0.13 to 0.15 uA above 2.5 uA at all four corners, and at ``e6bfb6c``
+they sit -0.005 to +0.059 uA from it, but neither is a property of the design. The study draws seeds 1 to 40 at
+every corner, so every corner sees the same 40 mismatch draws and the four means are largely one sample mean seen
+four times. The decision-path review ran the same link with 200 other seeds (5000
 to 5199) and found a mean of 2.497 uA at ff_cold and 2.491 uA at tt, an offset of -0.003 and -0.009 uA.
 
 A figure at 3 sigma from a small sample carries the sample's own uncertainty. With n samples the sample sigma s
 bounds the true sigma between s sqrt((n-1)/q95) and s sqrt((n-1)/q05), where q05 and q95 are the 5 % and 95 %
 points of chi-square with n-1 degrees of freedom. For 40 samples that is 0.845 s to 1.232 s at 90 % confidence,
 for 200 samples 0.924 s to 1.090 s (the review's 1.53 uA at ff_cold gives 1.41 to 1.67 uA, as it stated). The mean
-itself is known to 0.26 s at 90 % with 40 samples. The ff_cold figure of 1.51 uA above is therefore anything from
-about 1.3 to 1.9 uA, and the tt figure of 1.24 uA anything from about 1.0 to 1.5 uA.
+itself is known to 0.26 s at 90 % with 40 samples. The ff_cold figure of 1.66 uA above is therefore anything from
+about 1.4 to 2.0 uA, and the tt figure of 1.38 uA anything from about 1.2 to 1.7 uA.
 
 Count margin
 ------------
@@ -272,16 +274,16 @@ Count margin
 At ss_hot a 5 uA pulse reaches Q1's collector at 3.46 uA after the 182 ps input pole (sizing code). Less the 2.5 uA
 reference and the 0.91 uA of the sizing code's budget, 0.05 uA is left for the decision stage's overdrive. On the
 schematic the 5 uA train is counted at every corner with no miss, extra or quiet count, and so is the alternating
-125 uA and 5 uA train. The largest delay from the peak to the decision output is 484 ps in the 5 uA train and 532
-ps in the alternating train, both at ss_hot. The study counts ``OP`` rising through ``OM`` however little it rises,
+125 uA and 5 uA train. The largest delay from the peak to the decision output is 481 ps in the 5 uA train and 512
+ps in the alternating train, both at ss_hot (link study at ``e6bfb6c``). The study counts ``OP`` rising through ``OM`` however little it rises,
 and the buffers of the channel schematic will need some millivolts of it, so these counts are an upper bound on
 what the channel will count.
 
-The review's case R5 raises ``IREF`` at ss_hot to the Monte Carlo's mean plus 3 sigma, 3.81 uA. Every 5 uA pulse
-is then missed. A channel at the upper tail of the threshold spread therefore does not count 5 uA pulses at 125 C,
+The review's case R5 raises ``IREF`` at ss_hot to the Monte Carlo's mean plus 3 sigma, 3.81 uA at ``1f24b61`` and
+3.85 uA at ``e6bfb6c``. Every 5 uA pulse is then missed. A channel at the upper tail of the threshold spread therefore does not count 5 uA pulses at 125 C,
 although the threshold row is met there. This is a limit of the 0.3 pF input at 100 uA and stays open for the
-channel schematic, together with the delay. The decision output alone takes 484 ps of the 600 ps row at ss_hot,
-which leaves about 115 ps for the buffers and the inverter chain.
+channel schematic, together with the delay. The decision output alone takes 481 ps of the 600 ps row at ss_hot,
+which leaves about 120 ps for the buffers and the inverter chain.
 
 Q2
 --
@@ -761,8 +763,8 @@ missed. At tt, ss_cold and ss_hot the mean lies within the 0.26 sigma that 40 sa
 lies 0.43 sigma above zero. At ``e64fb5d`` the samples at ss_cold spread with a sigma of 0.56 uA, which is within
 this sample's confidence.
 
-The link study's spread at the decision output alone was 1.15 to 1.51 uA at 3 sigma (section "Threshold
-budget"). The buffers' own offset adds to it, because the decision stage's DC gain from the ``D`` nodes is below
+The link study's spread at the decision output alone is 1.29 to 1.66 uA at 3 sigma (section "Threshold
+budget", 1.15 to 1.51 uA before the mirrors were redrawn). The buffers' own offset adds to it, because the decision stage's DC gain from the ``D`` nodes is below
 one: its degeneration trades DC gain for the high-frequency gain that counts a 5 uA pulse at ss_hot. A larger
 first buffer pair lowered that offset in trials and lost the 5 uA pulses at ss_hot, and a less degenerated decision
 stage counted the alternating train at every corner and missed the 5 uA pulses at ss_hot. The channel keeps the

@@ -194,3 +194,10 @@ def test_the_wired_benches_render_exactly_the_documented_allowance(name):
     # the wired bench is its plain bench with the allowance added, the title aside
     extra = [line for line in render_bench(name).splitlines()[1:] if line not in plain.splitlines()]
     assert all(line.startswith(("Cwire_", "*")) or not line.strip() for line in extra)
+
+
+def test_the_buffers_tails_take_the_finger_of_the_tail_diode():
+    channel.channel_spice()
+    sizes = channel.SIZES | {"tail_bias": {"w": 4, "l": 2, "ng": 1}, "tail": {"w": 24, "l": 2, "ng": 6}}
+    with pytest.raises(ValueError, match="tail_bias has fingers of 4/2 um"):
+        channel.channel_spice(sizes)

@@ -31,6 +31,7 @@ SIZES |= {
 
 # buffers, output stage and inverter chain; each tail is a number of 4/2 pieces, each two 2/2 fingers of the VBT
 # diode
+TAIL_FINGER = {"w": 2, "l": 2}
 COMPARATOR = {
     "buffer": {"tail": 9, "pair": {"w": 8, "l": 0.13, "ng": 2}, "load": {"w": 1, "l": 12}},
     "output": {"tail": 11, "pair": {"w": 8, "l": 0.13, "ng": 2}, "mirror": {"w": 2.5, "l": 0.26}},
@@ -52,6 +53,9 @@ def primitives(sizes=SIZES, comparator=COMPARATOR, kit=None):
 def channel_spice(sizes=SIZES, comparator=COMPARATOR):
     """Every subcircuit of gw_channel, then gw_channel itself."""
     link.check_fingers(sizes)
+    if link.finger(sizes["tail_bias"]) != TAIL_FINGER["w"] or sizes["tail_bias"]["l"] != TAIL_FINGER["l"]:
+        raise ValueError(f"the buffers' tails are drawn in 2/2 fingers, and tail_bias has fingers of "
+                         f"{link.finger(sizes['tail_bias']):g}/{sizes['tail_bias']['l']:g} um")
     primitive_spice = "\n".join(primitive.spice() for primitive in primitives(sizes, comparator))
     return TEMPLATES.get_template("channel.spice.j2").render(study=False, primitives=primitive_spice, ports=PORTS,
                                                             comparator=comparator, **sizes)

@@ -193,18 +193,8 @@ class MosArray(Primitive):
         active = columns - 2
         ends, middle = [1, columns - 1], ([1 + active // 2] if active % 2 == 0 else [])
 
-        drains = {}
-        for net in dict.fromkeys(self.groups.values()):
-            runs = []
-            for row in rows:
-                run = []
-                for slot in row + [Slot(-1, columns, "")]:
-                    if slot.group and self.groups[slot.group] == net:
-                        run.append(slot.column)
-                    elif run:
-                        runs.append((run[0], run[-1]))
-                        run = []
-            drains[net] = self._cover(runs, columns)
+        drains = {net: self._cover([run for row in rows for run in self._runs(row, net)], columns)
+                  for net in dict.fromkeys(self.groups.values())}
 
         candidates = [middle, ends, sorted(ends + middle)] if middle else [ends]
         for feeds in candidates:
