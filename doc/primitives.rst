@@ -60,7 +60,7 @@ finger that is off that grid. It must also hold a Via1 on its columns (0.29 um).
 
 ``style`` is ``"interdigitated"``, one row with the single unit in the middle (1:N with N even) or ABBA for
 1:1, or ``"common centroid"``, two rows with the second reversed (AB over BA for 1:1). Any other arrangement is
-given as ``pattern``, a list of rows of A and B. ``CrossPair(name, kind, w, l, fingers)`` places ABBA in one row
+given as ``pattern``, a list of rows of A and B. ``CrossPair(name, kind, w, l, fingers, current)`` places ABBA in one row
 and ties A's gate to ``D2`` and B's gate to ``D1``. Its ports are ``D1 D2 S`` and the ring's net.
 
 .. list-table:: Test cells
