@@ -56,10 +56,10 @@ def primitive_spice(sizes=CHOSEN):
     return "\n".join(primitive.spice() for primitive in primitives(sizes))
 
 
-# each bias diode and the devices it feeds: a diode of another finger width carries another current density
-# (a 40 um sink finger against an 8 um diode gave 149 uA for 98.6 uA at tt)
-MIRRORED = (("sink", "sink"), ("fold", "fold"), ("tail_bias", "tail"), ("boost_bias", "boost_load"),
-            ("bias_pmos", "bias_copy"))
+# each bias diode drawn apart from the devices it feeds: a diode of another finger width carries another current
+# density (a 40 um sink finger against an 8 um diode gave 149 uA for 98.6 uA at tt); the sink and fold diodes are
+# drawn from their devices' own sizes
+MIRRORED = (("tail_bias", "tail"), ("boost_bias", "boost_load"), ("bias_pmos", "bias_copy"))
 
 
 def finger(device):

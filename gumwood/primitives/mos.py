@@ -91,7 +91,6 @@ class MosArray(Primitive):
         self.column_metal = self.kit.rule("V1.a") + 2 * self.kit.rule("V1.c") + 2 * MAGIC_BORDER
         self._check_rules()
         self.below = self._order_tracks(apart, tracks)
-        self.current = current
         self.plan = self._plan()
         if not self.plan.balanced and current > UNBALANCED_LIMIT:
             raise BuildError(f"{name}: pattern {self.pattern} can't feed its source track so that every group sees "
@@ -322,7 +321,7 @@ class MosArray(Primitive):
         if net in self.groups.values():
             spans = []
             for first, last in self._runs(row, net):
-                xs = [x for slot in row[first:last + 1] for x in self._columns(slot, source=False)]
+                xs = [x for slot in row[first:last + 1] for x in self._drain_columns(slot)]
                 spans.append(reaching(min(xs), max(xs)))
             return spans
         return [(left, track_end)]
@@ -337,14 +336,16 @@ class MosArray(Primitive):
                 run = []
         return runs
 
-    def _columns(self, slot, source):
-        """x of a unit's source (even) or drain (odd) contact columns."""
-        x = self.plan.x[slot.column] + COLUMN[0] + (COLUMN[1] - COLUMN[0]) // 2
-        return [x + column * self.pitch for column in range(self.fingers + 1) if (column % 2 == 0) == source]
+    def _first_column(self, slot, xs):
+        return xs[slot.column] + COLUMN[0] + (COLUMN[1] - COLUMN[0]) // 2
+
+    def _drain_columns(self, slot):
+        x = self._first_column(slot, self.plan.x)
+        return [x + column * self.pitch for column in range(1, self.fingers + 1, 2)]
 
     def source_shares(self, slot, xs):
         """(x, share of the unit's current) of each source column; an edge column serves one finger, others two."""
-        x = xs[slot.column] + COLUMN[0] + (COLUMN[1] - COLUMN[0]) // 2
+        x = self._first_column(slot, xs)
         return [(x + column * self.pitch, ((column > 0) + (column < self.fingers)) / self.fingers)
                 for column in range(0, self.fingers + 1, 2)]
 
