@@ -123,11 +123,12 @@ times that area.
 AB over BA with ``IN`` on ``D1`` and ``IREF`` on ``D2``. ``gw_nsink_1x1_row`` holds the same units in one ABBA row
 beside it. The bench ``mirror_match`` drives each diode-connected from 100 uA and holds its output at the input's
 voltage. Both cells are extracted with wire resistance, and the project rows ``mirror_match_100u`` and
-``mirror_match_100u_row`` hold the output within 0.1 % of the input. AB over BA is within 0.003 % at every corner.
+``mirror_match_100u_row`` hold the output within 0.1 % of the input. AB over BA is within 0.003 % at every corner
+(``signoff run`` at ``ab9e7ae``).
 With its port on the end trunk of the three source trunks (``signoff run`` at ``295752a``), the single row measured
 -0.18, -0.22, -0.13 and -0.23 % at tt, ss_cold, ss_hot and ff_cold, because the middle trunk carries the B units'
 current and the end trunks the A units', each through its own length of Metal4 and Metal5. With the port on the
-middle trunk it is within 0.05 %.
+middle trunk it is within 0.05 % (``ab9e7ae``).
 
 rppd pair
 ---------
