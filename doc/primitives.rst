@@ -112,6 +112,18 @@ column, right of its first finger. It then requires the centroids of ``D1`` and 
 of the unit grid, a dummy at both ends of every row and nowhere else, the same finger count in every unit, and a
 closed guard ring of the right kind around all of it.
 
+The check also confirms every feed that the row's plan draws. A feed is the via between a trunk and a track of its
+own net: each source and drain trunk where it meets its track below the row, the gate trunk at its track above,
+each trunk of a net joined on Metal5 where it meets the join, and the stack from the ring's strap to its trunk.
+The positions come from the plan, as ``MosArray.feeds()``, so a row with another pattern is checked against its
+own feeds. At each position the check takes the two metals that meet there and requires a cut of the planned via
+layer inside their overlap, and it names every missing feed by net, via layer and position. A source track fed at
+several points stays one net when one feed is lost, so LVS can't see it and no DRC rule breaks. A copy of
+``gw_nsink_1x1_row`` without the Via3 of its middle source feed moved ``mirror_match_100u_row`` from +0.025 to
++0.046 % to -0.25 to -0.42 %, and the fault ``sink_feed_via_removed`` plants it for the check to catch. A drain
+fed at one point loses its label with its feed, so the units can't be read; the check then fails with that error
+and the missing feed together.
+
 The row ``mirror_ratio`` drives the input of ``gw_nmirror_1x4`` diode-connected from 10 uA and holds the output at
 the input's voltage. The cell is extracted with wire resistance, since the source wiring degenerates each unit.
 Without mismatch the ratio is 4 to within 0.01 % at every corner (see Measured rows). With mismatch, 30 samples at tt (``signoff sim signoff/primitives.toml mirror_ratio

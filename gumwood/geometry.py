@@ -453,6 +453,36 @@ def segment_check(segments, ratio, sides=("A", "B")):
                    f"{sides[1]} {counts[1]}, {ratio[0]}:{ratio[1]}")
 
 
+def feed_check(drawing, feeds):
+    """Each planned feed has a cut of its via layer inside the overlap of the two metals it joins at its place.
+
+    feeds are objects with net, level (the cut from Metal{level} up), x, y and to (what the trunk meets there).
+    """
+    if not feeds:
+        raise GeometryError(f"{drawing.name}: no feeds to check")
+    regions = {}
+
+    def region(layer):
+        if layer not in regions:
+            regions[layer] = drawing.region(layer)
+        return regions[layer]
+
+    missing = []
+    for feed in feeds:
+        if not 1 <= feed.level <= len(WIRING):
+            raise GeometryError(f"{drawing.name}: no via level {feed.level} for the feed of {feed.net}")
+        lower, cut, upper = WIRING[feed.level - 1]
+        spot = _region([db.Box(feed.x - 1, feed.y - 1, feed.x + 1, feed.y + 1)])
+        overlap = region(lower).interacting(spot) & region(upper).interacting(spot)
+        if region(cut).inside(overlap).is_empty():
+            missing.append(f"{feed.net} {cut.split('.')[0]} to the {feed.to} at {_at(feed.x, feed.y)}")
+    if missing:
+        return Finding("feeds", False, f"missing feed: {_listed(missing)}")
+    nets = len({feed.net for feed in feeds})
+    return Finding("feeds", True, f"each of {len(feeds)} planned feeds of {nets} nets has its cut between trunk and "
+                                  f"track, join or strap")
+
+
 def ring_check(drawing, kind):
     if kind not in RING_KINDS:
         raise ValueError(f"ring kind {kind!r} is not one of {', '.join(RING_KINDS)}")

@@ -30,7 +30,7 @@ def built(tmp_path_factory):
 def test_built_cells_pass_their_checks(built):
     for name, (cell, gds) in built.items():
         findings = cell.check(gds)
-        assert [finding.check for finding in findings] == ["centroid", "dummies", "fingers", "ring"]
+        assert [finding.check for finding in findings] == ["centroid", "dummies", "fingers", "ring", "feeds"]
         for finding in findings:
             assert finding.passed, f"{name} {finding.check}: {finding.text}"
 
@@ -153,7 +153,7 @@ def test_missing_end_dummy_fails(built, tmp_path):
     last = max(top.each_inst(), key=lambda instance: instance.trans.disp.x)
     last.delete()
     layout.write(str(tmp_path / "short.gds"))
-    _, dummies, _, _ = cell.check(tmp_path / "short.gds")
+    _, dummies, *_ = cell.check(tmp_path / "short.gds")
     assert not dummies.passed
     assert "row end without a dummy" in dummies.text and "holds D1" in dummies.text
 
@@ -204,7 +204,7 @@ def test_drain_without_metal(tmp_path):
 
 def test_no_gates(tmp_path, built):
     layout = db.Layout()
-    layout.create_cell("empty").shapes(layout.layer(*KIT.layer("Activ.drawing"))).insert(db.Box(0, 0, 500, 500))
+    layout.create_cell("gw_ncross").shapes(layout.layer(*KIT.layer("Activ.drawing"))).insert(db.Box(0, 0, 500, 500))
     layout.write(str(tmp_path / "empty.gds"))
     with pytest.raises(GeometryError, match="no gate crosses Activ"):
         MOS_CELLS["gw_ncross"].check(tmp_path / "empty.gds")
@@ -216,6 +216,95 @@ def test_missing_and_garbled_layouts(tmp_path):
     (tmp_path / "garbled.gds").write_bytes(b"\x00\x06\x00\x02\x00\x03 not a layout")
     with pytest.raises(GeometryError, match="not a readable layout"):
         MOS_CELLS["gw_ncross"].check(tmp_path / "garbled.gds")
+
+
+# feeds: every via between a trunk and its tracks, its Metal5 join or the ring's strap, read from the plan
+
+def without_cut(gds, path, layer, x, y):
+    """A copy of a built cell without the cut of layer centred at (x, y)."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    shapes = layout.top_cell().shapes(layout.find_layer(*KIT.layer(layer)))
+    chosen = [shape for shape in shapes.each() if (shape.bbox().center().x, shape.bbox().center().y) == (x, y)]
+    assert len(chosen) == 1
+    shapes.erase(chosen[0])
+    layout.write(str(path))
+    return path
+
+
+def feed_finding(cell, gds):
+    return cell.check(gds)[-1]
+
+
+def planned(cell, net, to, level=3):
+    return sorted((feed.x, feed.y) for feed in cell.feeds() if feed.net == net and feed.to == to and feed.level == level)
+
+
+@pytest.mark.parametrize("which", ["middle", "end"])
+def test_missing_source_feed_fails_naming_net_and_place(built, tmp_path, which):
+    cell, gds = built["gw_ncross"]
+    feeds = planned(cell, "S", "below track, row 0")
+    assert len(feeds) == 3
+    x, y = feeds[1] if which == "middle" else feeds[0]
+    finding = feed_finding(cell, without_cut(gds, tmp_path / "cut.gds", "Via3.drawing", x, y))
+    assert not finding.passed
+    assert finding.text == f"missing feed: S Via3 to the below track, row 0 at ({x}, {y})"
+
+
+@pytest.mark.parametrize("net", ["D1", "D2"])
+def test_missing_drain_feed_fails(built, tmp_path, net):
+    # a drain fed at one point loses its label with the cut, so the check can't read the units and says why
+    cell, gds = built["gw_ncross"]
+    x, y = planned(cell, net, "below track, row 0")[0]
+    with pytest.raises(GeometryError, match=rf"net with no label; missing feed: {net} Via3 to the below track, "
+                                            rf"row 0 at \({x}, {y}\)"):
+        cell.check(without_cut(gds, tmp_path / "cut.gds", "Via3.drawing", x, y))
+
+
+def test_missing_join_and_strap_feeds_fail(built, tmp_path):
+    cell, gds = built["gw_ncross"]
+    x, y = planned(cell, "S", "Metal5 join", level=4)[2]
+    finding = feed_finding(cell, without_cut(gds, tmp_path / "join.gds", "Via4.drawing", x, y))
+    assert not finding.passed and f"S Via4 to the Metal5 join at ({x}, {y})" in finding.text
+    x, y = planned(cell, "VSS", "ring strap", level=1)[0]
+    finding = feed_finding(cell, without_cut(gds, tmp_path / "strap.gds", "Via1.drawing", x, y))
+    assert not finding.passed and f"VSS Via1 to the ring strap at ({x}, {y})" in finding.text
+
+
+def test_two_rows_are_checked_against_their_own_plan(built, tmp_path):
+    cell, gds = built["gw_nmirror_1x1"]
+    assert feed_finding(cell, gds).passed
+    assert planned(cell, "S", "below track, row 0") and not planned(cell, "S", "Metal5 join", level=4)
+    x, y = planned(cell, "S", "below track, row 1")[0]
+    finding = feed_finding(cell, without_cut(gds, tmp_path / "cut.gds", "Via3.drawing", x, y))
+    assert not finding.passed and "row 1" in finding.text
+
+
+def test_extra_cut_beside_a_planned_one_passes(built, tmp_path):
+    cell, gds = built["gw_ncross"]
+    x, y = planned(cell, "S", "below track, row 0")[1]
+    layout = db.Layout()
+    layout.read(str(gds))
+    layer = layout.find_layer(*KIT.layer("Via3.drawing"))
+    layout.top_cell().shapes(layer).insert(db.Box(x + 305, y - 95, x + 495, y + 95))
+    layout.write(str(tmp_path / "extra.gds"))
+    assert feed_finding(cell, tmp_path / "extra.gds").passed
+
+
+def test_feed_check_without_its_cell(built, tmp_path):
+    cell, gds = built["gw_ncross"]
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.top_cell().name = "another"
+    layout.write(str(tmp_path / "renamed.gds"))
+    with pytest.raises(GeometryError, match="no cell named gw_ncross"):
+        cell.check(tmp_path / "renamed.gds")
+
+
+def test_feed_check_needs_feeds(built):
+    cell, gds = built["gw_ncross"]
+    with pytest.raises(GeometryError, match="no feeds to check"):
+        geometry.feed_check(geometry.read(gds), [])
 
 
 # source feed and track order, read from the canvas
@@ -349,3 +438,20 @@ def test_the_channel_mirrors_fit_inside_the_strip():
         rects = primitive.canvas().rects
         width = max(rect.x1 for rect in rects) - min(rect.x0 for rect in rects)
         assert width <= 126000, f"{primitive.name} is {width / 1000} um wide"
+
+
+@pytest.mark.parametrize("past, passed", [(0, True), (5, False)])
+def test_cut_at_the_edge_of_the_overlap(built, tmp_path, past, passed):
+    cell, gds = built["gw_ncross"]
+    x, y = planned(cell, "S", "below track, row 0")[1]
+    drawing = geometry.read(gds)
+    spot = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+    overlap = (drawing.region("Metal3.drawing").interacting(spot) &
+               drawing.region("Metal4.drawing").interacting(spot)).bbox()
+    layout = db.Layout()
+    layout.read(str(gds))
+    shapes = layout.top_cell().shapes(layout.find_layer(*KIT.layer("Via3.drawing")))
+    cut, = [shape for shape in shapes.each() if shape.bbox().center() == db.Point(x, y)]
+    shapes.transform(cut, db.Trans(overlap.right - cut.bbox().right + past, 0))
+    layout.write(str(tmp_path / "moved.gds"))
+    assert feed_finding(cell, tmp_path / "moved.gds").passed == passed

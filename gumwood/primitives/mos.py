@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from .. import geometry
 from ..devices import Device
 from .base import BuildError, Canvas, Primitive
-from .rings import draw_ring
+from .rings import draw_ring, ring_box
 
 KINDS = {"nmos": ("sg13_lv_nmos", "substrate", "VSS"), "pmos": ("sg13_lv_pmos", "nwell", "VDD")}
 
@@ -57,6 +57,32 @@ def common_centroid(ratio):
 def micron(value):
     """A length in nm as a PCell parameter string."""
     return f"{value / 1000:g}u"
+
+
+@dataclass(frozen=True)
+class Feed:
+    """A via that joins a net's trunk to one of its tracks or to its Metal5 join, or its ring strap to the trunk."""
+
+    net: str
+    level: int  # the cut from metal{level} to metal{level + 1}
+    x: int
+    y: int
+    to: str
+
+
+@dataclass(frozen=True)
+class Frame:
+    tracks: dict
+    trunks: dict
+    row_pitch: int
+    bottom_track: int
+    highest_track: int
+    left: int
+    track_end: int
+    top: int
+    joins: dict
+    box: tuple
+    strap: int
 
 
 class MosArray(Primitive):
@@ -229,10 +255,9 @@ class MosArray(Primitive):
     def slot_x(self, column):
         return self.plan.x[column]
 
-    def canvas(self):
-        canvas = Canvas()
+    def frame(self):
+        """Where the tracks, trunks, Metal5 joins and the ring stand, before anything is painted."""
         plan = self.plan
-        rows = len(plan.rows)
         half = self.wire // 2
         step = self.wire + TRACK_SPACE
         below = self.below
@@ -245,7 +270,6 @@ class MosArray(Primitive):
         tracks = {("below", net): bottom_track + (len(below) - 1 - index) * step for index, net in enumerate(below)}
         tracks.update({("above", net): top_track + index * step for index, net in enumerate(above)})
         row_pitch = top_track + (len(above) - 1) * step + half + TRACK_SPACE + half - bottom_track
-        self.row_pitch = row_pitch
 
         # trunks in the gaps, the source in the middle of its own; the others at the right
         trunks = {}
@@ -258,46 +282,77 @@ class MosArray(Primitive):
         track_end = max(max(xs) for xs in trunks.values()) + half
         left = -SELECT_X - WELL_MARGIN
 
-        for row in plan.rows:
-            for slot in row:
-                x, y = plan.x[slot.column], slot.row * row_pitch
-                canvas.place(self.unit, self._instance(slot), x, y)
-                self._wire_unit(canvas, x, y, slot, tracks, bottom_track, top_track + (len(above) - 1) * step)
-
-        # tracks: each drain over its own runs, reaching out to a trunk beside them
-        lowest = {}
-        for row in plan.rows:
-            y = row[0].row * row_pitch
-            for (side, net), centre in tracks.items():
-                for start, stop in self._track_spans(row, side, net, trunks[net], left, track_end):
-                    canvas.paint("metal3", start, y + centre - half, stop, y + centre + half)
-                    for x in trunks[net]:
-                        if start <= x - half and x + half <= stop:
-                            self.paint_via(canvas, "via3", x, y + centre)
-                            lowest[(net, x)] = min(lowest.get((net, x), y + centre), y + centre)
-
-        top = (rows - 1) * row_pitch + max(tracks.values()) + half
+        top = (len(plan.rows) - 1) * row_pitch + max(tracks.values()) + half
         joined = [net for net, xs in trunks.items() if len(xs) > 1]
         top += len(joined) * (self.wire + TRACK_SPACE)
-        ring = draw_ring(self, canvas, self.ring_kind, (left, bottom_track - half, track_end, top))
-        strap = ring.strap_centre("bottom")
+        joins = {net: top - half - (index + 1) * (self.wire + TRACK_SPACE) for index, net in enumerate(joined)}
+        box = (left, bottom_track - half, track_end, top)
+        return Frame(tracks, trunks, row_pitch, bottom_track, top_track + (len(above) - 1) * step, left, track_end,
+                     top, joins, box, ring_box(self.ring_kind, box).strap_centre("bottom"))
+
+    def feeds(self, frame=None):
+        """Every via that the plan puts between a trunk and its tracks, its Metal5 join, or the ring's strap."""
+        frame = frame or self.frame()
+        half = self.wire // 2
+        found = []
+        for row in self.plan.rows:
+            y = row[0].row * frame.row_pitch
+            for (side, net), centre in frame.tracks.items():
+                for start, stop in self._track_spans(row, side, net, frame.trunks[net], frame.left, frame.track_end):
+                    found += [Feed(net, 3, x, y + centre, f"{side} track, row {row[0].row}")
+                              for x in frame.trunks[net] if start <= x - half and x + half <= stop]
+        for net, y in frame.joins.items():
+            found += [Feed(net, 4, x, y, "Metal5 join") for x in frame.trunks[net]]
+        x = frame.trunks[self.ring_net][0]
+        found += [Feed(self.ring_net, level, x, frame.strap, "ring strap") for level in (1, 2, 3)]
+        return found
+
+    def canvas(self):
+        canvas = Canvas()
+        plan = self.plan
+        frame = self.frame()
+        self.row_pitch = frame.row_pitch
+        half = self.wire // 2
+        trunks = frame.trunks
+        feeds = self.feeds(frame)
+
+        for row in plan.rows:
+            for slot in row:
+                x, y = plan.x[slot.column], slot.row * frame.row_pitch
+                canvas.place(self.unit, self._instance(slot), x, y)
+                self._wire_unit(canvas, x, y, slot, frame.tracks, frame.bottom_track, frame.highest_track)
+
+        # tracks: each drain over its own runs, reaching out to a trunk beside them
+        for row in plan.rows:
+            y = row[0].row * frame.row_pitch
+            for (side, net), centre in frame.tracks.items():
+                for start, stop in self._track_spans(row, side, net, trunks[net], frame.left, frame.track_end):
+                    canvas.paint("metal3", start, y + centre - half, stop, y + centre + half)
+        lowest = {}
+        for feed in feeds:
+            if "track" in feed.to:
+                self.paint_via(canvas, "via3", feed.x, feed.y)
+                lowest[(feed.net, feed.x)] = min(lowest.get((feed.net, feed.x), feed.y), feed.y)
+
+        top = frame.top
+        draw_ring(self, canvas, self.ring_kind, frame.box)
         for net, xs in trunks.items():
             for x in xs:
-                low = strap if net == self.ring_net else lowest.get((net, x), top)
+                low = frame.strap if net == self.ring_net else lowest.get((net, x), top)
                 canvas.paint("metal4", x - half, min(low - self.via // 2, top - self.trunk), x + half, top)
             # a net with several trunks takes its port on the middle one, so the outer trunks draw through equal
             # lengths of the Metal5 join
             canvas.label(net, "metal4", sorted(xs)[len(xs) // 2], top - half)
 
         # a net with trunks in several gaps joins them on Metal5 across the top
-        for index, net in enumerate(joined):
-            y = top - half - (index + 1) * (self.wire + TRACK_SPACE)
+        for net, y in frame.joins.items():
             canvas.paint("metal5", min(trunks[net]) - half, y - half, max(trunks[net]) + half, y + half)
-            for x in trunks[net]:
-                self.paint_via(canvas, "via4", x, y)
+        for feed in feeds:
+            if feed.to == "Metal5 join":
+                self.paint_via(canvas, "via4", feed.x, feed.y)
 
         # the ring joins its net through a via stack on its bottom strap
-        self.via_stack(canvas, trunks[self.ring_net][0], strap)
+        self.via_stack(canvas, trunks[self.ring_net][0], frame.strap)
         return canvas
 
     def _trunk_order(self, net):
@@ -387,12 +442,21 @@ class MosArray(Primitive):
             self.paint_via(canvas, "via2", middle, y + tracks[("above", self.gate_net(slot.group))])
 
     def check(self, gds):
-        drawing = geometry.read(gds)
-        units = geometry.mos_units(drawing)
+        drawing = geometry.read(gds, self.name)
+        feeds = geometry.feed_check(drawing, self.feeds())
+
+        # a drain fed at one point loses its label with its feed, so the units can't be read
+        try:
+            units = geometry.mos_units(drawing)
+        except geometry.GeometryError as error:
+            if feeds.passed:
+                raise
+            raise geometry.GeometryError(f"{error}; {feeds.text}") from error
         return [geometry.centroid_check(list(units), ["D1", "D2"], dummy=self.ring_net),
                 geometry.end_dummy_check(list(units), dummy=self.ring_net),
                 geometry.count_check(units, "fingers", "fingers"),
-                geometry.ring_check(drawing, self.ring_kind)]
+                geometry.ring_check(drawing, self.ring_kind),
+                feeds]
 
 
 class Plan:

@@ -33,6 +33,13 @@ class Ring:
         return {"bottom": self.y0 + half, "top": self.y1 - half, "left": self.x0 + half, "right": self.x1 - half}[side]
 
 
+def ring_box(kind, box):
+    """The ring that draw_ring puts around box (x0, y0, x1, y1)."""
+    x0, y0, x1, y1 = box
+    return Ring(kind, x0 - CLEARANCE - DIFFUSION_WIDTH, y0 - CLEARANCE - DIFFUSION_WIDTH,
+                x1 + CLEARANCE + DIFFUSION_WIDTH, y1 + CLEARANCE + DIFFUSION_WIDTH)
+
+
 def draw_ring(primitive, canvas, kind, box):
     """A closed guard ring of a primitive around box (x0, y0, x1, y1), its strap on Metal1."""
     if kind not in KINDS:
@@ -41,9 +48,7 @@ def draw_ring(primitive, canvas, kind, box):
     primitive.require(strip - 2 * primitive.kit.rule("Cnt.c"), "Cnt.a", "a contact in the ring's strip")
     primitive.require(CLEARANCE, "pSD.b", "the room inside the ring")
     primitive.require(WELL_MARGIN, "NW.e", "the n-well beyond the ring")
-    x0, y0, x1, y1 = box
-    ring = Ring(kind, x0 - CLEARANCE - DIFFUSION_WIDTH, y0 - CLEARANCE - DIFFUSION_WIDTH,
-                x1 + CLEARANCE + DIFFUSION_WIDTH, y1 + CLEARANCE + DIFFUSION_WIDTH)
+    ring = ring_box(kind, box)
     # the ring is painted, not built from ntap1 cells, which the kit's DRC wants 1 um wide (NBL.a)
     diffusion, contact = ("psd", "psc") if kind == "substrate" else ("nsd", "nsc")
     if kind == "nwell":
