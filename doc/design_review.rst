@@ -292,6 +292,37 @@ tech. L1 to L4 changed the schematic and ``MosMirror`` before anything is drawn 
      - Each ``IN`` between ``VSS`` shields, 5 um from any other channel's ``IN`` or ``IREF``.
      - Not run yet: the two-channel bench needs the channel's extracted routing (listed in ``signoff/pending``).
 
+Findings of the layout fault draw
+---------------------------------
+
+A random draw of 244 layout faults into the fourteen test cells at ``9288266`` (the draw is kept outside the
+project) left misses that no check of the project saw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - test or run
+   * - G1
+     - A lost feed of a net fed at several points. Deleting the Via3 that joins the middle source trunk of an
+       ABBA row to its source track, in ``gw_ncross`` and in ``gw_nsink_1x1_row``, left the ``S`` net whole
+       through the Metal5 join and the end trunks, so LVS, DRC and the geometry checks passed. In
+       ``gw_nsink_1x1_row`` it moved ``mirror_match_100u_row`` to -0.25 to -0.42 %. A deleted feed of the
+       ``VDD`` track of ``gw_pmirror_1x2`` was seen only through a dummy's drain left on a net with no label.
+     - The MOS row check reads every feed from the row's plan (``MosArray.feeds()``: trunk to track, trunk to
+       Metal5 join, ring strap to trunk) and requires a cut of the planned via layer inside the overlap of the
+       two metals at each. It names each missing feed by cell, net, via layer and position.
+     - ``tests/test_mos.py``: a clean row passes; a row without its middle or an end source feed, a drain feed,
+       a Metal5 join feed or the ring strap's Via1 fails naming the net and position; two rows are checked against
+       their own plan; an extra cut beside a planned one passes; a cut 5 nm past the overlap fails and one at its
+       edge passes; a GDS without the cell and a garbled GDS fail. The fault ``sink_feed_via_removed`` in
+       ``signoff/primitives.toml``, caught by ``make check`` (``signoff run`` at ``add7f85``). Applied to a copy
+       of ``add7f85``, ``signoff sim`` moved ``mirror_match_100u_row`` from +0.025..+0.046 % to
+       -0.25..-0.42 %.
+
 Findings of the foundation review
 ---------------------------------
 

@@ -118,11 +118,14 @@ each trunk of a net joined on Metal5 where it meets the join, and the stack from
 The positions come from the plan, as ``MosArray.feeds()``, so a row with another pattern is checked against its
 own feeds. At each position the check takes the two metals that meet there and requires a cut of the planned via
 layer inside their overlap, and it names every missing feed by net, via layer and position. A source track fed at
-several points stays one net when one feed is lost, so LVS can't see it and no DRC rule breaks. A copy of
-``gw_nsink_1x1_row`` without the Via3 of its middle source feed moved ``mirror_match_100u_row`` from +0.025 to
-+0.046 % to -0.25 to -0.42 %, and the fault ``sink_feed_via_removed`` plants it for the check to catch. A drain
-fed at one point loses its label with its feed, so the units can't be read; the check then fails with that error
-and the missing feed together.
+several points stays one net when one feed is lost, so LVS can't see it and no DRC rule breaks. The fault
+``sink_feed_via_removed`` leaves out the Via3 of the middle source feed of ``gw_nsink_1x1_row``. On a copy of
+``add7f85`` with the fault applied, ``signoff sim signoff/primitives.toml mirror_match`` gave
+``mirror_match_100u_row`` -0.33, -0.40, -0.25 and -0.42 % at tt, ss_cold, ss_hot and ff_cold, against +0.036,
++0.046, +0.025 and +0.046 % clean (``signoff run`` at ``add7f85``), and ``signoff run`` counts the fault caught
+by the feed check. A drain fed at one point loses its label with its feed, so the units can't be read. The check
+then fails with that error and the missing feed together. The feed check takes 0.06 s over the seven MOS test
+cells.
 
 The row ``mirror_ratio`` drives the input of ``gw_nmirror_1x4`` diode-connected from 10 uA and holds the output at
 the input's voltage. The cell is extracted with wire resistance, since the source wiring degenerates each unit.
