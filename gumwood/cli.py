@@ -58,9 +58,13 @@ def benches(args):
         print(f"wrote {listed.write(target)}")
     for template in sorted(Path(args.source).glob("*.sp.j2")):
         name = template.name.removesuffix(".sp.j2")
-        path = target / f"{name}.sp"
-        path.write_text(render_bench(name, args.source))
-        print(f"rendered {path}")
+        decks = {name: {}}
+        if name == "random":
+            decks = {f"random_{seed}": {"seed": seed} for seed in stimulus.RANDOM_SEEDS}
+        for deck, context in decks.items():
+            path = target / f"{deck}.sp"
+            path.write_text(render_bench(name, args.source, **context))
+            print(f"rendered {path}")
     return 0
 
 

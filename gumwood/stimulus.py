@@ -1,5 +1,6 @@
 import csv
 import math
+import random
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +16,11 @@ FLOOR = 1e-9
 TAIL_POINTS = 20
 POINTS_PER_LINE = 5
 HEADER = ["peak_s", "amplitude_a", "sigma_s", "fall_s", "crossing_s", "release_s"]
+UNDERSHOOT_HEADER = HEADER + ["undershoot"]
+
+# the undershoot lobe, in the pulse's sigma
+LOBE_WIDTH = 2
+LOBE_DELAY = 6
 
 # 10 to 90 % of a Gaussian edge, in sigma
 EDGE_10_90 = math.sqrt(2 * math.log(10)) - math.sqrt(2 * math.log(1 / 0.9))
@@ -26,11 +32,17 @@ class StimulusError(ValueError):
 
 @dataclass(frozen=True)
 class Pulse:
-    """A Gaussian edge of sigma up to the peak, then the same Gaussian, or an exponential fall of time constant fall."""
+    """A Gaussian edge of sigma up to the peak, then the same Gaussian, or an exponential fall of time constant fall.
+    An undershoot adds a negative Gaussian lobe of undershoot times the amplitude after the pulse."""
     peak: float
     amplitude: float
     sigma: float = SIGMA
     fall: float = 0.0
+    undershoot: float = 0.0
+
+    def __post_init__(self):
+        if not 0 <= self.undershoot < 1:
+            raise StimulusError(f"an undershoot of {self.undershoot:g} must be at least 0 and below 1")
 
     def _above(self, reference):
         if self.amplitude <= reference:
@@ -42,26 +54,44 @@ class Pulse:
         return self.peak - self.sigma * math.sqrt(2 * self._above(reference))
 
     def release(self, reference=REFERENCE):
-        """The time the falling edge passes the reference current."""
+        """The time the falling edge passes the reference current, without the undershoot."""
         if self.fall:
             return self.peak + self.fall * self._above(reference)
         return self.peak + self.sigma * math.sqrt(2 * self._above(reference))
 
+    def lobe(self):
+        """(centre, sigma) of the undershoot lobe."""
+        return self.peak + LOBE_DELAY * self.sigma, LOBE_WIDTH * self.sigma
+
     def start(self):
         return self.peak - REACH * self.sigma
 
-    def end(self):
+    def _main_end(self):
         if self.fall:
             return self.peak + self.fall * math.log(max(self.amplitude / FLOOR, 1.0))
         return self.peak + REACH * self.sigma
 
-    def current(self, time):
-        """The pulse at time, zero before start() and after end()."""
-        if not self.start() <= time <= self.end():
+    def end(self):
+        if self.undershoot:
+            centre, sigma = self.lobe()
+            return max(self._main_end(), centre + REACH * sigma)
+        return self._main_end()
+
+    def _main(self, time):
+        if not self.start() <= time <= self._main_end():
             return 0.0
         if time > self.peak and self.fall:
             return self.amplitude * math.exp(-(time - self.peak) / self.fall)
         return self.amplitude * math.exp(-((time - self.peak) / self.sigma) ** 2 / 2)
+
+    def current(self, time):
+        """The pulse at time, zero before start() and after end()."""
+        if not self.undershoot:
+            return self._main(time)
+        centre, sigma = self.lobe()
+        if abs(time - centre) > REACH * sigma:
+            return self._main(time)
+        return self._main(time) - self.undershoot * self.amplitude * math.exp(-((time - centre) / sigma) ** 2 / 2)
 
     def times(self):
         """PWL times over the pulse: STEP on a Gaussian part, TAIL_POINTS a time constant on a tail."""
@@ -69,16 +99,26 @@ class Pulse:
         found = [self.peak + index * STEP for index in range(-before - 1, 1)]
         if self.fall:
             step = max(STEP, self.fall / TAIL_POINTS)
-            count = math.ceil((self.end() - self.peak) / step)
+            count = math.ceil((self._main_end() - self.peak) / step)
             found += [self.peak + index * step for index in range(1, count + 2)]
         else:
             found += [self.peak + index * STEP for index in range(1, before + 2)]
+        if self.undershoot:
+            centre, sigma = self.lobe()
+            first = math.floor((centre - REACH * sigma - self.peak) / STEP) - 1
+            last = math.ceil((centre + REACH * sigma - self.peak) / STEP) + 1
+            found += [self.peak + index * STEP for index in range(first, last + 1)]
         return found
 
 
 def tailed(peak, amplitude, fall, rise=150e-12):
     """A detector pulse with a 10 to 90 % rise of rise and an exponential fall of time constant fall."""
     return Pulse(peak, amplitude, sigma=rise / EDGE_10_90, fall=fall)
+
+
+def undershooting(peak, amplitude, undershoot=0.1):
+    """A Gaussian pulse followed by a negative lobe of undershoot times its amplitude."""
+    return Pulse(peak, amplitude, undershoot=undershoot)
 
 
 class Stimulus:
@@ -121,12 +161,17 @@ class Stimulus:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{self.name}.stimulus.csv"
+        listed = self.listed()
+
+        # the undershoot column only where a pulse has one, so the older lists stay as they were
+        shaped = any(pulse.undershoot for pulse, _ in listed)
         with path.open("w", newline="") as file:
             writer = csv.writer(file)
-            writer.writerow(HEADER)
-            for pulse, crossing in self.listed():
-                writer.writerow([repr(pulse.peak), repr(pulse.amplitude), repr(pulse.sigma), repr(pulse.fall),
-                                 repr(crossing), repr(pulse.release(self.reference))])
+            writer.writerow(UNDERSHOOT_HEADER if shaped else HEADER)
+            for pulse, crossing in listed:
+                row = [repr(pulse.peak), repr(pulse.amplitude), repr(pulse.sigma), repr(pulse.fall), repr(crossing),
+                       repr(pulse.release(self.reference))]
+                writer.writerow(row + [repr(pulse.undershoot)] if shaped else row)
         return path
 
 
@@ -169,24 +214,31 @@ def read_list(path):
         raise StimulusError(f"stimulus list {path} is missing")
     with path.open(newline="", errors="replace") as file:
         rows = [row for row in csv.reader(file) if row]
-    if not rows or [word.strip() for word in rows[0]] != HEADER:
-        raise StimulusError(f"stimulus list {path} does not begin with the header {','.join(HEADER)}")
+    header = [word.strip() for word in rows[0]] if rows else None
+    if header not in (HEADER, UNDERSHOOT_HEADER):
+        raise StimulusError(f"stimulus list {path} does not begin with the header {','.join(HEADER)}, "
+                            "with or without undershoot after it")
     if len(rows) == 1:
         raise StimulusError(f"stimulus list {path} has no pulses")
 
     listed = []
     for line, row in enumerate(rows[1:], start=2):
-        if len(row) != len(HEADER):
-            raise StimulusError(f"stimulus list {path} line {line} has {len(row)} fields, not {len(HEADER)}")
+        if len(row) != len(header):
+            raise StimulusError(f"stimulus list {path} line {line} has {len(row)} fields, not {len(header)}")
         try:
-            peak, amplitude, sigma, fall, crossing, release = (float(word) for word in row)
+            values = [float(word) for word in row]
         except ValueError as error:
             raise StimulusError(f"stimulus list {path} line {line}: {error}") from error
-        if not all(math.isfinite(value) for value in (peak, amplitude, sigma, fall, crossing, release)):
+        if not all(math.isfinite(value) for value in values):
             raise StimulusError(f"stimulus list {path} line {line} has a value that is not a finite number")
+        peak, amplitude, sigma, fall, crossing, release = values[:6]
+        undershoot = values[6] if len(values) > 6 else 0.0
         if sigma <= 0 or fall < 0:
             raise StimulusError(f"stimulus list {path} line {line} has a pulse of no width")
-        listed.append((Pulse(peak, amplitude, sigma, fall), crossing))
+        try:
+            listed.append((Pulse(peak, amplitude, sigma, fall, undershoot), crossing))
+        except StimulusError as error:
+            raise StimulusError(f"stimulus list {path} line {line}: {error}") from error
 
     crossings = [crossing for _, crossing in listed]
     if any(later <= earlier for earlier, later in zip(crossings, crossings[1:])):
@@ -207,6 +259,10 @@ RECOVERY_PERIOD = 8e-9
 TAIL_FIRST = (125e-6, 1.25e-3)
 TAIL_FALLS = (200e-12, 400e-12, 1e-9)
 SEQUENCE_QUIET = 5e-9
+LONE_AMPLITUDES = tuple(5e-6 * 250 ** (index / 9) for index in range(10))
+LONE_PERIOD = 10e-9
+LONE_FALL = 600e-12
+LONE_UNDERSHOOT = 0.1
 
 
 def recovery_sequence(name="recovery", firsts=RECOVERY_FIRST, second=5e-6, gap=SPACING, period=RECOVERY_PERIOD,
@@ -236,7 +292,36 @@ def tail_sequence(name="tail", firsts=TAIL_FIRST, second=5e-6, falls=TAIL_FALLS,
     return Sequence(name, tuple(events)).check()
 
 
+def lone_sequence(name="lone", amplitudes=LONE_AMPLITUDES, period=LONE_PERIOD, fall=LONE_FALL,
+                  undershoot=LONE_UNDERSHOOT, quiet=SEQUENCE_QUIET):
+    """Each amplitude alone, a peak every period: Gaussian, then with an exponential fall, then undershooting."""
+    events = []
+    for shape in ({}, {"fall": fall}, {"undershoot": undershoot}):
+        for amplitude in amplitudes:
+            events.append(Pulse(quiet + len(events) * period, amplitude, **shape))
+
+    # the last pulse is watched for a period too, as every other one is
+    return Sequence(name, tuple(events), settle=period).check()
+
+
+def random_train(seed, name=None, pulses=16, low=5e-6, high=1.25e-3, spacing=1.2e-9, mean_gap=0.8e-9):
+    """Gaussian pulses of log-uniform amplitude, each peak spacing plus an exponential draw of mean mean_gap after the
+    one before."""
+    draw = random.Random(seed)
+    events = []
+    peak = SEQUENCE_QUIET
+    for index in range(pulses):
+        if index:
+            # random() alone, whose sequence for a seed Python keeps from release to release
+            peak += spacing - mean_gap * math.log(1.0 - draw.random())
+        events.append(Pulse(peak, low * (high / low) ** draw.random()))
+    return Sequence(name or f"random_{seed}", tuple(events)).check()
+
+
 recovery = recovery_sequence()
 tail = tail_sequence()
-SEQUENCES = {sequence.name: sequence for sequence in (recovery, tail)}
-STIMULI = TRAINS | SEQUENCES
+lone = lone_sequence()
+SEQUENCES = {sequence.name: sequence for sequence in (recovery, tail, lone)}
+RANDOM_SEEDS = (1, 2, 3, 4, 5)
+RANDOM_TRAINS = {train.name: train for train in map(random_train, RANDOM_SEEDS)}
+STIMULI = TRAINS | SEQUENCES | RANDOM_TRAINS

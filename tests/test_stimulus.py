@@ -4,7 +4,7 @@ import re
 import pytest
 
 from gumwood import stimulus
-from gumwood.stimulus import Pulse, Sequence, StimulusError, Train, tailed
+from gumwood.stimulus import Pulse, Sequence, StimulusError, Train, random_train, tailed, undershooting
 
 PS = 1e-12
 
@@ -202,6 +202,161 @@ def test_tail_covers_two_fall_times_and_three_amplitudes():
 
 
 def test_every_stimulus_is_written(tmp_path):
-    assert set(stimulus.STIMULI) == {"pulse5u", "alt125", "alt1m25", "recovery", "tail"}
+    assert set(stimulus.STIMULI) == {"pulse5u", "alt125", "alt1m25", "recovery", "tail", "lone", "random_1", "random_2",
+                                     "random_3", "random_4", "random_5"}
     for name, listed in stimulus.STIMULI.items():
         assert listed.write(tmp_path).name == f"{name}.stimulus.csv"
+
+
+# undershooting pulses
+
+def integral(points):
+    return sum((later - earlier) * (low + high) / 2 for (earlier, low), (later, high) in zip(points, points[1:]))
+
+
+def test_the_lobe_depth_and_time_by_hand():
+    # sigma = 300 ps / 2.35482 = 127.40 ps; the lobe is centred 6 sigma = 764.4 ps after the peak, 254.8 ps wide
+    pulse = undershooting(10e-9, 1e-3)
+    centre = 10e-9 + 764.4 * PS
+    assert pulse.lobe()[0] == pytest.approx(centre, abs=0.1 * PS)
+    assert pulse.lobe()[1] == pytest.approx(254.8 * PS, abs=0.1 * PS)
+    assert pulse.current(pulse.lobe()[0]) == pytest.approx(-100e-6, rel=1e-9)
+
+    # two lobe sigmas after the centre the lobe is 100 uA * exp(-2) = 13.53 uA deep; two before, it is the peak's two
+    # sigmas, where the main lobe's 1 mA * exp(-2) = 135.34 uA less 13.53 uA leaves 121.81 uA
+    assert pulse.current(centre + 509.6 * PS) == pytest.approx(-13.53e-6, rel=1e-3)
+    assert pulse.current(centre - 509.6 * PS) == pytest.approx(121.81e-6, rel=1e-3)
+
+
+def test_the_lobe_charge_against_the_closed_form():
+    plain = Sequence("plain", (Pulse(5e-9, 1e-3),))
+    shaped = Sequence("shaped", (undershooting(5e-9, 1e-3),))
+    charge = integral(pwl_points(plain.pwl())) - integral(pwl_points(shaped.pwl()))
+    assert charge == pytest.approx(0.1 * 1e-3 * 2 * stimulus.SIGMA * math.sqrt(2 * math.pi), rel=0.02)
+
+
+def test_the_pwl_covers_the_lobe_at_the_step():
+    pulse = undershooting(5e-9, 125e-6)
+    points = pwl_points(Sequence("one", (pulse,)).pwl())
+    centre, sigma = pulse.lobe()
+    inside = [time for time, _ in points if abs(time - centre) <= stimulus.REACH * sigma]
+    assert inside[0] - (centre - stimulus.REACH * sigma) < stimulus.STEP
+    assert (centre + stimulus.REACH * sigma) - inside[-1] < stimulus.STEP
+    assert max(later - earlier for earlier, later in zip(inside, inside[1:])) == pytest.approx(stimulus.STEP, rel=1e-3)
+    assert pulse.end() == pytest.approx(centre + stimulus.REACH * sigma)
+    assert points[-1][1] == 0 and min(value for _, value in points) == pytest.approx(-12.5e-6, rel=1e-3)
+
+
+def test_crossing_and_release_stay_those_of_the_main_lobe():
+    plain, shaped = Pulse(5e-9, 125e-6), undershooting(5e-9, 125e-6)
+    assert (shaped.crossing(), shaped.release(), shaped.start()) == (plain.crossing(), plain.release(), plain.start())
+
+
+def test_no_undershoot_renders_as_before():
+    before = Sequence("one", (Pulse(5e-9, 125e-6),))
+    after = Sequence("one", (Pulse(5e-9, 125e-6, undershoot=0.0),))
+    assert after.pwl() == before.pwl()
+    assert undershooting(5e-9, 125e-6, 0).times() == Pulse(5e-9, 125e-6).times()
+
+
+@pytest.mark.parametrize("undershoot", [-0.01, 1.0, 1.5, float("nan")])
+def test_an_undershoot_out_of_range_is_refused(undershoot):
+    with pytest.raises(StimulusError, match="undershoot"):
+        undershooting(5e-9, 125e-6, undershoot)
+
+
+def test_an_undershoot_just_below_one_is_taken():
+    assert undershooting(5e-9, 125e-6, 0.99).undershoot == 0.99
+
+
+def test_the_undershoot_is_listed_and_read_back(tmp_path):
+    path = stimulus.lone.write(tmp_path)
+    assert path.read_text().splitlines()[0].endswith(",release_s,undershoot")
+    assert stimulus.read_list(path) == stimulus.lone.listed()
+
+
+@pytest.mark.parametrize("second, message", [
+    (ROW_2, "line 3 has 6 fields, not 7"),
+    (ROW_2.replace("\n", ",1.0\n"), "line 3: an undershoot of 1"),
+    (ROW_2.replace("\n", ",-0.1\n"), "line 3: an undershoot of -0.1"),
+    (ROW_2.replace("\n", ",O.1\n"), "line 3"),
+])
+def test_a_bad_undershoot_column_fails(tmp_path, second, message):
+    path = tmp_path / "bad.stimulus.csv"
+    path.write_text(HEADER.replace("release_s", "release_s,undershoot") + ROW_1.replace("\n", ",0.1\n") + second)
+    with pytest.raises(StimulusError, match=message):
+        stimulus.read_list(path)
+
+
+def test_an_undershoot_column_of_another_name_fails(tmp_path):
+    path = tmp_path / "bad.stimulus.csv"
+    path.write_text(HEADER.replace("release_s", "release_s,lobe") + ROW_1.replace("\n", ",0.1\n"))
+    with pytest.raises(StimulusError, match="header"):
+        stimulus.read_list(path)
+
+
+# lone pulses
+
+def test_lone_amplitudes_are_a_log_grid_from_5u_to_1m25():
+    expected = [5e-6 * 250 ** (index / 9) for index in range(10)]
+    pulses = stimulus.lone.pulses()
+    assert len(pulses) == 30
+    for part in range(3):
+        amplitudes = [pulse.amplitude for pulse in pulses[10 * part:10 * part + 10]]
+        assert amplitudes == pytest.approx(expected, rel=1e-12)
+    assert expected[0] == 5e-6 and expected[-1] == pytest.approx(1.25e-3, rel=1e-12)
+    ratios = [later / earlier for earlier, later in zip(expected, expected[1:])]
+    assert ratios == pytest.approx([250 ** (1 / 9)] * 9, rel=1e-12)
+
+
+def test_lone_peaks_are_10ns_apart_after_the_quiet_input():
+    peaks = [pulse.peak for pulse in stimulus.lone.pulses()]
+    assert peaks[0] == pytest.approx(stimulus.SEQUENCE_QUIET)
+    assert all(later - earlier == pytest.approx(10e-9) for earlier, later in zip(peaks, peaks[1:]))
+    assert stimulus.lone.stop() - peaks[-1] > 10e-9
+
+
+def test_lone_shapes_gaussian_tailed_undershooting():
+    pulses = stimulus.lone.pulses()
+    assert all(pulse.sigma == stimulus.SIGMA for pulse in pulses)
+    assert [(pulse.fall, pulse.undershoot) for pulse in pulses] == [(0, 0)] * 10 + [(600e-12, 0)] * 10 + [(0, 0.1)] * 10
+
+
+# random trains
+
+def test_the_same_seed_gives_the_same_train():
+    assert random_train(7) == random_train(7)
+    assert random_train(7).name == "random_7" and random_train(7, name="mine").name == "mine"
+
+
+def test_two_seeds_differ():
+    assert random_train(1).pulses() != random_train(2).pulses()
+
+
+def test_random_trains_keep_their_spacing_and_range_over_a_thousand_seeds():
+    for seed in range(1000):
+        pulses = random_train(seed).pulses()
+        assert len(pulses) == 16 and pulses[0].peak == stimulus.SEQUENCE_QUIET
+        assert all(later.peak - earlier.peak >= 1.2e-9 for earlier, later in zip(pulses, pulses[1:]))
+        assert all(5e-6 <= pulse.amplitude <= 1.25e-3 for pulse in pulses)
+
+
+def test_random_amplitudes_are_log_uniform():
+    # the mean of log amplitude sits halfway between log 5 uA and log 1.25 mA; its standard error here is 0.018
+    logs = [math.log(pulse.amplitude) for seed in range(100) for pulse in random_train(seed).pulses()]
+    middle = (math.log(5e-6) + math.log(1.25e-3)) / 2
+    assert sum(logs) / len(logs) == pytest.approx(middle, abs=0.1)
+    below = sum(value < middle for value in logs) / len(logs)
+    assert 0.45 < below < 0.55
+
+
+def test_random_gaps_average_the_spacing_plus_the_mean_gap():
+    gaps = [later.peak - earlier.peak for seed in range(100)
+            for earlier, later in zip(random_train(seed).pulses(), random_train(seed).pulses()[1:])]
+    assert sum(gaps) / len(gaps) == pytest.approx(2.0e-9, rel=0.05)
+
+
+def test_the_random_trains_are_in_the_stimuli():
+    assert stimulus.RANDOM_SEEDS == (1, 2, 3, 4, 5)
+    for seed in stimulus.RANDOM_SEEDS:
+        assert stimulus.STIMULI[f"random_{seed}"] == random_train(seed)
