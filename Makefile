@@ -2,8 +2,9 @@ PYTHON ?= .venv/bin/python
 VENV := .venv/installed
 BUILD := build
 CONFIGS := signoff/primitives.toml signoff/channel.toml
+JOBS ?= 2
 
-.PHONY: all layouts schematics benches check test signoff pending npn-study ring-study sizing link-study repair-study clean
+.PHONY: all layouts schematics benches check test signoff pending npn-study ring-study sizing link-study repair-study crossings clean
 
 all: layouts schematics benches
 
@@ -60,3 +61,6 @@ link-study: $(VENV)
 
 repair-study: $(VENV)
 	$(PYTHON) studies/channel_repair.py --jobs 2 --report doc/reports/channel_repair.rst
+
+crossings: schematics benches
+	$(PYTHON) studies/crossings.py --jobs $(JOBS)

@@ -55,3 +55,87 @@ hour.
 
 The budget is 60 minutes on two cores. The channel schematic adds about 14 minutes, and its layout will add
 extraction with wire resistance and the same benches on the extracted netlist.
+
+Crossing rows
+-------------
+
+The decision path's crossing rows are priced from the one-core time of each bench of ``signoff/channel.toml`` on
+the schematic at ``tt``. Each figure is the wall time of ``signoff sim signoff/channel.toml BENCH --corner tt
+--schematic -j 1 --out build/study/h4/time_BENCH`` at commit ``9c21be4`` with the ``lone`` bench and its rows from
+the working tree, so it includes about 0.5 s of signoff's own set-up. Other jobs shared the eight cores during these
+runs (load average 2 to 7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - one core
+     - what it runs
+   * - ``pulse5u``
+     - 24.8 s
+     - 16 pulses of 5 uA, 53 ns of transient
+   * - ``alt125``
+     - 26.1 s
+     - 125 uA and 5 uA alternating
+   * - ``pulse5u_wired``
+     - 24.5 s
+     - ``pulse5u`` with the wiring allowance
+   * - ``alt125_wired``
+     - 26.0 s
+     - ``alt125`` with the wiring allowance
+   * - ``alt1m25``
+     - 28.4 s
+     - 1.25 mA and 50 uA alternating
+   * - ``recovery``
+     - 38.5 s
+     - each amplitude followed 2 ns later by 5 uA
+   * - ``tail``
+     - 46.7 s
+     - pulses with a 200 ps to 1 ns exponential fall, 5 uA to 1.25 mA
+   * - ``lone``
+     - 133.6 s
+     - 30 lone pulses, ten amplitudes each as a Gaussian, with a 600 ps fall and with a 10 % undershoot
+   * - ``transfer``
+     - 1.1 s
+     - DC sweep to 1.25 mA
+   * - ``rin``
+     - 1.1 s
+     - operating point and AC input resistance
+   * - ``threshold``, ``--samples 0``
+     - 1.3 s
+     - the nominal DC sweep
+   * - ``threshold``, ``--samples 2``
+     - 2.1 s
+     - two mismatch sweeps; signoff takes no ``--samples 1``, and a sample costs about 0.8 s beyond the set-up
+
+The 36 runs of ``make crossings`` at the same commit, two at a time, took 1.00 to 1.17 times the same bench at
+``tt`` (both by the times of their run files), and the whole command took 15.5 min (929 s). The trains are therefore
+priced at their ``tt`` figures. Two-core minutes are priced as the one-core sum over two, as for runs that share the
+queue of one ``signoff run``. When each bench runs on its own, as ``make crossings`` runs it, an odd number of runs
+leaves a core idle for one run, and that figure is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing runs
+     - runs
+     - one core
+     - two cores
+   * - ``pulse5u``, ``alt125`` and ``lone`` at ``ff_lowv_hot_typ``, ``ff_wcs_hot`` and ``ss_bcs_hot``
+     - 9
+     - 9.2 min
+     - 4.6 min (6.1 min)
+   * - the six benches of ``make crossings`` at all six crossings
+     - 36
+     - 29.8 min
+     - 14.9 min
+   * - every train (``pulse5u``, ``alt125``, both wired trains, ``alt1m25``, ``recovery``, ``tail``, ``lone``) at all
+       six crossings
+     - 48
+     - 34.9 min
+     - 17.4 min
+
+A train takes 25 to 47 s on one core and ``lone`` about 2.2 min, against the minute and three minutes that the
+design review (D5) assumed, so every train at six crossings would add about 17 minutes and not 49. The nine runs
+chosen add about 5 minutes, and the ``lone`` rows at the four locked corners another 4.5 minutes (8.9 min on one
+core). Extracted runs stay at the four locked corners, and their minutes are recorded once the channel has a layout.

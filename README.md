@@ -36,7 +36,16 @@ trains, and the project's `recovery` (each amplitude from 5 uA to 1.25 mA follow
 allowance on the channel's nets. `gumwood.stimulus` builds any sequence of Gaussian or tailed pulses, for
 example `Sequence("mine", (tailed(5e-9, 125e-6, 400e-12), Pulse(9e-9, 5e-6))).check()`. The train benches
 are counted by `python -m gumwood.counting LIST WAVEFORM`, which prints `missed`, `extra`, `quiet_counts`,
-`delay_ps` and `weak_counts`. `python -m gumwood.datasheet build/signoff/channel/spec/values.csv --config
+`delay_ps` and `weak_counts`.
+
+The `lone` bench sends ten pulses from 5 uA to 1.25 mA, evenly spaced in log amplitude and 10 ns apart, three
+times: as Gaussians, with a 600 ps exponential fall, and with a 10 % undershoot (`undershooting(peak, amplitude)`, a
+negative Gaussian lobe of twice the pulse's sigma, centred six sigma after its peak). Each pulse must make exactly
+one count. `random_train(seed)` draws 16 pulses of log-uniform amplitude in the same range, at least 1.2 ns apart,
+and `make benches` writes the trains of `RANDOM_SEEDS` as `random_1` to `random_5`. These are study benches of
+`studies/decision.toml`, with no row in `signoff/channel.toml`.
+
+`python -m gumwood.datasheet build/signoff/channel/spec/values.csv --config
 signoff/channel.toml` prints every row at every corner as a reStructuredText table.
 
 `make check` runs the geometry checks on the built cells. `make npn-study` runs the study behind
@@ -44,8 +53,12 @@ signoff/channel.toml` prints every row at every corner as a reStructuredText tab
 `make link-study` runs the channel's conveyor-to-decision link study, which writes
 `doc/reports/link_study.rst` and prints the Q2 and `VREF` window tables of `doc/gw_channel.rst`; it takes a few
 minutes on two cores. `make repair-study` runs the attempts at the channel's decision path on the counting
-benches at every corner and writes `doc/reports/channel_repair.rst` (about an hour on two cores). `make sizing`
-prints the channel's paper calculation from `gumwood/sizing.py`.
+benches at every corner and writes `doc/reports/channel_repair.rst` (about an hour on two cores). `make crossings`
+runs `pulse5u`, `alt125`, `alt1m25`, `recovery`, `tail` and `lone` at the six crossings of `studies/decision.toml`
+(about 16 minutes with the default `JOBS=2`) and prints missed / extra / delay_ps for each bench and crossing.
+`studies/crossings.py --benches B,... --crossings C,... --rst FILE` runs a subset and also writes the table in
+reStructuredText, and a value that no run gave is printed as `failed` and makes the command exit non-zero.
+`make sizing` prints the channel's paper calculation from `gumwood/sizing.py`.
 
 ## Sign-off
 
