@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := signoff/primitives.toml signoff/channel.toml
 JOBS ?= 2
 
-.PHONY: all layouts schematics benches check test signoff pending npn-study ring-study sizing link-study repair-study crossings clean
+.PHONY: all layouts schematics benches check test signoff pending npn-study ring-study sizing link-study repair-study crossings decision-study clean
 
 all: layouts schematics benches
 
@@ -64,3 +64,6 @@ repair-study: $(VENV)
 
 crossings: schematics benches
 	$(PYTHON) studies/crossings.py --jobs $(JOBS)
+
+decision-study: schematics benches
+	$(PYTHON) studies/decision.py --jobs $(JOBS) --report doc/reports/decision_study.rst

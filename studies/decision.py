@@ -1,0 +1,550 @@
+"""The decision path of today's channel at the corners and crossings, its threshold and delay budgets, the 5 uA count
+margin, forward VBC and the routes on paper, written as an RST report."""
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from gumwood import budget, margin, routes, sizing, stimulus  # noqa: E402
+from gumwood.blocks import channel, link  # noqa: E402
+from studies import crossings as crossing_runs  # noqa: E402
+
+CONFIG = "studies/decision.toml"
+LOCKED = ("tt", "ss_cold", "ss_hot", "ff_cold")
+TRAINS = ("pulse5u", "alt125", "alt1m25", "recovery", "tail", "lone")
+RANDOM = tuple(f"random_{seed}" for seed in stimulus.RANDOM_SEEDS)
+SAMPLES = 200
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
+
+# what the runs are made of; a change elsewhere, such as a document or the pending list, does not mark the run
+INPUTS = ("gumwood", "benches", "studies", "signoff/channel.toml", "signoff/channel.limits.toml")
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def configuration():
+    return tomllib.loads((ROOT / CONFIG).read_text())
+
+
+def crossings():
+    locked = tomllib.loads((ROOT / "signoff" / "channel.limits.toml").read_text())
+    names = {corner["name"] for corner in locked["corner"]}
+    return tuple(corner["name"] for corner in configuration()["corner"] if corner["name"] not in names)
+
+
+def seed():
+    return int(configuration()["vars"]["threshold_seed"])
+
+
+# runs
+
+@dataclass
+class Run:
+    """Every figure that one signoff sim call printed, by (bench, run folder), and its wall time."""
+    values: dict
+    seconds: float
+    command: str
+
+
+def sim(benches, corners, out, jobs, samples=None, seed_base=None, at=None):
+    """signoff sim of the study configuration on the schematic; a bench or run that printed nothing fails."""
+    out = ROOT / out
+    command = ["signoff", "sim", CONFIG, *benches, "--schematic", "--corner", ",".join(corners), "--out", str(out),
+               "-j", str(jobs)]
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    if seed_base is not None:
+        command += ["--seed", str(seed_base)]
+    if at:
+        command += ["--at", at]
+    start = time.monotonic()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    seconds = time.monotonic() - start
+    (out / "study.log").parent.mkdir(parents=True, exist_ok=True)
+    (out / "study.log").write_text(done.stdout + done.stderr)
+    values = read_runs(out, benches)
+    if not values:
+        raise StudyError(f"{' '.join(command)} left no runs (exit {done.returncode}); see {out / 'study.log'}")
+    return Run(values, seconds, " ".join(command[:2] + command[2:]).replace(str(ROOT) + "/", ""))
+
+
+def read_runs(out, benches):
+    """{(bench, run folder): {figure: value}} from each run's ngspice log and post script log."""
+    found = {}
+    for bench in benches:
+        folder = Path(out) / "spec" / bench
+        if not folder.is_dir():
+            raise StudyError(f"no runs of {bench} in {out}")
+        for run in sorted(path for path in folder.iterdir() if path.is_dir()):
+            figures = {}
+            for log in ("run.log", "post.log"):
+                path = run / log
+                if path.is_file():
+                    figures.update({name: float(value) for name, value in FIGURE.findall(path.read_text(errors="replace"))})
+            found[bench, run.name] = figures
+    return found
+
+
+# statistics
+
+def statistics(values, expected):
+    """(mean, sigma, least, greatest, never) of the samples that gave a value; never counts those that did not."""
+    if len(values) > expected:
+        raise StudyError(f"{len(values)} samples for {expected} runs")
+    never = expected - len(values)
+    if len(values) < 2:
+        raise StudyError(f"{len(values)} of {expected} samples gave a value")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma, min(values), max(values), never
+
+
+# report
+
+def table(header, rows, title=None):
+    lines = [f".. list-table::{' ' + title if title else ''}", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def heading(text, underline="-"):
+    return [text, underline * len(text), ""]
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *INPUTS], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode or changed.returncode:
+        raise StudyError(f"git failed: {done.stderr.strip()}{changed.stderr.strip()}")
+    return done.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
+
+
+# stages of the sensitivity budget: ahead of the D nodes, the decision stage that compares them, and what follows
+AHEAD = ("sinks", "folds", "link loads", "bias", "conveyor HBTs", "conveyor MOS", "testbench VREF source")
+COMPARING = ("decision tails", "decision pair", "decision loads and cross pair", "decision degeneration",
+             "decision peaking")
+VBC_BENCHES = ("vbc_rest", "vbc_transfer", "vbc_recovery", "vbc_tail", "vbc_lone")
+MARGIN_BOUNDS = (2.5, 10.0)
+BUFFER_PAIR = channel.COMPARATOR["buffer"]["pair"]
+
+
+# trains at the corners and crossings
+
+def trains(jobs, corners, out):
+    results, minutes = {}, {}
+    for bench in TRAINS + RANDOM:
+        folder = Path(out) / bench
+        start = time.monotonic()
+        crossing_runs.simulate(CONFIG, bench, corners, folder, jobs)
+        minutes[bench] = (time.monotonic() - start) / 60
+        entries = crossing_runs.read_bench(ROOT / folder, bench, corners, crossing_runs.rows_by_figure(
+            crossing_runs.load(CONFIG)))
+        results[bench] = {corner: {"values": entry.values, "reasons": entry.reasons}
+                          for corner, entry in entries.items()}
+        print(f"{bench}: {minutes[bench]:.1f} min", flush=True)
+    return {"results": results, "minutes": minutes}
+
+
+# threshold Monte Carlo, from each sample's run log
+
+def monte_carlo(jobs, corners, out):
+    found = {}
+    for corner in corners:
+        run = sim(("threshold",), (corner,), Path(out) / corner, jobs, samples=SAMPLES, seed_base=seed())
+        values = [figures["error_ua"] for (bench, folder), figures in run.values.items() if "error_ua" in figures]
+        mean, sigma, least, greatest, never = statistics(values, SAMPLES)
+        found[corner] = {"mean": mean, "sigma": sigma, "least": least, "greatest": greatest, "never": never,
+                         "minutes": run.seconds / 60, "command": run.command}
+        print(f"threshold {corner}: mean {mean:+.3f} sigma {sigma:.3f} never {never}", flush=True)
+    return found
+
+
+# threshold budget by sensitivity
+
+def sensitivity(jobs, corners, out):
+    found = {}
+    for corner in corners:
+        start = time.monotonic()
+        result = budget.budget(channel.channel_spice(), corner, Path(out) / corner, jobs)
+        budget.write_csv(result, Path(out) / corner / "contributions.csv")
+        found[corner] = {
+            "nominal": result.nominal, "total": result.total, "minutes": (time.monotonic() - start) / 60,
+            "stages": {name: value for name, value, _ in result.stages},
+            "draws": dict(result.draws()),
+            "devices": [[item.device.path, item.device.stage, item.sigma, item.shifts]
+                        for item in result.contributions],
+        }
+        print(f"budget {corner}: {result.total:.3f} uA", flush=True)
+    return found
+
+
+def split(stages):
+    """(ahead, comparing, later) sigma in uA from the stages of the budget."""
+    parts = {"ahead": [], "comparing": [], "later": []}
+    for name, value in stages.items():
+        part = "ahead" if name in AHEAD else "comparing" if name in COMPARING else "later"
+        parts[part].append(value)
+    return {name: routes.root_sum_square(values) for name, values in parts.items()}
+
+
+def transimpedance(found):
+    """Input current to the first buffer's input voltage, in ohm, from the first buffer pair's threshold draw."""
+    shifts = next(shifts for path, _, _, shifts in found["devices"] if path == "XB1.XM1")
+    offset = routes.PELGROM["pmos"] / math.sqrt(BUFFER_PAIR["w"] * BUFFER_PAIR["l"])
+    return offset / (abs(shifts["delvto"]) * 1e-6)
+
+
+# delay, input resistance, forward VBC
+
+def probes(jobs, corners, out):
+    run = sim(("delay", "delay_wired", "rin", *VBC_BENCHES), corners, out, jobs)
+    found = {"command": run.command, "minutes": run.seconds / 60, "values": {}}
+    for (bench, folder), figures in run.values.items():
+        found["values"].setdefault(bench, {})[folder] = figures
+
+    # a D node that never crosses fails the delay script; the stages from the collector on are read without it
+    for corner in corners:
+        if "delay_total_ps" not in found["values"]["delay_wired"].get(corner, {}):
+            folder = ROOT / out / "spec" / "delay_wired" / corner
+            done = subprocess.run([sys.executable, "-m", "gumwood.delay", "--leave-out-d", "--vdd", str(locked_vdd(corner)),
+                                   str(ROOT / "build" / "benches" / "pulse5u.stimulus.csv"), str(folder / "path.txt")],
+                                  cwd=ROOT, capture_output=True, text=True)
+            if done.returncode:
+                raise StudyError(f"delay_wired at {corner}, D left out: {done.stdout[-800:]}{done.stderr[-800:]}")
+            figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+            found["values"]["delay_wired"][corner] = figures | {"d_left_out": 1.0}
+    return found
+
+
+def locked_vdd(corner):
+    locked = tomllib.loads((ROOT / "signoff" / "channel.limits.toml").read_text())
+    return next(entry["vdd"] for entry in locked["corner"] if entry["name"] == corner)
+
+
+# count margin
+
+def timed(part):
+    start = time.monotonic()
+    found = part()
+    found["minutes"] = (time.monotonic() - start) / 60
+    return found
+
+
+def margins(corners, out, statistics_by_corner):
+    """The largest counted IREF at each corner; a search that can't decide is reported with its reason."""
+    def one(corner):
+        counter = margin.SignoffCounter(ROOT / CONFIG, "pulse5u_iref", corner, ROOT / out / corner)
+        try:
+            largest, missed = margin.largest_counted(counter, MARGIN_BOUNDS)
+        except margin.MarginError as error:
+            return corner, None, None, len(counter.runs), str(error)
+        return corner, largest, missed, len(counter.runs), ""
+
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        done = list(pool.map(one, corners))
+    found = {}
+    for corner, largest, missed, runs, reason in done:
+        mean, sigma = statistics_by_corner[corner]["mean"], statistics_by_corner[corner]["sigma"]
+        found[corner] = {"largest": largest, "missed": missed, "runs": runs, "reason": reason,
+                         "margin": None if largest is None else margin.margin(largest, mean, sigma)}
+    return found
+
+
+# routes on paper
+
+def drawn_area(primitive):
+    rects = primitive.canvas().rects
+    return ((max(rect.x1 for rect in rects) - min(rect.x0 for rect in rects))
+            * (max(rect.y1 for rect in rects) - min(rect.y0 for rect in rects)) / 1e6)
+
+
+def today(results, corner):
+    values = results["probes"]["values"]
+    rin = values["rin"]["ss_hot"]["vt_over_ic_ohm"]
+    sink = channel.SIZES["sink"]
+    diode = sizing.sink_current(sink["w"], sink["l"], sink["ng"], 25e-6, channel.SIZES["ratio"], 0.27, "ss_hot")
+    parts = split(results["budget"][corner]["stages"])
+    named = {primitive.name: primitive for primitive in link.primitives(channel.SIZES)}
+    return routes.Today(
+        rin=rin, pole=values["delay"]["ss_hot"]["input_pole_ps"] * 1e-12,
+        peak=values["delay"]["ss_hot"]["collector_peak_ua"] * 1e-6, sink_capacitance=diode["drain_capacitance"],
+        sink_area=drawn_area(named["gw_link_sinks"]), fold_area=drawn_area(named["gw_link_folds"]),
+        vref_cold=sizing.vbe(100e-6, channel.SIZES["q1_nx"], "ss_cold") + 0.27,
+        ahead=parts["ahead"] * 1e-6, comparing=parts["comparing"] * 1e-6, later=parts["later"] * 1e-6,
+        transimpedance=transimpedance(results["budget"][corner]))
+
+
+# the paper's loads: a diode of 0.3/1 against cross devices of k times its width, 0.3 V of overdrive; the D node of
+# the plan's floor, 20 fF and 100 ps; a mirror's input node of 20 fF and 50 ps
+K_SIZES = ((0.3, 1.0), 0.3)
+NODE = (20e-15, 100e-12)
+MIRROR_NODE = (20e-15, 50e-12)
+
+
+def paper_routes(base):
+    diode, overdrive = K_SIZES
+    found = [routes.today_route(base), routes.higher_bias(base, 2), routes.higher_bias(base, 4),
+             routes.cascoded_sinks(base, 20e-15, 0.15),
+             routes.replace(routes.today_route(base), name="bounded D nodes",
+                            note="a limiter on the D difference, no peaking capacitor, the same comparison")]
+    for k in (0.0, 0.5, 0.75, 0.8):
+        sigma = routes.ratio_sigma("nmos", diode, (diode[0] * k, diode[1]), overdrive) if k else 0.0
+        found.append(routes.diode_loaded(base, "nmos", *NODE, k, sigma))
+    found.append(routes.current_gain(base, 4, "nmos", *MIRROR_NODE))
+    return found
+
+
+def routes_table(results):
+    bases = {corner: today(results, corner) for corner in ("tt", "ss_hot", "ff_cold")}
+    by_corner = {corner: paper_routes(base) for corner, base in bases.items()}
+    rows = []
+    for index, route in enumerate(by_corner["ss_hot"]):
+        sigmas = [by_corner[corner][index].sigma for corner in bases]
+        k = "" if route.k is None else f"{route.k:.2f}, sigma {100 * route.k_sigma:.1f} %, bound {route.k_bound:.3f}"
+        rows.append({"name": route.name, "pole": route.pole, "peak": route.peak, "area": route.area,
+                     "dropout": route.dropout, "sigmas": sigmas, "k": k, "note": route.note,
+                     "dropped": route.dropped, "parts": by_corner["ss_hot"][index].parts})
+    return {"rows": rows, "today": {corner: vars(base) for corner, base in bases.items()}}
+
+
+# report
+
+def number(value, digits=2, signed=False):
+    return f"{value:+.{digits}f}" if signed else f"{value:.{digits}f}"
+
+
+def trains_section(results, corners, stamp):
+    found = results["trains"]["results"]
+    rows = [[bench, *(crossing_runs.cell(crossing_runs.Entry(found[bench][corner]["values"]))
+                      for corner in corners)] for bench in TRAINS + RANDOM]
+    return heading("Trains at the corners and crossings") + [
+        "Each cell is missed / extra / the largest delay in ps from a peak to its count, from ``gumwood.counting`` "
+        f"(``make decision-study`` at {stamp}, ``signoff sim {CONFIG} BENCH --schematic`` at every corner and "
+        "crossing). ``random_N`` is the random train of seed N: 16 Gaussian pulses, log-uniform from 5 uA to "
+        "1.25 mA, at least 1.2 ns apart. ``lone`` holds ten lone pulses from 5 uA to 1.25 mA three times: Gaussian, "
+        "with a 600 ps tail and with a 10 % undershoot.", ""] + table(["bench", *corners], rows)
+
+
+def monte_carlo_section(results, stamp):
+    rows = []
+    for corner, found in results["threshold"].items():
+        rows.append([corner, number(found["mean"], 3, True), number(found["sigma"], 3),
+                     f"{found['least']:+.2f} to {found['greatest']:+.2f}",
+                     number(abs(found["mean"]) + 3 * found["sigma"]), str(found["never"])])
+    return heading("Threshold Monte Carlo") + [
+        f"{SAMPLES} mismatch samples at each corner, drawn with ``--seed {seed()}`` (``threshold_seed`` in "
+        f"``{CONFIG}``), at {stamp}. A sample that never switches gives no value. The statistics are of the samples "
+        "that switch, and those that never switch are counted beside them. The row holds abs(mean) + 3 sigma to "
+        "1.5 uA and the budget to 1.0 uA.", ""] + table(
+        ["corner", "mean, uA", "sigma, uA", "range, uA", "abs(mean) + 3 sigma, uA", "never switch"], rows)
+
+
+def budget_section(results, stamp):
+    found = results["budget"]
+    corners = list(found)
+    stages = sorted({stage for corner in corners for stage in found[corner]["stages"]},
+                    key=lambda stage: -found["tt"]["stages"].get(stage, 0.0))
+    rows = [[stage, *(number(found[corner]["stages"].get(stage, 0.0), 3) for corner in corners)] for stage in stages]
+    rows.append(["sum in squares", *(number(found[corner]["total"], 3) for corner in corners)])
+    rows.append(["Monte Carlo sigma", *(number(results["threshold"][corner]["sigma"], 3) for corner in corners)])
+    rows.append(["budget over Monte Carlo", *(number(found[corner]["total"] / results["threshold"][corner]["sigma"])
+                                              for corner in corners)])
+    lines = heading("Threshold budget by sensitivity") + [
+        "Each device's mismatch draws are set one at a time to +1 sigma of the kit's own value, in a copy of the "
+        "kit's mismatch subcircuits in which every draw is an instance parameter (``gumwood.budget``), and the "
+        "threshold sweep is run again. A device's contribution is its draws' shifts summed in squares, a stage's "
+        f"its devices', in uA (``make decision-study`` at {stamp}).", ""] + table(["stage", *corners], rows)
+    devices = {corner: found[corner]["devices"][:6] for corner in ("tt", "ff_cold")}
+    rows = [[f"{index + 1}", *(f"{devices[corner][index][0]} ({devices[corner][index][1]}), "
+                                f"{devices[corner][index][2]:.3f}" for corner in devices)] for index in range(6)]
+    lines += ["The largest devices, 1 sigma each, in uA:", ""] + table(["", *devices], rows)
+    draws = sorted({name for corner in corners for name in found[corner]["draws"]},
+                   key=lambda name: -found["tt"]["draws"].get(name, 0.0))
+    rows = [[name, *(number(found[corner]["draws"].get(name, 0.0), 3) for corner in corners)] for name in draws]
+    return lines + ["Each kind of draw summed in squares over every device, in uA:", ""] + table(
+        ["draw", *corners], rows)
+
+
+STAGES = (("collector", "delay_collector_ps"), ("D nodes", "delay_d_ps"), ("decision outputs", "delay_decision_ps"),
+          ("buffer 1", "delay_buffer1_ps"), ("buffer 2", "delay_buffer2_ps"), ("output stage", "delay_output_ps"),
+          ("OUT", "delay_out_ps"), ("total", "delay_total_ps"))
+
+
+def delay_section(results, stamp):
+    values = results["probes"]["values"]
+    columns = [(bench, corner) for corner in LOCKED for bench in ("delay", "delay_wired")]
+
+    def entry(bench, corner, name):
+        found = values[bench].get(corner, {})
+        if name == "delay_d_ps" and found.get("d_left_out"):
+            return "no crossing"
+        return f"{found[name]:.0f}" if name in found else "failed"
+
+    rows = [[label, *(entry(bench, corner, name) for bench, corner in columns)] for label, name in STAGES]
+    rows.append(["input pole", *(entry(bench, corner, "input_pole_ps") for bench, corner in columns)])
+    header = ["stage, ps", *(f"{corner}{', wired' if bench == 'delay_wired' else ''}" for bench, corner in columns)]
+    hot = values["delay"]["ss_hot"]
+    rin = values["rin"]["ss_hot"]["vt_over_ic_ohm"]
+    return heading("Delay budget, node by node") + [
+        "The 5 uA train's slowest pulse, each stage's delay from the stage before: the input peak to the peak of "
+        "Q1's collector current, the D nodes crossing, the decision outputs crossing, each buffer's outputs "
+        "crossing, ``B3`` and ``OUT`` through half the supply (``gumwood.delay``, ``make decision-study`` at "
+        f"{stamp}). ``wired`` adds the wiring allowance. A stage whose nodes never cross is named so, and the next "
+        "stage's delay then runs from the collector's peak. The input pole is the delay of the collector pulse's "
+        "centroid against the input's. The budget is 450 ps at ss_hot with the wiring allowance.", ""] + table(
+        header, rows) + [
+        f"At ss_hot the input pole of {hot['input_pole_ps']:.0f} ps over VT/IC of {rin:.0f} ohm (the ``rin`` bench) "
+        f"gives {hot['input_pole_ps'] * 1e-12 / rin * 1e15:.0f} fF on the input, of which 300 fF is the detector "
+        f"and pad. The 5 uA peak at Q1's collector is {hot['collector_peak_ua']:.3f} uA.", ""]
+
+
+def margin_section(results, stamp):
+    rows = []
+    for corner in LOCKED:
+        found = results["margin"][corner]
+        statistic = results["threshold"][corner]
+        peak = results["probes"]["values"]["delay"][corner]["collector_peak_ua"]
+        if found["largest"] is None:
+            largest, left = f"undecided: {found['reason']}", "none"
+        else:
+            largest, left = f"{found['largest']:.3f}", number(found["margin"], 3, True)
+        rows.append([corner, number(peak, 3), largest, number(statistic["mean"], 3, True),
+                     number(3 * statistic["sigma"], 3), left, str(found["runs"])])
+    return heading("Count margin") + [
+        "The 5 uA peak at Q1's collector (the least over the train), the largest ``IREF`` at which every pulse of "
+        "``pulse5u`` is still counted with no other count (a bisection to 0.01 uA with ``signoff sim --at iref=``, "
+        f"``gumwood.margin``), and the {SAMPLES}-sample threshold mean and 3 sigma above. margin = largest counted "
+        f"IREF - 2.5 uA - abs(mean) - 3 sigma, in uA (``make decision-study`` at {stamp}).", ""] + table(
+        ["corner", "5 uA peak", "largest counted IREF", "mean", "3 sigma", "margin", "runs"], rows)
+
+
+def vbc_section(results, stamp):
+    values = results["probes"]["values"]
+    rows = []
+    for corner in LOCKED:
+        rest = values["vbc_rest"][corner]
+        transfer = values["vbc_transfer"][corner]
+        rows.append([corner, f"{rest['vbc_q1_v']:.3f} / {rest['vbc_q2_v']:.3f}",
+                     f"{transfer['vbc_end_q1_v']:.3f} / {transfer['vbc_end_q2_v']:.3f}",
+                     *(f"{values[bench][corner]['vbc_q1_v']:.3f} / {values[bench][corner]['vbc_q2_v']:.3f}"
+                       for bench in ("vbc_recovery", "vbc_tail", "vbc_lone"))])
+    return heading("Forward VBC") + [
+        "The largest forward base-collector voltage of the Q1 and Q2 instances of both conveyors, Q1 / Q2 in V: at "
+        "rest, at 1.25 mA at the end of the DC transfer, and the largest over the ``recovery``, ``tail`` and "
+        f"``lone`` transients (``gumwood.vbc``, ``make decision-study`` at {stamp}). The budget is 0.3 V.", ""] + table(
+        ["corner", "rest", "1.25 mA", "recovery", "tail", "lone"], rows)
+
+
+def routes_section(results, stamp):
+    paper = results["routes"]
+    base = paper["today"]["ss_hot"]
+    rows = []
+    for row in paper["rows"]:
+        rows.append([row["name"], f"{row['pole'] * 1e12:.0f}", f"{row['peak'] * 1e6:.2f}", f"{row['area']:.0f}",
+                     f"{row['dropout'] * 1e3:.0f}", *(f"{sigma * 1e6:.2f}" for sigma in row["sigmas"]),
+                     row["k"] or "", row["dropped"] or "kept", row["note"]])
+    return heading("Routes on paper") + [
+        "Each route is scaled from today's channel as measured above: the input pole and the 5 uA peak at Q1's "
+        "collector at ss_hot, the drawn area it adds or grows in um2, the room between ``VREF`` and the 1.14 V "
+        "supply at ss_cold in mV, and the threshold sigma at tt, ss_hot and ff_cold that the sensitivity budget "
+        "gives with the route's changes (``gumwood.routes``, from the runs at "
+        f"{stamp}). Today's budget is split into the part ahead of the D nodes "
+        f"({base['ahead'] * 1e6:.2f} uA at ss_hot), the decision stage that compares them "
+        f"({base['comparing'] * 1e6:.2f} uA) and everything after it ({base['later'] * 1e6:.2f} uA), which reaches "
+        f"the input through {base['transimpedance'] / 1e3:.1f} kohm, the first buffer's offset over its share. A "
+        "route is dropped when its input is slower or its 5 uA peak lower than today's, when ``VREF`` has no room "
+        "left at ss_cold, or when the sinks and folds with what it adds no longer fit the 130 um by 245 um strip.",
+        "", "A device on a node of its own capacitance Cpar and time constant tau refers at least 2 A sqrt(Cox Cpar) / "
+        "tau of current, and a pair sqrt(2) times that. The diode loads and a mirror's input are taken at that "
+        "floor: the D node at 20 fF and 100 ps, the mirror's input at 20 fF and 50 ps, NMOS. A diode load beside a "
+        "cross-coupled pair of ratio k must carry 1 / (1 - k) times the transconductance to keep the node's time "
+        "constant, and the cross devices add their own mismatch at k times the current, so the loads refer "
+        "sqrt(1 + k) / (1 - k) times the floor. k's own sigma is that of a 0.3/1 diode against a cross device of k "
+        "times its width at 0.3 V of overdrive, and the bound is k (1 + 3 sigma) below one.", ""] + table(
+        ["route", "pole, ps", "5 uA peak, uA", "area added, um2", "VREF room, mV", "sigma tt, uA",
+         "sigma ss_hot, uA", "sigma ff_cold, uA", "k", "on paper", "note"], rows)
+
+
+def minutes_section(results):
+    rows = [[bench, f"{minutes:.1f}"] for bench, minutes in results["trains"]["minutes"].items()]
+    rows += [[f"threshold, {SAMPLES} samples, {corner}", f"{found['minutes']:.1f}"]
+             for corner, found in results["threshold"].items()]
+    rows += [[f"budget, {corner}", f"{found['minutes']:.1f}"] for corner, found in results["budget"].items()]
+    rows.append(["delay, rin and VBC benches", f"{results['probes']['minutes']:.1f}"])
+    rows.append(["count margin searches", f"{results['margin']['minutes']:.1f}"])
+    return heading("Minutes") + [
+        f"Wall minutes of each part of the study on {results['jobs']} cores of this machine.", ""] + table(
+        ["part", "minutes"], rows)
+
+
+def report(results):
+    stamp = results["commit"]
+    corners = list(LOCKED) + list(results["crossings"])
+    lines = ["..", "   Generated by studies/decision.py (make decision-study); edit the study, not this file.", "",
+             "Decision path study", "===================", "",
+             f"Today's channel, ``gw_channel`` as ``gumwood.blocks.channel`` renders it at {stamp}, on the schematic "
+             "at the four corners of the specification and the six crossings of ``studies/decision.toml``. Every "
+             "figure below comes from that run.", ""]
+    for part in (trains_section(results, corners, stamp), monte_carlo_section(results, stamp),
+                 budget_section(results, stamp), delay_section(results, stamp), margin_section(results, stamp),
+                 vbc_section(results, stamp), routes_section(results, stamp), minutes_section(results)):
+        lines += part
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", type=Path, default=Path("build/decision"))
+    parser.add_argument("--report", type=Path, default=ROOT / "doc" / "reports" / "decision_study.rst")
+    parser.add_argument("--again", action="store_true", help="write the report from the last run's results")
+    parser.add_argument("--resume", action="store_true", help="keep the parts that the last run at this commit ended")
+    args = parser.parse_args(argv)
+    os.chdir(ROOT)
+    saved = ROOT / args.out / "results.json"
+
+    if args.again:
+        results = json.loads(saved.read_text())
+    else:
+        results = json.loads(saved.read_text()) if args.resume and saved.is_file() else {}
+        if results.get("commit", commit()) != commit():
+            raise StudyError(f"{saved} was made at {results['commit']}, not at {commit()}; run without --resume")
+        results |= {"commit": commit(), "jobs": args.jobs, "crossings": crossings()}
+        parts = (
+            ("trains", lambda: trains(args.jobs, list(LOCKED) + list(results["crossings"]), args.out / "trains")),
+            ("threshold", lambda: monte_carlo(args.jobs, LOCKED, args.out / "threshold")),
+            ("budget", lambda: sensitivity(args.jobs, LOCKED, args.out / "budget")),
+            ("probes", lambda: probes(args.jobs, LOCKED, args.out / "probes")),
+            ("margin", lambda: timed(lambda: margins(LOCKED, args.out / "margin", results["threshold"]))),
+            ("routes", lambda: routes_table(results)),
+        )
+
+        # each part is kept as it ends, so --resume takes up a run where it stopped
+        saved.parent.mkdir(parents=True, exist_ok=True)
+        for name, part in parts:
+            if name not in results:
+                results[name] = part()
+                saved.write_text(json.dumps(results, indent=1))
+    args.report.write_text(report(results))
+    print(f"wrote {args.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
