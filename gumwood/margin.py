@@ -138,7 +138,7 @@ def main(argv=None):
     command.add_argument("--config", type=Path, default=Path("studies/decision.toml"))
     command.add_argument("--bench", default="pulse5u_iref")
     command.add_argument("--corner", default="ss_hot")
-    command.add_argument("--bounds", type=float, nargs=2, default=(2.5, 4.5), metavar="UA",
+    command.add_argument("--bounds", type=float, nargs=2, default=(2.5, 10.0), metavar="UA",
                          help="the two bounds in uA, either order; the lower must count and the upper miss")
     command.add_argument("--resolution", type=float, default=RESOLUTION_UA, metavar="UA")
     command.add_argument("--out", type=Path, required=True, help="a folder for the runs, one folder each")

@@ -42,8 +42,8 @@ The `lone` bench sends ten pulses from 5 uA to 1.25 mA, evenly spaced in log amp
 times: as Gaussians, with a 600 ps exponential fall, and with a 10 % undershoot (`undershooting(peak, amplitude)`, a
 negative Gaussian lobe of twice the pulse's sigma, centred six sigma after its peak). Each pulse must make exactly
 one count. `random_train(seed)` draws 16 pulses of log-uniform amplitude in the same range, at least 1.2 ns apart,
-and `make benches` writes the trains of `RANDOM_SEEDS` as `random_1` to `random_5`. These are study benches of
-`studies/decision.toml`, with no row in `signoff/channel.toml`.
+and `make benches` writes the trains of `RANDOM_SEEDS` as `random_1` to `random_5`. The random trains are study
+benches of `studies/decision.toml`, with no row in `signoff/channel.toml`.
 
 `python -m gumwood.datasheet build/signoff/channel/spec/values.csv --config
 signoff/channel.toml` prints every row at every corner as a reStructuredText table.
@@ -58,6 +58,20 @@ runs `pulse5u`, `alt125`, `alt1m25`, `recovery`, `tail` and `lone` at the six cr
 (about 16 minutes with the default `JOBS=2`) and prints missed / extra / delay_ps for each bench and crossing.
 `studies/crossings.py --benches B,... --crossings C,... --rst FILE` runs a subset and also writes the table in
 reStructuredText, and a value that no run gave is printed as `failed` and makes the command exit non-zero.
+`make decision-study` runs today's channel through the decision path study and writes
+`doc/reports/decision_study.rst`: every train at the four corners and six crossings, a 200-sample threshold Monte
+Carlo at each corner, the threshold budget by sensitivity, the delay node by node, the 5 uA count margin, forward
+VBC and the routes on paper (`gumwood/routes.py`). It keeps each finished part in `build/decision/results.json`, so
+`studies/decision.py --resume` takes up a run where it stopped and `--again` writes the report from it again. Its
+instruments also run alone:
+
+| command | gives |
+|---|---|
+| `python -m gumwood.budget --corner tt --jobs 4 --out DIR` | the threshold shift of each device's mismatch draws at +1 sigma, by device, stage and draw |
+| `python -m gumwood.delay LIST PATH` | post script of the `delay` benches: each stage's delay and the input pole |
+| `python -m gumwood.vbc FILE` | post script of the `vbc_*` benches: the largest forward VBC of each npn13G2 |
+| `python -m gumwood.margin search --corner ss_hot --out DIR` | the largest `IREF` at which every 5 uA pulse is still counted |
+
 `make sizing` prints the channel's paper calculation from `gumwood/sizing.py`.
 
 ## Sign-off
