@@ -129,8 +129,8 @@ def diode_loaded(today, kind, capacitance, time, k, k_sigma, area=0.0):
     time constant. The node's resistance is time / capacitance whatever k is, so the diodes' transconductance, and
     with it their mismatch current, grows as 1 / (1 - k); the cross devices add theirs at k times the current."""
     comparing = floor(kind, capacitance, time) * math.sqrt(1 + k) / (1 - k)
-    return comparing_node(today, f"diode loads, k {k:.2f}", comparing, time / capacitance, area=area,
-                          note=f"{kind} loads on {capacitance * 1e15:g} fF and {time * 1e12:g} ps", k=k,
+    return comparing_node(today, f"{kind} diode loads, k {k:.2f}, {time * 1e12:g} ps", comparing, time / capacitance,
+                          area=area, note=f"{kind} loads on {capacitance * 1e15:g} fF and {time * 1e12:g} ps", k=k,
                           k_sigma=k_sigma)
 
 

@@ -291,9 +291,10 @@ def today(results, corner):
 
 
 # the paper's loads: a diode of 0.3/1 against cross devices of k times its width, 0.3 V of overdrive; the D node of
-# the plan's floor, 20 fF and 100 ps; a mirror's input node of 20 fF and 50 ps
+# the plan's floor, 20 fF and 100 ps, and a PMOS node given twice the time; a mirror's input node of 20 fF and 50 ps
 K_SIZES = ((0.3, 1.0), 0.3)
 NODE = (20e-15, 100e-12)
+SLOW_NODE = (20e-15, 200e-12)
 MIRROR_NODE = (20e-15, 50e-12)
 
 
@@ -303,9 +304,9 @@ def paper_routes(base):
              routes.cascoded_sinks(base, 20e-15, 0.15),
              routes.replace(routes.today_route(base), name="bounded D nodes",
                             note="a limiter on the D difference, no peaking capacitor, the same comparison")]
-    for k in (0.0, 0.5, 0.75, 0.8):
-        sigma = routes.ratio_sigma("nmos", diode, (diode[0] * k, diode[1]), overdrive) if k else 0.0
-        found.append(routes.diode_loaded(base, "nmos", *NODE, k, sigma))
+    for kind, node, k in (("nmos", NODE, 0.0), ("nmos", NODE, 0.5), ("nmos", NODE, 0.75), ("pmos", SLOW_NODE, 0.5)):
+        sigma = routes.ratio_sigma(kind, diode, (diode[0] * k, diode[1]), overdrive) if k else 0.0
+        found.append(routes.diode_loaded(base, kind, *node, k, sigma))
     found.append(routes.current_gain(base, 4, "nmos", *MIRROR_NODE))
     return found
 
@@ -316,14 +317,19 @@ def routes_table(results):
     rows = []
     for index, route in enumerate(by_corner["ss_hot"]):
         sigmas = [by_corner[corner][index].sigma for corner in bases]
-        k = "" if route.k is None else f"{route.k:.2f}, sigma {100 * route.k_sigma:.1f} %, bound {route.k_bound:.3f}"
+        k = "" if not route.k else f"{route.k:.2f}, sigma {100 * route.k_sigma:.1f} %, bound {route.k_bound:.3f}"
         rows.append({"name": route.name, "pole": route.pole, "peak": route.peak, "area": route.area,
                      "dropout": route.dropout, "sigmas": sigmas, "k": k, "note": route.note,
                      "dropped": route.dropped, "parts": by_corner["ss_hot"][index].parts})
-    return {"rows": rows, "today": {corner: vars(base) for corner, base in bases.items()}}
+    return {"rows": rows, "today": {corner: vars(base) for corner, base in bases.items()}, "commit": commit()}
 
 
 # report
+
+def listed(items):
+    items = list(items)
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else "".join(items)
+
 
 def number(value, digits=2, signed=False):
     return f"{value:+.{digits}f}" if signed else f"{value:.{digits}f}"
@@ -377,8 +383,14 @@ def budget_section(results, stamp):
     draws = sorted({name for corner in corners for name in found[corner]["draws"]},
                    key=lambda name: -found["tt"]["draws"].get(name, 0.0))
     rows = [[name, *(number(found[corner]["draws"].get(name, 0.0), 3) for corner in corners)] for name in draws]
-    return lines + ["Each kind of draw summed in squares over every device, in uA:", ""] + table(
-        ["draw", *corners], rows)
+    lines += ["Each kind of draw summed in squares over every device, in uA:", ""] + table(["draw", *corners], rows)
+    longer = [corner for corner in corners if found[corner]["draws"].get("l", 0) > found[corner]["draws"]["delvto"]]
+    if longer:
+        lines += [f"The gate length draw outweighs the threshold draw at {listed(longer)}. The kit draws l with "
+                  "2 nm sigma per device whatever its area, which is 1.5 % of the 0.13 um pairs' length, so only a "
+                  "longer gate shrinks it. The floor of a comparing node counts delvto alone and so understates "
+                  "these pairs.", ""]
+    return lines
 
 
 STAGES = (("collector", "delay_collector_ps"), ("D nodes", "delay_d_ps"), ("decision outputs", "delay_decision_ps"),
@@ -411,7 +423,21 @@ def delay_section(results, stamp):
         header, rows) + [
         f"At ss_hot the input pole of {hot['input_pole_ps']:.0f} ps over VT/IC of {rin:.0f} ohm (the ``rin`` bench) "
         f"gives {hot['input_pole_ps'] * 1e-12 / rin * 1e15:.0f} fF on the input, of which 300 fF is the detector "
-        f"and pad. The 5 uA peak at Q1's collector is {hot['collector_peak_ua']:.3f} uA.", ""]
+        f"and pad. The 5 uA peak at Q1's collector is {hot['collector_peak_ua']:.3f} uA.", ""] + delay_note(values)
+
+
+def delay_note(values):
+    early = [corner for corner in LOCKED if values["delay"][corner].get("delay_decision_ps", 0) < 0]
+    never = [corner for corner in LOCKED if values["delay_wired"][corner].get("d_left_out")]
+    lines = []
+    if early:
+        lines.append(f"The decision outputs cross before the D nodes at {listed(early)}, so that stage's delay "
+                     "is negative, which points to the peaking capacitor across the decision pair's sources: it "
+                     "passes the D nodes' edge before their levels cross.")
+    if never:
+        lines.append(f"With the wiring allowance at {listed(never)} the D nodes never cross, and the pulse is "
+                     "still counted, on the edge alone.")
+    return [" ".join(lines), ""] if lines else []
 
 
 def margin_section(results, stamp):
@@ -431,7 +457,20 @@ def margin_section(results, stamp):
         "``pulse5u`` is still counted with no other count (a bisection to 0.01 uA with ``signoff sim --at iref=``, "
         f"``gumwood.margin``), and the {SAMPLES}-sample threshold mean and 3 sigma above. margin = largest counted "
         f"IREF - 2.5 uA - abs(mean) - 3 sigma, in uA (``make decision-study`` at {stamp}).", ""] + table(
-        ["corner", "5 uA peak", "largest counted IREF", "mean", "3 sigma", "margin", "runs"], rows)
+        ["corner", "5 uA peak", "largest counted IREF", "mean", "3 sigma", "margin", "runs"], rows) + margin_note(results)
+
+
+def margin_note(results):
+    """Corners where the train is counted with IREF above the 5 uA peak at the collector."""
+    above = [corner for corner in LOCKED if (results["margin"][corner]["largest"] or 0)
+             > results["probes"]["values"]["delay"][corner]["collector_peak_ua"]]
+    if not above:
+        return []
+    return [f"At {listed(above)} every 5 uA pulse is still counted with ``IREF`` above the pulse's own peak at "
+            "Q1's collector, which the DC threshold can't explain. As in the delay budget, the decision stage "
+            "answers the pulse's edge through its peaking capacitor as well as its level, so in a train it counts "
+            "below its DC threshold. "
+            "The margin there is taken against a largest ``IREF`` that the DC threshold does not describe.", ""]
 
 
 def vbc_section(results, stamp):
@@ -456,15 +495,17 @@ def routes_section(results, stamp):
     base = paper["today"]["ss_hot"]
     rows = []
     for row in paper["rows"]:
+        worse = all(sigma > today * 1.001 for sigma, today in zip(row["sigmas"], paper["rows"][0]["sigmas"]))
+        verdict = row["dropped"] or ("kept, sigma above today's at every corner" if worse else "kept")
         rows.append([row["name"], f"{row['pole'] * 1e12:.0f}", f"{row['peak'] * 1e6:.2f}", f"{row['area']:.0f}",
                      f"{row['dropout'] * 1e3:.0f}", *(f"{sigma * 1e6:.2f}" for sigma in row["sigmas"]),
-                     row["k"] or "", row["dropped"] or "kept", row["note"]])
+                     row["k"], verdict, row["note"]])
     return heading("Routes on paper") + [
         "Each route is scaled from today's channel as measured above: the input pole and the 5 uA peak at Q1's "
         "collector at ss_hot, the drawn area it adds or grows in um2, the room between ``VREF`` and the 1.14 V "
         "supply at ss_cold in mV, and the threshold sigma at tt, ss_hot and ff_cold that the sensitivity budget "
-        "gives with the route's changes (``gumwood.routes``, from the runs at "
-        f"{stamp}). Today's budget is split into the part ahead of the D nodes "
+        "gives with the route's changes (``gumwood.routes`` at "
+        f"{paper['commit']}, from the runs at {stamp}). Today's budget is split into the part ahead of the D nodes "
         f"({base['ahead'] * 1e6:.2f} uA at ss_hot), the decision stage that compares them "
         f"({base['comparing'] * 1e6:.2f} uA) and everything after it ({base['later'] * 1e6:.2f} uA), which reaches "
         f"the input through {base['transimpedance'] / 1e3:.1f} kohm, the first buffer's offset over its share. A "
@@ -472,7 +513,8 @@ def routes_section(results, stamp):
         "left at ss_cold, or when the sinks and folds with what it adds no longer fit the 130 um by 245 um strip.",
         "", "A device on a node of its own capacitance Cpar and time constant tau refers at least 2 A sqrt(Cox Cpar) / "
         "tau of current, and a pair sqrt(2) times that. The diode loads and a mirror's input are taken at that "
-        "floor: the D node at 20 fF and 100 ps, the mirror's input at 20 fF and 50 ps, NMOS. A diode load beside a "
+        "floor: the D node at 20 fF and 100 ps with NMOS loads, or 200 ps with PMOS loads, and the mirror's input at "
+        "20 fF and 50 ps, NMOS. A diode load beside a "
         "cross-coupled pair of ratio k must carry 1 / (1 - k) times the transconductance to keep the node's time "
         "constant, and the cross devices add their own mismatch at k times the current, so the loads refer "
         "sqrt(1 + k) / (1 - k) times the floor. k's own sigma is that of a 0.3/1 diode against a cross device of k "
@@ -493,6 +535,49 @@ def minutes_section(results):
         ["part", "minutes"], rows)
 
 
+def summary(results, corners):
+    trains_found = results["trains"]["results"]
+
+    def failing(bench):
+        return [corner for corner in corners
+                if any((trains_found[bench][corner]["values"].get(name) or 0) > 0 for name in ("missed", "extra"))]
+
+    lone, alternating = failing("lone"), failing("alt125")
+    random = sorted({corner for bench in RANDOM for corner in failing(bench)}, key=corners.index)
+    threshold = results["threshold"]
+    worst = max(LOCKED, key=lambda corner: abs(threshold[corner]["mean"]) + 3 * threshold[corner]["sigma"])
+    never = sum(threshold[corner]["never"] for corner in LOCKED)
+    buffer = {corner: results["budget"][corner]["stages"]["buffer 1"] ** 2 / results["budget"][corner]["total"] ** 2
+              for corner in LOCKED}
+    values = results["probes"]["values"]
+    margins_found = [results["margin"][corner]["margin"] for corner in LOCKED]
+    vbc_rest = max(values["vbc_rest"][corner]["vbc_max_v"] for corner in LOCKED)
+    vbc_peak = max(values[bench][corner]["vbc_max_v"] for corner in LOCKED
+                   for bench in ("vbc_recovery", "vbc_tail", "vbc_lone"))
+    rows = results["routes"]["rows"]
+    kept = [row for row in rows[1:] if not row["dropped"]]
+    dropped = [row["name"] for row in rows if row["dropped"]]
+    better = [row["name"] for row in kept if any(sigma < today * 0.999 for sigma, today in
+                                                  zip(row["sigmas"], rows[0]["sigmas"]))]
+    return heading("Summary") + [
+        f"A lone pulse makes more than one count at {len(lone)} of the {len(corners)} corners and crossings, and the "
+        f"alternating train fails at {listed(alternating) or 'none'}. The random trains miss or add a count at "
+        f"{len(random)} of them. The threshold's abs(mean) + 3 sigma is worst at {worst}, "
+        f"{abs(threshold[worst]['mean']) + 3 * threshold[worst]['sigma']:.2f} uA against the row's 1.5 uA, and "
+        f"{never} of {SAMPLES * len(LOCKED)} samples never switch. The budget by sensitivity agrees with the Monte "
+        f"Carlo within {100 * max(abs(results['budget'][c]['total'] / threshold[c]['sigma'] - 1) for c in LOCKED):.0f} "
+        f"%, and the first buffer alone holds {100 * min(buffer.values()):.0f} to "
+        f"{100 * max(buffer.values()):.0f} % of its variance. The 5 uA train takes "
+        f"{values['delay']['ss_hot']['delay_total_ps']:.0f} ps at ss_hot and "
+        f"{values['delay_wired']['ss_hot']['delay_total_ps']:.0f} ps with the wiring allowance, against 450 ps. The "
+        f"count margin is {min(margins_found):+.2f} to {max(margins_found):+.2f} uA. Forward VBC reaches "
+        f"{vbc_rest:.2f} V at rest and {vbc_peak:.2f} V in the transients, against 0.3 V.", "",
+        f"On paper {'; '.join(dropped)} are dropped, and {'; '.join(row['name'] for row in kept)} go on to be "
+        f"drawn. Of these, {'; '.join(better) or 'none'} "
+        f"{'is' if len(better) == 1 else 'are'} expected to lower the threshold's sigma below today's at any corner.",
+        ""]
+
+
 def report(results):
     stamp = results["commit"]
     corners = list(LOCKED) + list(results["crossings"])
@@ -501,6 +586,7 @@ def report(results):
              f"Today's channel, ``gw_channel`` as ``gumwood.blocks.channel`` renders it at {stamp}, on the schematic "
              "at the four corners of the specification and the six crossings of ``studies/decision.toml``. Every "
              "figure below comes from that run.", ""]
+    lines += summary(results, corners)
     for part in (trains_section(results, corners, stamp), monte_carlo_section(results, stamp),
                  budget_section(results, stamp), delay_section(results, stamp), margin_section(results, stamp),
                  vbc_section(results, stamp), routes_section(results, stamp), minutes_section(results)):
@@ -513,7 +599,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=Path("build/decision"))
     parser.add_argument("--report", type=Path, default=ROOT / "doc" / "reports" / "decision_study.rst")
-    parser.add_argument("--again", action="store_true", help="write the report from the last run's results")
+    parser.add_argument("--again", action="store_true",
+                        help="work out the routes on paper again and write the report from the last run's results")
     parser.add_argument("--resume", action="store_true", help="keep the parts that the last run at this commit ended")
     args = parser.parse_args(argv)
     os.chdir(ROOT)
@@ -521,6 +608,8 @@ def main(argv=None):
 
     if args.again:
         results = json.loads(saved.read_text())
+        results["routes"] = routes_table(results)
+        saved.write_text(json.dumps(results, indent=1))
     else:
         results = json.loads(saved.read_text()) if args.resume and saved.is_file() else {}
         if results.get("commit", commit()) != commit():

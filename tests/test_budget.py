@@ -1,6 +1,7 @@
 import math
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -302,3 +303,12 @@ def test_budget_of_a_channel_that_never_switches_fails(tmp_path):
 def test_an_unknown_corner_fails(tmp_path):
     with pytest.raises(BudgetError, match="no corner nocorner"):
         budget.budget((CASES / "budget_inverters.spice").read_text(), "nocorner", tmp_path)
+
+
+def test_the_budget_at_tt_agrees_with_the_monte_carlo():
+    # the recorded run of the channel: a factor of 2 either way, or a budget that missed a stage, fails
+    recorded = tomllib.loads((CASES / "budget_against_monte_carlo" / "tt.toml").read_text())
+    ratio, agrees = budget.agreement(recorded["budget"], recorded["monte_carlo_sigma"])
+    assert agrees, f"budget {recorded['budget']} uA against Monte Carlo {recorded['monte_carlo_sigma']} uA"
+    assert not budget.agreement(2 * recorded["budget"], recorded["monte_carlo_sigma"])[1]
+    assert not budget.agreement(recorded["budget"] / 2, recorded["monte_carlo_sigma"])[1]
