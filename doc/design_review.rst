@@ -221,6 +221,71 @@ these findings (``doc/gw_channel.rst``, section "Repair of the decision path"). 
      - The repair study's attempts "peaking 4 x 4" and "no peaking" on the whole channel: every 5 uA pulse missed
        at ss_hot, and the tail bench's extras unchanged at tt (8/15 and 10/15 missed/extra against 8/15).
 
+Findings of the decision path review, second round
+--------------------------------------------------
+
+The plan's section on the second round of the decision path was reviewed before its study. Part one of the study
+measures today's channel (``gw_channel`` at ``9f87580``) with the instruments below and puts every route on paper.
+The runs are ``make decision-study`` at ``9f87580`` (``doc/reports/decision_study.rst``, routes worked out at
+``301ccb6``), ``make crossings`` and the channel's ``signoff run`` at ``21d1510``. The routes that survive are drawn
+and run in part two, so each finding below is measured here and closed, or not, there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - test or run
+   * - D1
+     - The 5 uA count at ss_hot has no margin at the row's own 3 sigma, and 40 samples rarely show it.
+     - The count margin is the largest ``IREF`` at which every ``pulse5u`` pulse is counted, less 2.5 uA and the
+       200-sample abs(mean) + 3 sigma, at every corner; the row ``margin_5u`` comes with the chosen route.
+     - ``gumwood.margin`` and ``tests/test_margin.py`` (bisection with its bounds in both orders, a start that
+       already misses, a margin just past zero in both signs, garbled Monte Carlo values). ``make decision-study``:
+       the margin is -0.87 (tt), -0.37 (ss_cold), -1.60 (ss_hot) and -2.20 uA (ff_cold). At ss_hot the 5 uA peak
+       at Q1's collector is 3.316 uA and the train is counted up to 3.357 uA. At tt and ff_cold it is counted up to
+       4.76 and 5.36 uA, above the collector's peaks of 4.04 and 4.33 uA, because the decision stage answers the
+       pulse's edge through its peaking capacitor. ``margin_5u`` is listed in ``signoff/pending``.
+   * - D2
+     - A higher conveyor bias lengthens the input pole when the sinks grow to hold their share of the threshold.
+     - Each route's input pole, 5 uA peak, area and ``VREF`` room at ss_cold are written by scaling from today's
+       channel before any run, and a route that fails on paper is dropped.
+     - ``gumwood.routes`` and ``tests/test_routes.py``. Scaled from today's 195 ps pole at ss_hot (the ``delay``
+       bench's centroid, 562 fF over VT/IC of 347 ohm), 200 uA gives 224 ps and 3.16 uA of peak, 400 uA 366 ps and
+       2.45 uA, and the grown sinks and folds need 37,800 and 151,000 um2 against the strip's 31,850 um2. Cascoded
+       sinks shorten the pole to 117 ps but put ``VREF`` 109 mV above the supply at ss_cold. All three are dropped.
+   * - D3
+     - Gain from node resistance costs as much pole as it gains, and k's mismatch bounds the diode-loaded stage.
+     - The threshold budget by sensitivity, per device and stage at every corner, against the Monte Carlo; each
+       route's sigma from it with the floor of its first comparing node; k's sigma and the bound k (1 + 3 sigma)
+       below one.
+     - ``gumwood.budget`` and ``tests/test_budget.py`` (one device dominating and two equal, in both orders, the sum
+       in squares by hand, garbled sweeps, the sensitivity copy of an NMOS against the kit's model, and the recorded
+       tt budget of 1.034 uA against the 200-sample sigma of 1.033 uA). The budget agrees with the Monte Carlo
+       within 6 % at every corner, and the first buffer holds 31 to 62 % of the variance. The gate length draw
+       outweighs delvto at tt and ff_cold. On paper, diode loads at the floor of a 20 fF, 100 ps node refer 1.7 to
+       7.6 uA for k from 0 to 0.75, because keeping the node's time constant makes the diodes' mismatch current
+       grow as 1 / (1 - k); PMOS loads on a 200 ps node, 1.1 to 1.2 uA. None is dropped on paper, since they pass
+       the physical tests; part two measures them.
+   * - D4
+     - Q2 sits near 0.5 V of forward VBC at rest, and the budget was checked at 1.25 mA only.
+     - Forward VBC of every npn13G2 at rest, at 1.25 mA and at its largest over ``recovery``, ``tail`` and
+       ``lone``, at every corner; rows ``vbc_rest`` and ``vbc_peak`` with the chosen route.
+     - ``gumwood.vbc`` and ``tests/test_vbc.py``. ``make decision-study``: Q2 rests at 0.48 to 0.59 V and Q1 at
+       0.27 V, and over the transients Q1 reaches 0.81 to 0.99 V and Q2 0.73 to 0.87 V. The reference conveyor's
+       Q2 swings as far, though its input carries no pulse. Listed in ``signoff/pending``.
+   * - D5
+     - Crossing rows on every train at six crossings would take CI past an hour.
+     - Each bench is timed first, and the crossing rows run on the schematic on ``pulse5u``, ``alt125`` and
+       ``lone`` at three crossings.
+     - ``doc/reports/ci_time.rst``, section "Crossing rows": a train takes 25 to 47 s on one core and ``lone``
+       134 s, so every train at six crossings adds about 17 minutes on two cores and the nine chosen runs about 5.
+       ``make crossings`` and ``tests/test_crossings.py``. Today ``alt125`` has 8 missed and 8 extra at
+       ff_lowv_hot_typ and ff_wcs_hot and 8 extra at ff_lowv_hot_bcs, and ``lone`` 17 to 23 extra at every
+       crossing. The crossing rows come with the chosen route and are listed in ``signoff/pending``.
+
 Findings of the block layout review
 -----------------------------------
 

@@ -979,6 +979,108 @@ Against ``e64fb5d``, before the mirrors were redrawn, ``recovery`` now also miss
 tt, and counts once more at ss_cold, 0.5 ns after the 5 uA pulse that follows 1.25 mA. ``tail`` counts three more
 extras at ss_cold. Both rows were already unmet and stay in ``signoff/pending``.
 
+Decision path, second round
+---------------------------
+
+The channel as it stands was measured by the decision path study (``make decision-study`` at ``9f87580``,
+``doc/reports/decision_study.rst``), which also puts every route of the second round on paper. The figures below
+come from that run.
+
+.. list-table:: Threshold sigma by stage, one device's mismatch at a time, in uA
+   :header-rows: 1
+
+   * - stage
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - first buffer
+     - 0.745
+     - 0.308
+     - 0.446
+     - 1.277
+   * - decision pair
+     - 0.463
+     - 0.281
+     - 0.341
+     - 0.573
+   * - second buffer
+     - 0.347
+     - 0.144
+     - 0.242
+     - 0.546
+   * - decision loads and cross pair
+     - 0.230
+     - 0.119
+     - 0.156
+     - 0.370
+   * - output stage
+     - 0.227
+     - 0.110
+     - 0.183
+     - 0.337
+   * - sinks, folds, link loads and HBTs together
+     - 0.26
+     - 0.29
+     - 0.25
+     - 0.31
+   * - sum in squares
+     - 1.034
+     - 0.557
+     - 0.704
+     - 1.623
+   * - Monte Carlo, 200 samples
+     - 1.033
+     - 0.583
+     - 0.728
+     - 1.533
+
+The threshold's spread comes from the comparator chain's 0.13 um pairs behind a decision stage whose gain from
+the ``D`` nodes is below one, not from the conveyors, sinks or folds. At tt and ff_cold the kit's gate length draw
+(2 nm per device, whatever its width) moves the threshold more than the threshold voltage draw does, so wider
+pairs alone can't remove it. With 200 samples abs(mean) + 3 sigma is 3.13, 1.92, 2.45 and 5.06 uA at tt, ss_cold,
+ss_hot and ff_cold, against 1.5 uA, and 16 of 800 samples never switch.
+
+.. list-table:: 5 uA delay node by node at ss_hot, in ps, the slowest pulse of ``pulse5u``
+   :header-rows: 1
+
+   * - stage
+     - schematic
+     - with the wiring allowance
+   * - input peak to Q1's collector peak
+     - 115
+     - 115
+   * - ``DD`` crossing ``DR``
+     - 263
+     - never crosses
+   * - ``OP`` crossing ``OM``
+     - -140
+     - 168 from the collector's peak
+   * - first buffer
+     - 71
+     - 73
+   * - second buffer
+     - 82
+     - 88
+   * - output stage (``B3``)
+     - 170
+     - 181
+   * - ``OUT``
+     - 197
+     - 226
+   * - total, against 450 ps
+     - 757
+     - 851
+
+The decision outputs cross before the ``D`` nodes at every corner, and with the wiring allowance at ss_hot the
+``D`` nodes never cross at all. The decision stage answers the ``D`` nodes' edge through the peaking capacitor
+across its pair's sources, so the channel counts partly on a pulse's edge. That is why the 5 uA train is still
+counted with ``IREF`` at 4.76 uA at tt and 5.36 uA at ff_cold, above the 4.04 and 4.33 uA that a 5 uA pulse
+reaches at Q1's collector, and why the stage's DC threshold does not describe what it counts. The count margin of
+design review D1 is -0.87, -0.37, -1.60 and -2.20 uA at the four corners. Lone pulses from 58 uA up make extra
+counts at every corner and crossing, most after a tail or an undershoot, and forward VBC reaches 0.59 V at rest (Q2) and 0.99 V in the
+transients (Q1). The routes on paper and their figures are in the study's report.
+
 Routes that were not chosen
 ---------------------------
 
