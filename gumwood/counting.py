@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .stimulus import StimulusError, read_list
+from .wrdata import finite as _number
 
 MIDDLE = 0.5
 HIGH = 0.8
@@ -124,14 +125,6 @@ def listing(pulses, counts):
 
 
 # files
-
-def _number(word):
-    try:
-        value = float(word)
-    except ValueError:
-        return None
-    return value if math.isfinite(value) else None
-
 
 def read_waveform(path):
     """(times, values) from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""

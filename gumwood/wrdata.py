@@ -6,7 +6,8 @@ class WaveformError(ValueError):
     pass
 
 
-def _number(word):
+def finite(word):
+    """A finite number, or None."""
     try:
         value = float(word)
     except ValueError:
@@ -25,7 +26,7 @@ def read_table(path):
     if not lines:
         raise WaveformError(f"waveform {path} is empty")
     names = lines[0][1]
-    if any(_number(name) is not None for name in names):
+    if any(finite(name) is not None for name in names):
         raise WaveformError(f"waveform {path} has no header line; the bench needs set wr_vecnames")
     if len(set(names)) != len(names):
         raise WaveformError(f"waveform {path} names a column twice: {' '.join(names)}")
@@ -36,7 +37,7 @@ def read_table(path):
 
     columns = [[] for _ in names]
     for number, words in lines[1:]:
-        row = [_number(word) for word in words]
+        row = [finite(word) for word in words]
         if len(row) != len(names) or None in row:
             raise WaveformError(f"waveform {path} line {number} is not {len(names)} numbers: {' '.join(words)[:80]}")
         if columns[0] and row[0] <= columns[0][-1]:

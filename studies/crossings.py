@@ -232,10 +232,10 @@ def simulate(config, bench, crossings, folder, jobs):
     (ROOT / folder / PRINTED).write_text(text + ("" if text.endswith("\n") or not text else "\n") + f"exit {status}\n")
 
 
-def commit():
+def commit(inputs=("gumwood", "benches", "studies", "signoff")):
+    """HEAD, and whether the files that the runs read differ from it."""
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "gumwood", "benches", "studies", "signoff"],
-                             cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *inputs], cwd=ROOT, capture_output=True, text=True)
     if done.returncode or changed.returncode:
         raise CrossingsError(f"git failed: {done.stderr.strip()}{changed.stderr.strip()}")
     return done.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")

@@ -128,11 +128,7 @@ def heading(text, underline="-"):
 
 
 def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--", *INPUTS], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode or changed.returncode:
-        raise StudyError(f"git failed: {done.stderr.strip()}{changed.stderr.strip()}")
-    return done.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
+    return crossing_runs.commit(INPUTS)
 
 
 # stages of the sensitivity budget: ahead of the D nodes, the decision stage that compares them, and what follows
@@ -365,7 +361,7 @@ def budget_section(results, stamp):
     found = results["budget"]
     corners = list(found)
     stages = sorted({stage for corner in corners for stage in found[corner]["stages"]},
-                    key=lambda stage: -found["tt"]["stages"].get(stage, 0.0))
+                    key=lambda stage: (-found["tt"]["stages"].get(stage, 0.0), stage))
     rows = [[stage, *(number(found[corner]["stages"].get(stage, 0.0), 3) for corner in corners)] for stage in stages]
     rows.append(["sum in squares", *(number(found[corner]["total"], 3) for corner in corners)])
     rows.append(["Monte Carlo sigma", *(number(results["threshold"][corner]["sigma"], 3) for corner in corners)])
@@ -381,7 +377,7 @@ def budget_section(results, stamp):
                                 f"{devices[corner][index][2]:.3f}" for corner in devices)] for index in range(6)]
     lines += ["The largest devices, 1 sigma each, in uA:", ""] + table(["", *devices], rows)
     draws = sorted({name for corner in corners for name in found[corner]["draws"]},
-                   key=lambda name: -found["tt"]["draws"].get(name, 0.0))
+                   key=lambda name: (-found["tt"]["draws"].get(name, 0.0), name))
     rows = [[name, *(number(found[corner]["draws"].get(name, 0.0), 3) for corner in corners)] for name in draws]
     lines += ["Each kind of draw summed in squares over every device, in uA:", ""] + table(["draw", *corners], rows)
     longer = [corner for corner in corners if found[corner]["draws"].get("l", 0) > found[corner]["draws"]["delvto"]]
