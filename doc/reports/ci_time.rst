@@ -2,7 +2,7 @@ CI time
 =======
 
 Each issue that adds runs records the minutes of every CI step here. The figures below come from ``.ci/run``
-on a fresh clone of commit ``ce57c1c`` with ``shared/`` beside it, pinned to two cores with ``taskset -c 2,3``,
+on a fresh clone of commit ``8f45d6f`` with ``shared/`` beside it, pinned to two cores with ``taskset -c 2,3``,
 with an empty ``HOME``. Each step prints its own seconds, except ``make`` and ``make check``, whose time is what
 ``make test`` took beyond pytest and ``signoff run``. ``signoff run`` still sees the machine's eight cores and
 starts that many jobs on the two.
@@ -14,24 +14,38 @@ starts that many jobs on the two.
      - time
      - what it runs
    * - ``make`` and ``make check``
-     - 0.4 min (26 s)
+     - 0.4 min (21 s)
      - ``.venv`` and ``pip install -e '.[test]'``, device export by ``klayout -zz``, fourteen netlists, fourteen
-       Magic layouts, the channel's netlist, fifteen benches and five stimulus lists, the geometry checks
+       Magic layouts with the feed check among the geometry checks, the channel's netlist, 29 benches and eleven
+       stimulus lists
    * - pytest
-     - 0.7 min (43 s)
-     - 398 tests; the channel's tests run one threshold sweep of the channel schematic, and the fault tests patch
-       copies of the templates
+     - 0.8 min (49 s)
+     - 620 tests; the channel's tests run one threshold sweep of the channel schematic, the budget's tests a few
+       small ngspice decks, and the fault tests patch copies of the templates
    * - ``signoff run signoff/primitives.toml``
-     - 0.6 min (36 s)
-     - checks side by side: DRC, LVS, extraction, five benches at four corners, the three faults
+     - 0.5 min (31 s)
+     - checks side by side: DRC, LVS, extraction, five benches at four corners, the four faults
    * - ``signoff run signoff/channel.toml``
-     - 13.8 min (829 s)
-     - the schematic of ``gw_channel``: ten benches at four corners and 160 threshold sweeps (40 seeds at each
-       corner) in 650 s, then the three faults in 178 s, of which the Q2 threshold entry runs its 160 sweeps
-       again
+     - 22.1 min (1327 s)
+     - the schematic of ``gw_channel``: eleven benches at four corners and 160 threshold sweeps (40 seeds at each
+       corner), then the three faults in 206 s
    * - whole ``make test``
-     - 15.6 min (934 s)
+     - 23.8 min (1428 s)
      -
+
+The decision path study's first part added the ``lone`` bench and its two rows, four runs of about 2.2 minutes on
+one core, to the channel. The channel's run rose from 13.8 to 22.1 minutes on two cores, more than the lone runs'
+4.5 minutes, since the eight-job queue of ``signoff run`` ends on the long ``lone`` runs with the other core idle.
+The feed check of the MOS rows takes 0.06 s over the seven MOS test cells.
+
+The decision path study (``make decision-study``) is not part of CI. At ``9f87580`` with ``JOBS=8`` it took 31
+minutes: 15.5 for the eleven trains at the four corners and six crossings, 1.9 for 800 threshold samples, 3.4 for
+the budgets by sensitivity (364 runs at each corner), 3.9 for the delay, ``rin`` and VBC benches and 6.3 for the
+count margin's searches (``doc/reports/decision_study.rst``, section "Minutes"). On two cores it would take about
+two hours.
+
+Before the study, at ``ce57c1c``, ``make test`` took 15.6 min (934 s), with the channel at 13.8 min (829 s),
+ten benches at four corners and the three faults in 178 s.
 
 The mirrors' redrawing for the strip added the two sink test cells and their ``mirror_match`` bench (4 runs),
 and the ``pulse5u_wired`` and ``alt125_wired`` benches (8 runs) to the channel. Before it, at ``268ea3e``, the
