@@ -34,8 +34,8 @@ starts that many jobs on the two.
      -
 
 The decision path study's first part added the ``lone`` bench and its two rows, four runs of about 2.2 minutes on
-one core, to the channel. The channel's run rose from 13.8 to 22.1 minutes on two cores, more than the lone runs'
-4.5 minutes, since the eight-job queue of ``signoff run`` ends on the long ``lone`` runs with the other core idle.
+one core, to the channel. The channel's run rose from 13.8 to 22.1 minutes on two cores, about 4 minutes more than
+the lone runs' 4.5 minutes account for. The run was not broken down further, so where the rest goes is not known.
 The feed check of the MOS rows takes 0.06 s over the seven MOS test cells.
 
 The decision path study (``make decision-study``) is not part of CI. At ``9f87580`` with ``JOBS=8`` it took 31
