@@ -61,7 +61,8 @@ class Run:
 
 
 def sim(benches, corners, out, jobs, samples=None, seed_base=None, at=None):
-    """signoff sim of the study configuration on the schematic; a bench or run that printed nothing fails."""
+    """signoff sim of the study configuration on the schematic; no run at all fails, and each part checks the
+    figures that it reads."""
     out = ROOT / out
     command = ["signoff", "sim", CONFIG, *benches, "--schematic", "--corner", ",".join(corners), "--out", str(out),
                "-j", str(jobs)]
@@ -151,6 +152,9 @@ def trains(jobs, corners, out):
         minutes[bench] = (time.monotonic() - start) / 60
         entries = crossing_runs.read_bench(ROOT / folder, bench, corners, crossing_runs.rows_by_figure(
             crossing_runs.load(CONFIG)))
+        failed = crossing_runs.failures({bench: entries})
+        if failed:
+            raise StudyError("trains that gave no figure:\n" + "\n".join(failed))
         results[bench] = {corner: {"values": entry.values, "reasons": entry.reasons}
                           for corner, entry in entries.items()}
         print(f"{bench}: {minutes[bench]:.1f} min", flush=True)
@@ -163,8 +167,13 @@ def monte_carlo(jobs, corners, out):
     found = {}
     for corner in corners:
         run = sim(("threshold",), (corner,), Path(out) / corner, jobs, samples=SAMPLES, seed_base=seed())
-        values = [figures["error_ua"] for (bench, folder), figures in run.values.items() if "error_ua" in figures]
-        mean, sigma, least, greatest, never = statistics(values, SAMPLES)
+
+        # a sample without a value counts as never switching only where its sweep ran and found no edge
+        samples = budget.monte_carlo(ROOT / out / corner, corner)
+        if len(samples.values) + len(samples.never_switched) != SAMPLES:
+            raise StudyError(f"threshold at {corner}: {len(samples.values)} values and {len(samples.never_switched)} "
+                             f"that never switch, for {SAMPLES} samples")
+        mean, sigma, least, greatest, never = statistics(list(samples.values.values()), SAMPLES)
         found[corner] = {"mean": mean, "sigma": sigma, "least": least, "greatest": greatest, "never": never,
                          "minutes": run.seconds / 60, "command": run.command}
         print(f"threshold {corner}: mean {mean:+.3f} sigma {sigma:.3f} never {never}", flush=True)
@@ -218,9 +227,12 @@ def probes(jobs, corners, out):
     for corner in corners:
         if "delay_total_ps" not in found["values"]["delay_wired"].get(corner, {}):
             folder = ROOT / out / "spec" / "delay_wired" / corner
-            done = subprocess.run([sys.executable, "-m", "gumwood.delay", "--leave-out-d", "--vdd", str(locked_vdd(corner)),
-                                   str(ROOT / "build" / "benches" / "pulse5u.stimulus.csv"), str(folder / "path.txt")],
-                                  cwd=ROOT, capture_output=True, text=True)
+            post = folder / "post.log"
+            if not post.is_file() or ": D never crosses" not in post.read_text(errors="replace"):
+                raise StudyError(f"delay_wired at {corner} gave no delay, and not for a D node that never crosses")
+            done = subprocess.run([sys.executable, "-m", "gumwood.delay", "--leave-out-d", "--vdd",
+                                   str(locked_vdd(corner)), str(ROOT / "build" / "benches" / "pulse5u.stimulus.csv"),
+                                   str(folder / "path.txt")], cwd=ROOT, capture_output=True, text=True)
             if done.returncode:
                 raise StudyError(f"delay_wired at {corner}, D left out: {done.stdout[-800:]}{done.stderr[-800:]}")
             figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
