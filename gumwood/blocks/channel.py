@@ -43,22 +43,25 @@ DECOUPLING = {"side": 4, "width": 9.2, "length": 9.2}
 
 
 def primitives(sizes=SIZES, comparator=COMPARATOR, kit=None):
-    load = comparator["buffer"]["load"]
+    decoupling = CapArray("gw_channel_decap", ratio=(1, 1), kit=kit, **DECOUPLING)
+    load = comparator["buffer"].get("load")
+    if load is None:
+        return link.primitives(sizes, kit) + [decoupling]
     loads = ResistorPair("gw_buffer_loads", ratio=(1, 1), segments=link.SEGMENTS, width=load["w"],
                          length=load["l"] / link.SEGMENTS, kit=kit)
-    decoupling = CapArray("gw_channel_decap", ratio=(1, 1), kit=kit, **DECOUPLING)
     return link.primitives(sizes, kit) + [loads, decoupling]
 
 
-def channel_spice(sizes=SIZES, comparator=COMPARATOR):
-    """Every subcircuit of gw_channel, then gw_channel itself."""
+def channel_spice(sizes=SIZES, comparator=COMPARATOR, variant=None):
+    """Every subcircuit of gw_channel, then gw_channel itself; a variant of the decision study names its decision
+    stage in variant and its buffers in comparator."""
     link.check_fingers(sizes)
     if link.finger(sizes["tail_bias"]) != TAIL_FINGER["w"] or sizes["tail_bias"]["l"] != TAIL_FINGER["l"]:
         raise ValueError(f"the buffers' tails are drawn in 2/2 fingers, and tail_bias has fingers of "
                          f"{link.finger(sizes['tail_bias']):g}/{sizes['tail_bias']['l']:g} um")
     primitive_spice = "\n".join(primitive.spice() for primitive in primitives(sizes, comparator))
     return TEMPLATES.get_template("channel.spice.j2").render(study=False, primitives=primitive_spice, ports=PORTS,
-                                                            comparator=comparator, **sizes)
+                                                            comparator=comparator, variant=variant or {}, **sizes)
 
 
 def write(folder, sizes=SIZES):

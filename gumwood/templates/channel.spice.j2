@@ -5,14 +5,34 @@
 {% import "channel_link.spice.j2" as link with context %}
 {{ link.subcircuits() }}
 
+{% set size = comparator.buffer %}
+{% if size.self_biased is defined %}
+* half of a self-biased buffer for a low input: PMOS pair, NMOS loads, and both tails on the bias node B, the
+* drain of the pair's other side; OUT rises with INP
+.subckt gw_self_biased INP INM OUT VDD VSS
+{% set device = size.self_biased %}
+XMTP T B VDD VDD sg13_lv_pmos w={{ device.top.w }}u l={{ device.top.l }}u ng={{ device.top.ng | default(1) }}
+XM1 B INP T VDD sg13_lv_pmos w={{ device.pair.w }}u l={{ device.pair.l }}u ng={{ device.pair.ng | default(1) }}
+XM2 OUT INM T VDD sg13_lv_pmos w={{ device.pair.w }}u l={{ device.pair.l }}u ng={{ device.pair.ng | default(1) }}
+XM3 B B S VSS sg13_lv_nmos w={{ device.load.w }}u l={{ device.load.l }}u ng={{ device.load.ng | default(1) }}
+XM4 OUT B S VSS sg13_lv_nmos w={{ device.load.w }}u l={{ device.load.l }}u ng={{ device.load.ng | default(1) }}
+XMTN S B VSS VSS sg13_lv_nmos w={{ device.bottom.w }}u l={{ device.bottom.l }}u ng={{ device.bottom.ng | default(1) }}
+.ends gw_self_biased
+
+* buffer: two self-biased halves, one for each output; OUTP rises with INP
+.subckt gw_buffer INP INM OUTP OUTM VDD VSS VBT
+XHP INP INM OUTP VDD VSS gw_self_biased
+XHM INM INP OUTM VDD VSS gw_self_biased
+.ends gw_buffer
+{% else %}
 * buffer: PMOS pair into an rppd pair; OUTP rises with INP
 .subckt gw_buffer INP INM OUTP OUTM VDD VSS VBT
-{% set size = comparator.buffer %}
 XMT P VBT VDD VDD sg13_lv_pmos w={{ 4 * size.tail }}u l=2u ng={{ 2 * size.tail }}
 XM1 OUTP INM P VDD sg13_lv_pmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng={{ size.pair.ng }}
 XM2 OUTM INP P VDD sg13_lv_pmos w={{ size.pair.w }}u l={{ size.pair.l }}u ng={{ size.pair.ng }}
 XLOADS OUTP VSS OUTM VSS VSS gw_buffer_loads
 .ends gw_buffer
+{% endif %}
 
 * output stage: PMOS pair into an NMOS mirror, whose diode sets OUT's balance near the first inverter's threshold;
 * OUT rises with INP

@@ -65,19 +65,28 @@ XMD{{ net }} {{ net }} {{ net }} VDD VDD sg13_lv_pmos w={{ size.w }}u l={{ size.
 .ends gw_link_bias
 
 .subckt gw_decision DD DR OP OM VDD VSS VBT
+{% set options = variant if variant is defined else {} %}
+{% set diode_loaded = options.get("decision") == "diode_loaded" %}
 * split tails, so the degeneration carries no bias current
 XTAILS SD SR VBT VDD VDD gw_decision_tails
 XRS SD SR VSS rppd w={{ degeneration.w }}u l={{ degeneration.l }}u
+{% if not diode_loaded %}
 XCS SD SR cap_cmim w={{ peaking.w }}u l={{ peaking.l }}u
+{% endif %}
 XMP1 OP DD SD VDD sg13_lv_pmos w={{ pair.w }}u l={{ pair.l }}u ng={{ pair.ng }}
 XMP2 OM DR SR VDD sg13_lv_pmos w={{ pair.w }}u l={{ pair.l }}u ng={{ pair.ng }}
 
+{% if diode_loaded %}
+* loads: the reference paper's diode loads M3, M6 beside the cross-coupled pair M4, M5 of k times their width, and
+* nothing else, so shrinking the diodes makes the stage latch
+{% else %}
 * loads: resistors beside the reference paper's diode loads M3, M6 and cross-coupled pair M4, M5
 XLOADS OP VSS OM VSS VSS gw_decision_loads
-XM3 OP OP VSS VSS sg13_lv_nmos w={{ diode_load.w }}u l={{ diode_load.l }}u ng=1
-XM6 OM OM VSS VSS sg13_lv_nmos w={{ diode_load.w }}u l={{ diode_load.l }}u ng=1
-XM4 OP OM VSS VSS sg13_lv_nmos w={{ cross.w }}u l={{ cross.l }}u ng=1
-XM5 OM OP VSS VSS sg13_lv_nmos w={{ cross.w }}u l={{ cross.l }}u ng=1
+{% endif %}
+XM3 OP OP VSS VSS sg13_lv_nmos w={{ diode_load.w }}u l={{ diode_load.l }}u ng={{ diode_load.ng | default(1) }}
+XM6 OM OM VSS VSS sg13_lv_nmos w={{ diode_load.w }}u l={{ diode_load.l }}u ng={{ diode_load.ng | default(1) }}
+XM4 OP OM VSS VSS sg13_lv_nmos w={{ cross.w }}u l={{ cross.l }}u ng={{ cross.ng | default(1) }}
+XM5 OM OP VSS VSS sg13_lv_nmos w={{ cross.w }}u l={{ cross.l }}u ng={{ cross.ng | default(1) }}
 .ends gw_decision
 {% endmacro %}
 {# the link's instances, named as gw_channel's nets and probes need them #}
