@@ -224,7 +224,7 @@ these findings (``doc/gw_channel.rst``, section "Repair of the decision path"). 
 Findings of the decision path review, second round
 --------------------------------------------------
 
-The plan's section on the second round of the decision path was reviewed before its study. Part one of the study
+The plan's findings on the second round of the decision path came before its study. Part one of the study
 measures today's channel (``gw_channel`` at ``9f87580``) with the instruments below and puts every route on paper.
 The runs are ``make decision-study`` at ``9f87580`` (``doc/reports/decision_study.rst``, routes worked out at
 ``f9358bf``), ``make crossings`` and the channel's ``signoff run`` at ``21d1510``. The routes that survive are drawn
@@ -262,7 +262,7 @@ and run in part two, so each finding below is measured here and closed, or not, 
        route's sigma from it with the floor of its first comparing node; k's sigma and the bound k (1 + 3 sigma)
        below one.
      - ``gumwood.budget`` and ``tests/test_budget.py`` (one device dominating and two equal, in both orders, the sum
-       in squares by hand, garbled sweeps, the sensitivity copy of an NMOS against the kit's model, and the recorded
+       in squares worked out in the test, garbled sweeps, the sensitivity copy of an NMOS against the kit's model, and the recorded
        tt budget of 1.034 uA against the 200-sample sigma of 1.033 uA). The budget agrees with the Monte Carlo
        within 6 % at every corner, and the first buffer holds 31 to 62 % of the variance. The gate length draw
        outweighs delvto at tt and ff_cold. On paper, diode loads at the floor of a 20 fF, 100 ps node refer 1.7 to
