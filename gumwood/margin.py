@@ -81,8 +81,9 @@ def judged(figures, iref_ua):
 class SignoffCounter:
     """Runs the bench once for each IREF in uA, in a folder of its own under out, with signoff sim --at iref=..."""
 
-    def __init__(self, config, bench, corner, out, jobs=1):
+    def __init__(self, config, bench, corner, out, jobs=1, defines=()):
         self.config, self.bench, self.corner, self.out, self.jobs = config, bench, corner, Path(out), jobs
+        self.defines = [word for define in defines for word in ("-D", define)]
         self.runs = []
 
     def __call__(self, iref_ua):
@@ -90,7 +91,7 @@ class SignoffCounter:
         iref_ua = float(given)
         folder = self.out / f"iref_{given}u"
         command = ["signoff", "sim", str(self.config), self.bench, "--corner", self.corner,
-                   "--at", f"iref={given}u", "--out", str(folder), "-j", str(self.jobs)]
+                   "--at", f"iref={given}u", "--out", str(folder), "-j", str(self.jobs), *self.defines]
         done = subprocess.run(command, capture_output=True, text=True)
         logs = sorted((folder / "spec" / self.bench).glob("*/run.log"))
         if done.returncode or len(logs) != 1:

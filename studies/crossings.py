@@ -218,11 +218,12 @@ def failures(results):
 
 # runs
 
-def simulate(config, bench, crossings, folder, jobs):
-    """One signoff sim call for a bench at every crossing; its printed output and exit status go to signoff.out."""
+def simulate(config, bench, crossings, folder, jobs, defines=()):
+    """One signoff sim call for a bench at every crossing; its printed output and exit status go to signoff.out.
+    defines are NAME=VALUE entries of the configuration's [vars]."""
     shutil.rmtree(ROOT / folder, ignore_errors=True)
     command = ["signoff", "sim", str(config), bench, "--corner", ",".join(crossings), "--schematic",
-               "--out", str(folder), "-j", str(jobs)]
+               "--out", str(folder), "-j", str(jobs), *(word for define in defines for word in ("-D", define))]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         text, status = done.stdout + done.stderr, done.returncode

@@ -18,7 +18,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from gumwood import budget, margin, routes, sizing, stimulus  # noqa: E402
-from gumwood.blocks import channel, link  # noqa: E402
+from gumwood.blocks import channel, link, variants  # noqa: E402
 from studies import crossings as crossing_runs  # noqa: E402
 
 CONFIG = "studies/decision.toml"
@@ -60,7 +60,7 @@ class Run:
     command: str
 
 
-def sim(benches, corners, out, jobs, samples=None, seed_base=None, at=None):
+def sim(benches, corners, out, jobs, samples=None, seed_base=None, at=None, defines=()):
     """signoff sim of the study configuration on the schematic; no run at all fails, and each part checks the
     figures that it reads."""
     out = ROOT / out
@@ -72,6 +72,7 @@ def sim(benches, corners, out, jobs, samples=None, seed_base=None, at=None):
         command += ["--seed", str(seed_base)]
     if at:
         command += ["--at", at]
+    command += [word for define in defines for word in ("-D", define)]
     start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     seconds = time.monotonic() - start
@@ -143,12 +144,12 @@ BUFFER_PAIR = channel.COMPARATOR["buffer"]["pair"]
 
 # trains at the corners and crossings
 
-def trains(jobs, corners, out):
+def trains(jobs, corners, out, defines=()):
     results, minutes = {}, {}
     for bench in TRAINS + RANDOM:
         folder = Path(out) / bench
         start = time.monotonic()
-        crossing_runs.simulate(CONFIG, bench, corners, folder, jobs)
+        crossing_runs.simulate(CONFIG, bench, corners, folder, jobs, defines)
         minutes[bench] = (time.monotonic() - start) / 60
         entries = crossing_runs.read_bench(ROOT / folder, bench, corners, crossing_runs.rows_by_figure(
             crossing_runs.load(CONFIG)))
@@ -163,10 +164,11 @@ def trains(jobs, corners, out):
 
 # threshold Monte Carlo, from each sample's run log
 
-def monte_carlo(jobs, corners, out):
+def monte_carlo(jobs, corners, out, defines=()):
     found = {}
     for corner in corners:
-        run = sim(("threshold",), (corner,), Path(out) / corner, jobs, samples=SAMPLES, seed_base=seed())
+        run = sim(("threshold",), (corner,), Path(out) / corner, jobs, samples=SAMPLES, seed_base=seed(),
+                  defines=defines)
 
         # a sample without a value counts as never switching only where its sweep ran and found no edge
         samples = budget.monte_carlo(ROOT / out / corner, corner)
@@ -182,11 +184,11 @@ def monte_carlo(jobs, corners, out):
 
 # threshold budget by sensitivity
 
-def sensitivity(jobs, corners, out):
+def sensitivity(jobs, corners, out, netlist):
     found = {}
     for corner in corners:
         start = time.monotonic()
-        result = budget.budget(channel.channel_spice(), corner, Path(out) / corner, jobs)
+        result = budget.budget(netlist, corner, Path(out) / corner, jobs)
         budget.write_csv(result, Path(out) / corner / "contributions.csv")
         found[corner] = {
             "nominal": result.nominal, "total": result.total, "minutes": (time.monotonic() - start) / 60,
@@ -217,26 +219,49 @@ def transimpedance(found):
 
 # delay, input resistance, forward VBC
 
-def probes(jobs, corners, out):
-    run = sim(("delay", "delay_wired", "rin", *VBC_BENCHES), corners, out, jobs)
+def probes(jobs, corners, out, defines=()):
+    run = sim(("delay", "delay_wired", "rin", *VBC_BENCHES), corners, out, jobs, defines=defines)
     found = {"command": run.command, "minutes": run.seconds / 60, "values": {}}
     for (bench, folder), figures in run.values.items():
         found["values"].setdefault(bench, {})[folder] = figures
 
     # a D node that never crosses fails the delay script; the stages from the collector on are read without it
-    for corner in corners:
-        if "delay_total_ps" not in found["values"]["delay_wired"].get(corner, {}):
-            folder = ROOT / out / "spec" / "delay_wired" / corner
+    found["failures"] = []
+    for bench in ("delay", "delay_wired"):
+        for corner in corners:
+            if "delay_total_ps" in found["values"][bench].get(corner, {}):
+                continue
+            folder = ROOT / out / "spec" / bench / corner
             post = folder / "post.log"
-            if not post.is_file() or ": D never crosses" not in post.read_text(errors="replace"):
-                raise StudyError(f"delay_wired at {corner} gave no delay, and not for a D node that never crosses")
+            said = post.read_text(errors="replace").strip().splitlines()[-1:] if post.is_file() else ["no post.log"]
+            if ": D never crosses" not in said[0]:
+                found["failures"].append(f"{bench} at {corner}: {said[0]}")
+                continue
             done = subprocess.run([sys.executable, "-m", "gumwood.delay", "--leave-out-d", "--vdd",
                                    str(locked_vdd(corner)), str(ROOT / "build" / "benches" / "pulse5u.stimulus.csv"),
                                    str(folder / "path.txt")], cwd=ROOT, capture_output=True, text=True)
             if done.returncode:
-                raise StudyError(f"delay_wired at {corner}, D left out: {done.stdout[-800:]}{done.stderr[-800:]}")
+                found["failures"].append(f"{bench} at {corner}, D left out: {done.stderr.strip()[-300:]}")
+                continue
             figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
-            found["values"]["delay_wired"][corner] = figures | {"d_left_out": 1.0}
+            found["values"][bench][corner] = found["values"][bench].get(corner, {}) | figures | {"d_left_out": 1.0}
+
+    wanted = {"rin": ("vt_over_ic_ohm",), "vbc_rest": ("vbc_max_v", "vbc_q1_v", "vbc_q2_v"),
+              "vbc_transfer": ("vbc_end_q1_v", "vbc_end_q2_v"), **{bench: ("vbc_max_v", "vbc_q1_v", "vbc_q2_v")
+                                                                     for bench in VBC_BENCHES[2:]}}
+    for bench, names in wanted.items():
+        for corner in corners:
+            missing = [name for name in names if name not in found["values"].get(bench, {}).get(corner, {})]
+            if missing:
+                found["failures"].append(f"{bench} at {corner} printed no {', '.join(missing)}")
+    return found
+
+
+def failures(results):
+    """Every figure that the study could not measure, with its reason."""
+    found = list(results.get("probes", {}).get("failures", []))
+    found += [f"count margin at {corner}: {entry['reason']}" for corner, entry in results.get("margin", {}).items()
+              if isinstance(entry, dict) and entry.get("largest") is None]
     return found
 
 
@@ -254,10 +279,11 @@ def timed(part):
     return found
 
 
-def margins(corners, out, statistics_by_corner):
+def margins(corners, out, statistics_by_corner, defines=()):
     """The largest counted IREF at each corner; a search that can't decide is reported with its reason."""
     def one(corner):
-        counter = margin.SignoffCounter(ROOT / CONFIG, "pulse5u_iref", corner, ROOT / out / corner)
+        counter = margin.SignoffCounter(ROOT / CONFIG, "pulse5u_iref", corner, ROOT / out / corner,
+                                        defines=defines)
         try:
             largest, missed = margin.largest_counted(counter, MARGIN_BOUNDS)
         except margin.MarginError as error:
@@ -421,6 +447,10 @@ def delay_section(results, stamp):
     header = ["stage, ps", *(f"{corner}{', wired' if bench == 'delay_wired' else ''}" for bench, corner in columns)]
     hot = values["delay"]["ss_hot"]
     rin = values["rin"]["ss_hot"]["vt_over_ic_ohm"]
+    pole = (f"At ss_hot the input pole of {hot['input_pole_ps']:.0f} ps over VT/IC of {rin:.0f} ohm (the ``rin`` bench) "
+            f"gives {hot['input_pole_ps'] * 1e-12 / rin * 1e15:.0f} fF on the input, of which 300 fF is the detector "
+            f"and pad. The 5 uA peak at Q1's collector is {hot['collector_peak_ua']:.3f} uA."
+            if "input_pole_ps" in hot else "At ss_hot the delay bench gave no input pole.")
     return heading("Delay budget, node by node") + [
         "The 5 uA train's slowest pulse, each stage's delay from the stage before: the input peak to the peak of "
         "Q1's collector current, the D nodes crossing, the decision outputs crossing, each buffer's outputs "
@@ -428,10 +458,7 @@ def delay_section(results, stamp):
         f"{stamp}). ``wired`` adds the wiring allowance. A stage whose nodes never cross is named so, and the next "
         "stage's delay then runs from the collector's peak. The input pole is the delay of the collector pulse's "
         "centroid against the input's. The budget is 450 ps at ss_hot with the wiring allowance.", ""] + table(
-        header, rows) + [
-        f"At ss_hot the input pole of {hot['input_pole_ps']:.0f} ps over VT/IC of {rin:.0f} ohm (the ``rin`` bench) "
-        f"gives {hot['input_pole_ps'] * 1e-12 / rin * 1e15:.0f} fF on the input, of which 300 fF is the detector "
-        f"and pad. The 5 uA peak at Q1's collector is {hot['collector_peak_ua']:.3f} uA.", ""] + delay_note(values)
+        header, rows) + [pole, ""] + delay_note(values)
 
 
 def delay_note(values):
@@ -453,7 +480,7 @@ def margin_section(results, stamp):
     for corner in LOCKED:
         found = results["margin"][corner]
         statistic = results["threshold"][corner]
-        peak = results["probes"]["values"]["delay"][corner]["collector_peak_ua"]
+        peak = results["probes"]["values"]["delay"][corner].get("collector_peak_ua", math.nan)
         if found["largest"] is None:
             largest, left = f"undecided: {found['reason']}", "none"
         else:
@@ -471,7 +498,7 @@ def margin_section(results, stamp):
 def margin_note(results):
     """Corners where the train is counted with IREF above the 5 uA peak at the collector."""
     above = [corner for corner in LOCKED if (results["margin"][corner]["largest"] or 0)
-             > results["probes"]["values"]["delay"][corner]["collector_peak_ua"]]
+             > results["probes"]["values"]["delay"][corner].get("collector_peak_ua", math.inf)]
     if not above:
         return []
     return [f"At {listed(above)} every 5 uA pulse is still counted with ``IREF`` above the pulse's own peak at "
@@ -558,79 +585,122 @@ def summary(results, corners):
     buffer = {corner: results["budget"][corner]["stages"]["buffer 1"] ** 2 / results["budget"][corner]["total"] ** 2
               for corner in LOCKED}
     values = results["probes"]["values"]
-    margins_found = [results["margin"][corner]["margin"] for corner in LOCKED]
+    margins_found = [results["margin"][corner]["margin"] for corner in LOCKED
+                     if results["margin"][corner]["margin"] is not None]
     vbc_rest = max(values["vbc_rest"][corner]["vbc_max_v"] for corner in LOCKED)
     vbc_peak = max(values[bench][corner]["vbc_max_v"] for corner in LOCKED
                    for bench in ("vbc_recovery", "vbc_tail", "vbc_lone"))
-    rows = results["routes"]["rows"]
-    kept = [row for row in rows[1:] if not row["dropped"]]
-    dropped = [row["name"] for row in rows if row["dropped"]]
-    better = [row["name"] for row in kept if any(sigma < today * 0.999 for sigma, today in
-                                                  zip(row["sigmas"], rows[0]["sigmas"]))]
-    return heading("Summary") + [
-        f"A lone pulse makes more than one count at {len(lone)} of the {len(corners)} corners and crossings, and the "
-        f"alternating train fails at {listed(alternating) or 'none'}. The random trains miss or add a count at "
-        f"{len(random)} of them. The threshold's abs(mean) + 3 sigma is worst at {worst}, "
+    delay = {bench: values[bench]["ss_hot"].get("delay_total_ps") for bench in ("delay", "delay_wired")}
+    delays = " and ".join(f"{value:.0f} ps" if value is not None else "no delay" for value in delay.values())
+    margin_text = (f"{min(margins_found):+.2f} to {max(margins_found):+.2f} uA" if margins_found else "undecided")
+    lines = heading("Summary") + [
+        f"A lone pulse is missed or counted more than once at {len(lone)} of the {len(corners)} corners and "
+        f"crossings, and the alternating train fails at {listed(alternating) or 'none'}. The random trains miss or "
+        f"add a count at {len(random)} of them. The threshold's abs(mean) + 3 sigma is worst at {worst}, "
         f"{abs(threshold[worst]['mean']) + 3 * threshold[worst]['sigma']:.2f} uA against the row's 1.5 uA, and "
         f"{never} of {SAMPLES * len(LOCKED)} samples never switch. The budget by sensitivity agrees with the Monte "
         f"Carlo within {100 * max(abs(results['budget'][c]['total'] / threshold[c]['sigma'] - 1) for c in LOCKED):.0f} "
         f"%, and the first buffer alone holds {100 * min(buffer.values()):.0f} to "
-        f"{100 * max(buffer.values()):.0f} % of its variance. The 5 uA train takes "
-        f"{values['delay']['ss_hot']['delay_total_ps']:.0f} ps at ss_hot and "
-        f"{values['delay_wired']['ss_hot']['delay_total_ps']:.0f} ps with the wiring allowance, against 450 ps. The "
-        f"count margin is {min(margins_found):+.2f} to {max(margins_found):+.2f} uA. Forward VBC reaches "
-        f"{vbc_rest:.2f} V at rest and {vbc_peak:.2f} V in the transients, against 0.3 V.", "",
-        f"On paper {'; '.join(dropped)} are dropped, and {'; '.join(row['name'] for row in kept)} go on to be "
-        f"drawn. Of these, {'; '.join(better) or 'none'} "
-        f"{'is' if len(better) == 1 else 'are'} expected to lower the threshold's sigma below today's at any corner.",
-        ""]
+        f"{100 * max(buffer.values()):.0f} % of its variance. The 5 uA train takes {delays} at ss_hot without and "
+        f"with the wiring allowance, against 450 ps. The count margin is {margin_text}. Forward VBC reaches "
+        f"{vbc_rest:.2f} V at rest and {vbc_peak:.2f} V in the transients, against 0.3 V.", ""]
+    if "routes" in results:
+        rows = results["routes"]["rows"]
+        kept = [row for row in rows[1:] if not row["dropped"]]
+        dropped = [row["name"] for row in rows if row["dropped"]]
+        better = [row["name"] for row in kept if any(sigma < today * 0.999 for sigma, today in
+                                                      zip(row["sigmas"], rows[0]["sigmas"]))]
+        lines += [f"On paper {'; '.join(dropped)} are dropped, and {'; '.join(row['name'] for row in kept)} go on to "
+                  f"be drawn. Of these, {'; '.join(better) or 'none'} "
+                  f"{'is' if len(better) == 1 else 'are'} expected to lower the threshold's sigma below today's at "
+                  "any corner.", ""]
+    missing = failures(results)
+    if missing:
+        lines += ["These figures could not be measured:", ""] + [f"- {line}" for line in missing] + [""]
+    return lines
 
 
 def report(results):
     stamp = results["commit"]
     corners = list(LOCKED) + list(results["crossings"])
+    if results.get("variant"):
+        variant = variant_named(results["variant"])
+        title = f"Decision path study, {variant.name}"
+        subject = (f"The variant {variant.name} of ``gumwood.blocks.variants`` ({variant.route}) at {stamp}, in "
+                   "place of today's ``gw_channel``,")
+    else:
+        title = "Decision path study"
+        subject = f"Today's channel, ``gw_channel`` as ``gumwood.blocks.channel`` renders it at {stamp},"
     lines = ["..", "   Generated by studies/decision.py (make decision-study); edit the study, not this file.", "",
-             "Decision path study", "===================", "",
-             f"Today's channel, ``gw_channel`` as ``gumwood.blocks.channel`` renders it at {stamp}, on the schematic "
-             "at the four corners of the specification and the six crossings of ``studies/decision.toml``. Every "
-             "figure below comes from that run.", ""]
+             title, "=" * len(title), "",
+             f"{subject} on the schematic at the four corners of the specification and the six crossings of "
+             "``studies/decision.toml``. Every figure below comes from that run.", ""]
     lines += summary(results, corners)
-    for part in (trains_section(results, corners, stamp), monte_carlo_section(results, stamp),
-                 budget_section(results, stamp), delay_section(results, stamp), margin_section(results, stamp),
-                 vbc_section(results, stamp), routes_section(results, stamp), minutes_section(results)):
+    parts = [trains_section(results, corners, stamp), monte_carlo_section(results, stamp),
+             budget_section(results, stamp), delay_section(results, stamp), margin_section(results, stamp),
+             vbc_section(results, stamp)]
+    if "routes" in results:
+        parts.append(routes_section(results, stamp))
+    for part in parts + [minutes_section(results)]:
         lines += part
     return "\n".join(lines).rstrip() + "\n"
+
+
+def variant_named(name):
+    found = {slug(variant.name): variant for variant in variants.VARIANTS}
+    if name not in found:
+        raise StudyError(f"no variant {name}; the variants are {', '.join(found)}")
+    return found[name]
+
+
+def slug(name):
+    return re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--out", type=Path, default=Path("build/decision"))
+    parser.add_argument("--variant", help="a variant of gumwood.blocks.variants, by its name in lower case with "
+                                          "underscores, in place of today's channel")
+    parser.add_argument("--out", type=Path, default=None, help="default build/decision, or build/decision/VARIANT")
     parser.add_argument("--report", type=Path, default=ROOT / "doc" / "reports" / "decision_study.rst")
     parser.add_argument("--again", action="store_true",
                         help="work out the routes on paper again and write the report from the last run's results")
     parser.add_argument("--resume", action="store_true", help="keep the parts that the last run at this commit ended")
     args = parser.parse_args(argv)
     os.chdir(ROOT)
-    saved = ROOT / args.out / "results.json"
+
+    # a variant's netlist stands in for build/spice through the configuration's netlists entry
+    netlist, defines, out = channel.channel_spice(), (), args.out or Path("build/decision")
+    if args.variant:
+        variant = variant_named(args.variant)
+        out = args.out or Path("build/decision") / args.variant
+        folder = Path("build/variants") / args.variant
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = variant.netlist()
+        (folder / "gw_channel.spice").write_text(netlist)
+        defines = (f"netlists={folder}",)
+    saved = ROOT / out / "results.json"
 
     if args.again:
         results = json.loads(saved.read_text())
-        results["routes"] = routes_table(results)
+        if not results.get("variant"):
+            results["routes"] = routes_table(results)
         saved.write_text(json.dumps(results, indent=1))
     else:
         results = json.loads(saved.read_text()) if args.resume and saved.is_file() else {}
         if results.get("commit", commit()) != commit():
             raise StudyError(f"{saved} was made at {results['commit']}, not at {commit()}; run without --resume")
-        results |= {"commit": commit(), "jobs": args.jobs, "crossings": crossings()}
+        results |= {"commit": commit(), "jobs": args.jobs, "crossings": crossings(), "variant": args.variant or ""}
         parts = (
-            ("trains", lambda: trains(args.jobs, list(LOCKED) + list(results["crossings"]), args.out / "trains")),
-            ("threshold", lambda: monte_carlo(args.jobs, LOCKED, args.out / "threshold")),
-            ("budget", lambda: sensitivity(args.jobs, LOCKED, args.out / "budget")),
-            ("probes", lambda: probes(args.jobs, LOCKED, args.out / "probes")),
-            ("margin", lambda: timed(lambda: margins(LOCKED, args.out / "margin", results["threshold"]))),
-            ("routes", lambda: routes_table(results)),
+            ("trains", lambda: trains(args.jobs, list(LOCKED) + list(results["crossings"]), out / "trains", defines)),
+            ("threshold", lambda: monte_carlo(args.jobs, LOCKED, out / "threshold", defines)),
+            ("budget", lambda: sensitivity(args.jobs, LOCKED, out / "budget", netlist)),
+            ("probes", lambda: probes(args.jobs, LOCKED, out / "probes", defines)),
+            ("margin", lambda: timed(lambda: margins(LOCKED, out / "margin", results["threshold"], defines))),
         )
+        if not args.variant:
+            parts += (("routes", lambda: routes_table(results)),)
 
         # each part is kept as it ends, so --resume takes up a run where it stopped
         saved.parent.mkdir(parents=True, exist_ok=True)
@@ -640,7 +710,9 @@ def main(argv=None):
                 saved.write_text(json.dumps(results, indent=1))
     args.report.write_text(report(results))
     print(f"wrote {args.report}")
-    return 0
+    for line in failures(results):
+        print(f"not measured: {line}")
+    return 1 if failures(results) else 0
 
 
 if __name__ == "__main__":

@@ -45,3 +45,18 @@ def test_read_runs_takes_figures_from_both_logs(tmp_path):
 def test_listed():
     assert decision.listed(["tt"]) == "tt"
     assert decision.listed(["tt", "ss_hot", "ff_cold"]) == "tt, ss_hot and ff_cold"
+
+
+def test_variants_are_named_in_lower_case_with_underscores():
+    assert decision.variant_named("diode_loaded").name == "diode loaded"
+    assert decision.slug("diode loaded, self-biased buffers") == "diode_loaded_self_biased_buffers"
+    with pytest.raises(decision.StudyError, match="no variant nokit"):
+        decision.variant_named("nokit")
+
+
+def test_figures_that_could_not_be_measured_are_listed():
+    results = {"probes": {"failures": ["delay at ss_hot: B3 never crosses"]},
+               "margin": {"tt": {"largest": 3.1, "reason": ""}, "ss_hot": {"largest": None, "reason": "start misses"},
+                          "minutes": 1.0}}
+    assert decision.failures(results) == ["delay at ss_hot: B3 never crosses", "count margin at ss_hot: start misses"]
+    assert decision.failures({}) == []
