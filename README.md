@@ -62,8 +62,11 @@ reStructuredText, and a value that no run gave is printed as `failed` and makes 
 `doc/reports/decision_study.rst`: every train at the four corners and six crossings, a 200-sample threshold Monte
 Carlo at each corner, the threshold budget by sensitivity, the delay node by node, the 5 uA count margin, forward
 VBC and the routes on paper (`gumwood/routes.py`). It keeps each finished part in `build/decision/results.json`, so
-`studies/decision.py --resume` takes up a run where it stopped and `--again` writes the report from it again. Its
-instruments also run alone:
+`studies/decision.py --resume` takes up a run where it stopped and `--again` writes the report from it again.
+`studies/decision.py --variant diode_loaded --report FILE` runs the same study on a variant of the decision path from
+`gumwood/blocks/variants.py` (`diode_loaded`, `self_biased_buffers`, `diode_loaded_self_biased_buffers`), whose
+netlist stands in for `build/spice` through the `netlists` entry of `signoff/channel.toml`. Its instruments also run
+alone:
 
 | command | gives |
 |---|---|
