@@ -591,7 +591,10 @@ def summary(results, corners):
     vbc_peak = max(values[bench][corner]["vbc_max_v"] for corner in LOCKED
                    for bench in ("vbc_recovery", "vbc_tail", "vbc_lone"))
     delay = {bench: values[bench]["ss_hot"].get("delay_total_ps") for bench in ("delay", "delay_wired")}
-    delays = " and ".join(f"{value:.0f} ps" if value is not None else "no delay" for value in delay.values())
+    if all(value is None for value in delay.values()):
+        delays = "no delay that could be measured"
+    else:
+        delays = " and ".join(f"{value:.0f} ps" if value is not None else "no delay" for value in delay.values())
     margin_text = (f"{min(margins_found):+.2f} to {max(margins_found):+.2f} uA" if margins_found else "undecided")
     lines = heading("Summary") + [
         f"A lone pulse is missed or counted more than once at {len(lone)} of the {len(corners)} corners and "
