@@ -227,7 +227,7 @@ Findings of the decision path review, second round
 The plan's findings on the second round of the decision path came before its study. Part one of the study
 measures today's channel (``gw_channel`` at ``9f87580``) with the instruments below and puts every route on paper.
 The runs are ``make decision-study`` at ``9f87580`` (``doc/reports/decision_study.rst``, routes worked out at
-``5c5081e``), whose trains include the six crossings, and the channel's ``signoff run`` at ``21d1510``. The routes
+``7bd684c``), whose trains include the six crossings, and the channel's ``signoff run`` at ``21d1510``. The routes
 that survive are drawn and run in part two, so each finding below is measured here and closed, or not, there.
 
 .. list-table::
