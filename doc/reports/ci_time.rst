@@ -2,7 +2,7 @@ CI time
 =======
 
 Each issue that adds runs records the minutes of every CI step here. The figures below come from ``.ci/run``
-on a fresh clone of commit ``8f45d6f`` with ``shared/`` beside it, pinned to two cores with ``taskset -c 2,3``,
+on a fresh clone of commit ``1cfe340`` with ``shared/`` beside it, pinned to two cores with ``taskset -c 2,3``,
 with an empty ``HOME``. Each step prints its own seconds, except ``make`` and ``make check``, whose time is what
 ``make test`` took beyond pytest and ``signoff run``. ``signoff run`` still sees the machine's eight cores and
 starts that many jobs on the two.
@@ -14,28 +14,31 @@ starts that many jobs on the two.
      - time
      - what it runs
    * - ``make`` and ``make check``
-     - 0.4 min (21 s)
+     - 0.4 min (23 s)
      - ``.venv`` and ``pip install -e '.[test]'``, device export by ``klayout -zz``, fourteen netlists, fourteen
        Magic layouts with the feed check among the geometry checks, the channel's netlist, 29 benches and eleven
        stimulus lists
    * - pytest
-     - 0.8 min (49 s)
-     - 620 tests; the channel's tests run one threshold sweep of the channel schematic, the budget's tests a few
-       small ngspice decks, and the fault tests patch copies of the templates
+     - 1.0 min (58 s)
+     - 635 tests; the channel's tests run one threshold sweep of the channel schematic, the budget's tests a few
+       small ngspice decks, the variants' tests an operating point of each at every corner, and the fault tests
+       patch copies of the templates
    * - ``signoff run signoff/primitives.toml``
-     - 0.5 min (31 s)
+     - 0.5 min (30 s)
      - checks side by side: DRC, LVS, extraction, five benches at four corners, the four faults
    * - ``signoff run signoff/channel.toml``
-     - 22.1 min (1327 s)
+     - 17.9 min (1075 s)
      - the schematic of ``gw_channel``: eleven benches at four corners and 160 threshold sweeps (40 seeds at each
-       corner), then the three faults in 206 s
+       corner), then the three faults
    * - whole ``make test``
-     - 23.8 min (1428 s)
+     - 19.8 min (1186 s)
      -
 
 The decision path study's first part added the ``lone`` bench and its two rows, four runs of about 2.2 minutes on
-one core, to the channel. The channel's run rose from 13.8 to 22.1 minutes on two cores, about 4 minutes more than
-the lone runs' 4.5 minutes account for. The run was not broken down further, so where the rest goes is not known.
+one core, to the channel, whose run rose from 13.8 to 17.9 minutes on two cores. Two earlier runs of the same
+benches on fresh clones, at ``8f45d6f`` and ``80539a3``, took 22.1 and 23.9 minutes for the whole ``make test``
+(1327 s for the channel in the first), the second while other simulations shared the machine, so the minutes of one
+run carry a few minutes of the machine's load.
 The feed check of the MOS rows takes 0.06 s over the seven MOS test cells.
 
 The decision path study (``make decision-study``) is not part of CI. At ``9f87580`` with ``JOBS=8`` it took 31
