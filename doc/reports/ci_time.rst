@@ -37,8 +37,8 @@ starts that many jobs on the two.
 The decision path study's first part added the ``lone`` bench and its two rows, four runs of about 2.2 minutes on
 one core, to the channel, whose run rose from 13.8 to 17.9 minutes on two cores. Two earlier runs of the same
 benches on fresh clones, at ``8f45d6f`` and ``80539a3``, took 23.8 and 23.9 minutes for the whole ``make test``
-(the channel 22.1 minutes in the first), the second while other simulations shared the machine, so the minutes of one
-run carry a few minutes of the machine's load.
+(the channel 22.1 minutes in the first). The second ran while other simulations shared the machine. The first's
+extra minutes were not explained.
 The feed check of the MOS rows takes 0.06 s over the seven MOS test cells.
 
 The decision path study (``make decision-study``) is not part of CI. At ``9f87580`` with ``JOBS=8`` it took 31
