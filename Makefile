@@ -66,4 +66,4 @@ crossings: schematics benches
 	$(PYTHON) studies/crossings.py --jobs $(JOBS)
 
 decision-study: schematics benches
-	$(PYTHON) studies/decision.py --jobs $(JOBS) --report doc/reports/decision_study.rst
+	$(PYTHON) studies/decision.py --jobs $(JOBS) --all --resume --report doc/reports/decision_study.rst

@@ -47,6 +47,13 @@ DECISION = {
     "xm6": "decision loads and cross pair",
     "xrs": "decision degeneration",
     "xcs": "decision peaking",
+    "xlimt": "decision limiter",
+    "xlimd": "decision limiter",
+    "xlimr": "decision limiter",
+    "xblp": "decision bleed",
+    "xblm": "decision bleed",
+    "xceild": "decision ceiling",
+    "xceilr": "decision ceiling",
 }
 INVERTERS = re.compile(r"^xi[np]\d+$")
 BENCH_STAGE = "testbench VREF source"

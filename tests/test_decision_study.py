@@ -48,10 +48,137 @@ def test_listed():
 
 
 def test_variants_are_named_in_lower_case_with_underscores():
-    assert decision.variant_named("diode_loaded").name == "diode loaded"
-    assert decision.slug("diode loaded, self-biased buffers") == "diode_loaded_self_biased_buffers"
+    assert decision.variant_named("diode_loaded_1").name == "diode loaded 1"
+    assert decision.variant_named("self_biased_3").route == "self-biased buffers"
     with pytest.raises(decision.StudyError, match="no variant nokit"):
         decision.variant_named("nokit")
+
+
+def study(threshold=0.9, delay=400.0, lone=0, pulse=0, alternating=0, corners=decision.LOCKED):
+    """A whole study's saved results with every figure that the side-by-side table reads."""
+    def trains(errors):
+        return {corner: {"values": {"missed": errors if corner == "tt" else 0, "extra": 0, "delay_ps": 300.0}}
+                for corner in corners}
+
+    locked = {corner: {"mean": 0.0, "sigma": threshold / 3, "never": 0} for corner in decision.LOCKED}
+    vbc = {corner: {"vbc_max_v": 0.2} for corner in decision.LOCKED}
+    return {
+        "commit": "abc1234", "jobs": 8, "crossings": [corner for corner in corners if corner not in decision.LOCKED],
+        "trains": {"results": {"pulse5u": trains(pulse), "alt125": trains(alternating), "lone": trains(lone),
+                               **{bench: trains(0) for bench in decision.RANDOM}},
+                   "minutes": {bench: 1.0 for bench in decision.TRAINS + decision.RANDOM}},
+        "threshold": locked, "margin": {corner: {"margin": 0.5} for corner in decision.LOCKED},
+        "probes": {"values": {"delay_wired": {"ss_hot": {} if delay is None else {"delay_total_ps": delay}},
+                              **{bench: vbc for bench in ("vbc_rest", "vbc_recovery", "vbc_tail", "vbc_lone")}}},
+    }
+
+
+def standings(**studies):
+    return {name: decision.standing(results) for name, results in studies.items()}
+
+
+def test_standing_sums_the_count_errors_of_every_corner():
+    found = decision.standing(study(lone=2, pulse=1, corners=decision.LOCKED))
+    assert found["counts"] == {"pulse5u": 1, "alt125": 0, "lone": 2}
+    assert found["lone_missed"] == 2 and found["threshold"] == pytest.approx(0.9)
+
+
+def test_standing_fails_on_a_train_without_a_figure():
+    results = study()
+    results["trains"]["results"]["alt125"]["tt"]["values"]["extra"] = None
+    with pytest.raises(decision.StudyError, match="alt125 at tt has no figure extra"):
+        decision.standing(results)
+
+
+@pytest.mark.parametrize("threshold, delay, met", [(1.0, 450.0, True), (1.01, 450.0, False), (1.0, 450.1, False),
+                                                  (0.5, None, False)])
+def test_budgets_are_met_up_to_their_limits(threshold, delay, met):
+    assert decision.meets({"threshold": threshold, "delay": delay}) is met
+
+
+def test_meeting_the_budgets_wants_both_figures():
+    with pytest.raises(decision.StudyError, match="no delay figure"):
+        decision.meets({"threshold": 0.5})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_a_study_that_meets_both_budgets_before_fewer_counts(order):
+    found = standings(met=study(threshold=1.0, delay=450.0, lone=3), missed=study(threshold=1.2, delay=300.0))
+    assert decision.choose(dict(list(found.items())[::order])) == ("met", True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_without_a_study_that_meets_the_budgets_is_the_fewest_count_errors(order):
+    found = standings(noisy=study(threshold=2.0, delay=700.0, lone=4), quiet=study(threshold=3.0, delay=None, lone=1))
+    assert decision.choose(dict(list(found.items())[::order])) == ("quiet", False)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_between_equal_counts_is_the_least_threshold_error(order):
+    found = standings(wide=study(threshold=2.0, delay=500.0, pulse=1), narrow=study(threshold=1.9, delay=900.0, lone=1))
+    assert decision.choose(dict(list(found.items())[::order])) == ("narrow", False)
+
+
+def test_choice_refuses_no_study_or_a_study_without_counts():
+    with pytest.raises(decision.StudyError, match="no study"):
+        decision.choose({})
+    found = standings(one=study())
+    del found["one"]["counts"]["lone"]
+    with pytest.raises(decision.StudyError, match="one has no count figure"):
+        decision.choose(found)
+
+
+def test_ci_minutes_price_the_added_rows_from_the_train_minutes():
+    # ten runs of each bench in one wall minute on eight jobs: 0.8 one-core minutes a run; 13 + 12 runs on two cores
+    results = study(corners=decision.LOCKED + ("ff_wcs_hot",) * 6)
+    assert decision.ci_minutes(results) == pytest.approx((10 + 12) * 0.8 / 2)
+
+
+def sample_runs(missed, extra):
+    return {("pulse5u", f"ss_hot_sample_{index}"): {"missed": m, "extra": e}
+            for index, (m, e) in enumerate(zip(missed, extra))}
+
+
+def test_pulse_samples_count_the_samples_that_miss_or_add():
+    missed = [0.0] * (decision.PULSE_SAMPLES - 2) + [3.0, 0.0]
+    extra = [0.0] * (decision.PULSE_SAMPLES - 1) + [1.0]
+    found = decision.sample_counts(sample_runs(missed, extra))
+    assert found == {"samples": decision.PULSE_SAMPLES, "missing": 1, "adding": 1, "most_missed": 3.0,
+                     "most_extra": 1.0}
+    found = decision.sample_counts(sample_runs(missed[::-1], extra[::-1]))
+    assert (found["missing"], found["most_missed"]) == (1, 3.0)
+
+
+def test_pulse_samples_fail_on_a_missing_sample_or_count():
+    runs = sample_runs([0.0] * decision.PULSE_SAMPLES, [0.0] * decision.PULSE_SAMPLES)
+    with pytest.raises(decision.StudyError, match="39 sample runs"):
+        decision.sample_counts(dict(list(runs.items())[1:]))
+    del runs["pulse5u", "ss_hot_sample_3"]["extra"]
+    with pytest.raises(decision.StudyError, match="no count printed by ss_hot_sample_3"):
+        decision.sample_counts(runs)
+
+
+def test_power_fails_without_the_alternating_train_s_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(decision, "ROOT", tmp_path)
+    folder = tmp_path / "out" / "trains" / "alt125" / "spec" / "alt125" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("power_w = 1.5e-03\n")
+    with pytest.raises(decision.StudyError, match="printed no power_mw"):
+        decision.power("out")
+    (folder / "run.log").write_text("power_mw = 1.4979\n")
+    assert decision.power("out")["power_mw"] == pytest.approx(1.4979)
+
+
+def test_changes_name_what_an_attempt_differs_in():
+    from gumwood.blocks import variants
+    assert decision.changes(variants.named("diode_loaded_1")) == (
+        "diode_load 6/0.5; cross 4.5/0.5; decision diode_loaded")
+    assert "deep_clamp removed" in decision.changes(variants.named("bounded_1"))
+
+
+def test_headings_are_demoted():
+    lines = decision.demote(["Count margin", "------------", "", "a - b", "-"], "~")
+    assert lines == ["Count margin", "~~~~~~~~~~~~", "", "a - b", "-"]
 
 
 def test_figures_that_could_not_be_measured_are_listed():

@@ -70,7 +70,7 @@ XMD{{ net }} {{ net }} {{ net }} VDD VDD sg13_lv_pmos w={{ size.w }}u l={{ size.
 * split tails, so the degeneration carries no bias current
 XTAILS SD SR VBT VDD VDD gw_decision_tails
 XRS SD SR VSS rppd w={{ degeneration.w }}u l={{ degeneration.l }}u
-{% if not diode_loaded %}
+{% if options.get("peaking", not diode_loaded) %}
 XCS SD SR cap_cmim w={{ peaking.w }}u l={{ peaking.l }}u
 {% endif %}
 XMP1 OP DD SD VDD sg13_lv_pmos w={{ pair.w }}u l={{ pair.l }}u ng={{ pair.ng }}
@@ -82,6 +82,26 @@ XMP2 OM DR SR VDD sg13_lv_pmos w={{ pair.w }}u l={{ pair.l }}u ng={{ pair.ng }}
 {% else %}
 * loads: resistors beside the reference paper's diode loads M3, M6 and cross-coupled pair M4, M5
 XLOADS OP VSS OM VSS VSS gw_decision_loads
+{% endif %}
+{% if options.limiter is defined %}
+{% set limiter = options.limiter %}
+* limiter on the D difference: two PMOS diodes, one on each D node, share a tail of {{ limiter.tail }} 2/2 finger(s) of VBT,
+* so the lower D node takes the tail's current and neither can fall far below the other
+XLIMT SL VBT VDD VDD sg13_lv_pmos w={{ 2 * limiter.tail }}u l=2u ng={{ limiter.tail }}
+XLIMD DD DD SL VDD sg13_lv_pmos w={{ limiter.w }}u l={{ limiter.l }}u ng=1
+XLIMR DR DR SL VDD sg13_lv_pmos w={{ limiter.w }}u l={{ limiter.l }}u ng=1
+{% endif %}
+{% if options.ceiling is defined %}
+* a ceiling on each D node: an NMOS diode that conducts only above the node's rest, so the clamp's hand-back can't
+* lift a D node far over the other
+XCEILD DD DD VSS VSS sg13_lv_nmos w={{ options.ceiling.w }}u l={{ options.ceiling.l }}u ng=1
+XCEILR DR DR VSS VSS sg13_lv_nmos w={{ options.ceiling.w }}u l={{ options.ceiling.l }}u ng=1
+{% endif %}
+{% if options.bleed is defined %}
+* a bleed of {{ options.bleed }} 2/2 finger(s) of VBT into each output keeps its diode load on, so neither output falls
+* far below its rest when the other side takes the whole tail
+XBLP OP VBT VDD VDD sg13_lv_pmos w={{ 2 * options.bleed }}u l=2u ng={{ options.bleed }}
+XBLM OM VBT VDD VDD sg13_lv_pmos w={{ 2 * options.bleed }}u l=2u ng={{ options.bleed }}
 {% endif %}
 XM3 OP OP VSS VSS sg13_lv_nmos w={{ diode_load.w }}u l={{ diode_load.l }}u ng={{ diode_load.ng | default(1) }}
 XM6 OM OM VSS VSS sg13_lv_nmos w={{ diode_load.w }}u l={{ diode_load.l }}u ng={{ diode_load.ng | default(1) }}
