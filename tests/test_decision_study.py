@@ -68,6 +68,8 @@ def study(threshold=0.9, delay=400.0, lone=0, pulse=0, alternating=0, corners=de
                                **{bench: trains(0) for bench in decision.RANDOM}},
                    "minutes": {bench: 1.0 for bench in decision.TRAINS + decision.RANDOM}},
         "threshold": locked, "margin": {corner: {"margin": 0.5} for corner in decision.LOCKED},
+        "budget": {corner: {"total": threshold / 3, "devices": [["XB1.XM1", "buffer 1", threshold / 3, {}]]}
+                   for corner in decision.LOCKED},
         "probes": {"values": {"delay_wired": {"ss_hot": {} if delay is None else {"delay_total_ps": delay}},
                               **{bench: vbc for bench in ("vbc_rest", "vbc_recovery", "vbc_tail", "vbc_lone")}}},
     }
@@ -145,6 +147,8 @@ def test_pulse_samples_count_the_samples_that_miss_or_add():
     found = decision.sample_counts(sample_runs(missed, extra))
     assert found == {"samples": decision.PULSE_SAMPLES, "missing": 1, "adding": 1, "most_missed": 3.0,
                      "most_extra": 1.0}
+    nominal = {("pulse5u", "ss_hot"): {"missed": 16.0, "extra": 0.0}}
+    assert decision.sample_counts(sample_runs(missed, extra) | nominal) == found
     found = decision.sample_counts(sample_runs(missed[::-1], extra[::-1]))
     assert (found["missing"], found["most_missed"]) == (1, 3.0)
 
@@ -187,3 +191,22 @@ def test_figures_that_could_not_be_measured_are_listed():
                           "minutes": 1.0}}
     assert decision.failures(results) == ["delay at ss_hot: B3 never crosses", "count margin at ss_hot: start misses"]
     assert decision.failures({}) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_dominant_device_is_the_largest_whatever_the_order(order):
+    devices = [["XB1.XM1", "buffer 1", 0.3, {}], ["XDEC.XMP1", "decision pair", 0.4, {}]][::order]
+    assert decision.dominant_device({"total": 0.5, "devices": devices}) == (
+        "XDEC.XMP1 (decision pair), 0.40 uA, 64 % of the variance")
+
+
+def test_a_budget_without_devices_fails():
+    with pytest.raises(decision.StudyError, match="lists no device"):
+        decision.dominant_device({"total": 0.5, "devices": []})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_slowest_stage_is_the_longest_whatever_the_order(order):
+    found = dict(list({"delay_collector_ps": 180.0, "delay_buffer1_ps": 181.0, "delay_total_ps": 900.0}.items())[::order])
+    assert decision.slowest_stage(found) == "buffer 1, 181 ps"
+    assert decision.slowest_stage({"delay_total_ps": 900.0}) == "no stage measured"
