@@ -886,10 +886,14 @@ def attempts_section(attempts):
         rows.append([found["name"], found["route"], found["note"], found["changes"],
                      *(" ".join(crossing_runs.figure_text(name, benches[bench][corner][name])
                                 for corner in LOCKED for name in ("missed", "extra"))
-                       for bench in SCREEN), spread, f"{found['area']:.0f}", found["commit"]])
+                       for bench in SCREEN), spread, rest_text(found["rest"]) if "rest" in found else "not run",
+                     f"{found['area']:.0f}", found["commit"]])
     return lines + table(["attempt", "route", "what it changes", "sizes and options", "pulse5u, per corner",
-                          "lone, per corner", "threshold at tt, mean / sigma, uA", "device area, um2", "run"],
-                         rows) + [f"The corners run in the order {', '.join(LOCKED)}, missed then extra.", ""]
+                          "lone, per corner", "threshold at tt, mean / sigma, uA",
+                          "at rest at tt: OP - OM, B1P - B1M, B2P - B2M, B3, V", "device area, um2", "run"],
+                         rows) + [f"The corners run in the order {', '.join(LOCKED)}, missed then extra. A buffer "
+                                  "whose outputs rest near the rails is saturated by the decision stage's offset at "
+                                  "zero input, which is 2.5 uA below the threshold.", ""]
 
 
 def variant_netlist(variant):
@@ -1024,7 +1028,22 @@ def run_attempts(args, base):
     for variant in variants.ATTEMPTS:
         if variant.slug not in found:
             found[variant.slug] = attempt_screen(variant, args.jobs, base / "attempts")
-            saved.write_text(json.dumps(found, indent=1))
+        if "rest" not in found[variant.slug]:
+            found[variant.slug]["rest"] = rest_voltages(variant, base / "attempts")
+        saved.write_text(json.dumps(found, indent=1))
+
+
+def rest_voltages(variant, out):
+    """The decision path's nodes at rest at tt, with no input."""
+    found = variants.rest(variant.netlist(), budget.corners()["tt"], ROOT / out / variant.slug / "rest")
+    return {"volts": found, "commit": commit()}
+
+
+def rest_text(found):
+    """OP - OM, each buffer's difference and B3 at rest, in V."""
+    volts = found["volts"]
+    return (f"{volts['xdut.op'] - volts['xdut.om']:+.3f}, {volts['xdut.b1p'] - volts['xdut.b1m']:+.3f}, "
+            f"{volts['xdut.b2p'] - volts['xdut.b2m']:+.3f}, {volts['xdut.b3']:.3f}")
 
 
 def run_study(args, base):

@@ -210,3 +210,9 @@ def test_the_slowest_stage_is_the_longest_whatever_the_order(order):
     found = dict(list({"delay_collector_ps": 180.0, "delay_buffer1_ps": 181.0, "delay_total_ps": 900.0}.items())[::order])
     assert decision.slowest_stage(found) == "buffer 1, 181 ps"
     assert decision.slowest_stage({"delay_total_ps": 900.0}) == "no stage measured"
+
+
+def test_rest_text_gives_each_difference_in_its_sense():
+    volts = {"xdut.op": 0.345, "xdut.om": 0.362, "xdut.b1p": 0.505, "xdut.b1m": 0.746, "xdut.b2p": 1.162,
+             "xdut.b2m": 0.039, "xdut.b3": 0.0}
+    assert decision.rest_text({"volts": volts}) == "-0.017, -0.241, +1.123, 0.000"

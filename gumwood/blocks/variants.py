@@ -1,7 +1,9 @@
 """The decision path's routes of the decision study's second round, each drawn in recorded attempts beside today's
 gw_channel, which renders as before. Sizes in um."""
 import re
+import subprocess
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from . import channel
 
@@ -101,3 +103,47 @@ def named(slug):
 
 # the best attempt of each route, run through the whole decision study
 STUDIED = tuple(named(slug) for slug in ("diode_loaded_4", "self_biased_3", "bounded_3"))
+
+
+# the decision path's nodes, which the attempts' rest voltages name
+NODES = ("xdut.dd", "xdut.dr", "xdut.op", "xdut.om", "xdut.b1p", "xdut.b1m", "xdut.b2p", "xdut.b2m", "xdut.b3", "out")
+
+
+class RestError(RuntimeError):
+    pass
+
+
+def rest(netlist, corner, folder, nodes=NODES):
+    """{node: voltage} at rest with no input, from the kit's corner sections, with neither .nodeset nor .ic; corner is
+    an entry of gumwood.budget.corners()."""
+    from ..budget import spiceinit
+    from ..kit import Kit
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    models = Kit().models
+    dio = corner["process"] if corner["process"] in ("ss", "ff") else "tt"
+    deck = "\n".join([
+        f"operating point at {corner['name']}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {models}/cornerRES.lib res_{corner['res']}",
+        f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
+        f".lib {models}/cornerDIO.lib dio_{dio}",
+        ".option rshunt=1e12 gmin=1e-14",
+        f".temp {corner['temp']}",
+        ".include cells.spice",
+        f"Vdd vdd 0 {corner['vdd']}",
+        "Ivbe vdd vbe 100u", "XQVBE vbe vbe 0 0 npn13G2 Nx=4", "Evref vref offset vbe 0 1", "Voffset offset 0 0.27",
+        "Iref iref 0 2.5u", "Ibias ibias 0 10u", "Cin in 0 0.3p", "Iin in 0 0", "Cout out 0 20f",
+        "XDUT vdd 0 in iref vref ibias out gw_channel",
+        ".control", "op", *(f"print v({node})" for node in nodes), ".endc", ".end", ""])
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "cells.spice").write_text(netlist)
+    (folder / "op.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
+    found = {name: float(value) for name, value in re.findall(r"^v\(([\w.]+)\)\s*=\s*(\S+)$", done.stdout, re.M)}
+    if done.returncode or set(found) != set(nodes):
+        raise RestError(f"no operating point at {corner['name']} (exit {done.returncode}): "
+                        f"{(done.stdout + done.stderr)[-600:]}")
+    return found

@@ -58,13 +58,17 @@ runs `pulse5u`, `alt125`, `alt1m25`, `recovery`, `tail` and `lone` at the six cr
 (about 16 minutes with the default `JOBS=2`) and prints missed / extra / delay_ps for each bench and crossing.
 `studies/crossings.py --benches B,... --crossings C,... --rst FILE` runs a subset and also writes the table in
 reStructuredText, and a value that no run gave is printed as `failed` and makes the command exit non-zero.
-`make decision-study` runs today's channel through the decision path study and writes
-`doc/reports/decision_study.rst`: every train at the four corners and six crossings, a 200-sample threshold Monte
-Carlo at each corner, the threshold budget by sensitivity, the delay node by node, the 5 uA count margin, forward
-VBC and the routes on paper (`gumwood/routes.py`). It keeps each finished part in `build/decision/results.json`, so
-`studies/decision.py --resume` takes up a run where it stopped and `--again` writes the report from it again.
-`studies/decision.py --variant diode_loaded --report FILE` runs the same study on a variant of the decision path from
-`gumwood/blocks/variants.py` (`diode_loaded`, `self_biased_buffers`, `diode_loaded_self_biased_buffers`), whose
+`make decision-study` runs the decision path study and writes `doc/reports/decision_study.rst`. It studies today's
+channel and each studied variant of `gumwood/blocks/variants.py` whole: every train at the four corners and six
+crossings, a 200-sample threshold Monte Carlo at each corner, the threshold budget by sensitivity, the delay node by
+node, the 5 uA count margin, forward VBC, 40 mismatch samples of `pulse5u` at ss_hot, power at tt, the devices'
+drawn area (`gumwood/area.py`) and, for today's channel, the routes on paper (`gumwood/routes.py`). It screens every
+recorded attempt of the variants on `pulse5u` and `lone` at the four corners, with a 40-sample threshold Monte Carlo
+at tt. It then writes the variants side by side against the budgets, with the choice among them. The whole study
+takes about two and a half hours with `JOBS=8`. Each study keeps its finished parts in
+`build/decision/[VARIANT/]results.json`, and the attempts keep theirs in `build/decision/attempts/results.json`, so
+the parts run apart: `studies/decision.py --variant diode_loaded_4`, `--attempts`, `--parts pulse5u_mc,power` on
+saved results, `--resume` after a stop, and `--report-only` to write the report. A variant's
 netlist stands in for `build/spice` through the `netlists` entry of `signoff/channel.toml`. Its instruments also run
 alone:
 
