@@ -216,3 +216,21 @@ def test_rest_text_gives_each_difference_in_its_sense():
     volts = {"xdut.op": 0.345, "xdut.om": 0.362, "xdut.b1p": 0.505, "xdut.b1m": 0.746, "xdut.b2p": 1.162,
              "xdut.b2m": 0.039, "xdut.b3": 0.0}
     assert decision.rest_text({"volts": volts}) == "-0.017, -0.241, +1.123, 0.000"
+
+
+@pytest.mark.parametrize("worst", ["tt", "ff_cold"])
+def test_standing_takes_the_worst_corner_wherever_it_is(worst):
+    results = study()
+    results["threshold"][worst] = {"mean": -0.2, "sigma": 0.5, "never": 2}
+    results["margin"][worst] = {"margin": -0.1}
+    results["probes"]["values"]["vbc_lone"] = {corner: {"vbc_max_v": 0.41 if corner == worst else 0.2}
+                                               for corner in decision.LOCKED}
+    found = decision.standing(results)
+    assert (found["threshold"], found["threshold_corner"], found["never"]) == (pytest.approx(1.7), worst, 2)
+    assert found["margin"] == pytest.approx(-0.1) and found["vbc_peak"] == pytest.approx(0.41)
+
+
+def test_an_undecided_margin_leaves_the_least_margin_unmeasured():
+    results = study()
+    results["margin"]["ss_hot"] = {"margin": None}
+    assert decision.standing(results)["margin"] is None
