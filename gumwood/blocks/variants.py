@@ -45,6 +45,7 @@ DIODE_2 = channel.SIZES | {"degeneration": {"w": 0.5, "l": 4}, "diode_load": {"w
 DIODE_3 = channel.SIZES | {"degeneration": {"w": 2, "l": 0.5}, "diode_load": {"w": 3, "l": 0.5},
                            "cross": {"w": 1.5, "l": 0.5}}
 DIODE_4 = channel.SIZES | {"diode_load": {"w": 3, "l": 0.5}, "cross": {"w": 1.5, "l": 0.5}}
+DIODE_5 = DIODE_4 | {"tail": {"w": 12, "l": 2, "ng": 6}}
 
 # the reference paper's self-biased buffer: first a half with a PMOS pair and NMOS loads, then its Figure 7, an NMOS
 # and a PMOS pair on the same inputs with both tails driven from the bias node
@@ -75,6 +76,8 @@ ATTEMPTS = (
             DIODE_3, options=DIODE_LOADED),
     Variant("diode loaded 4", DIODE, "today's degeneration and peaking capacitor, diodes 3/0.5, k = 0.5", DIODE_4,
             options=PEAKED),
+    Variant("diode loaded 5", DIODE, "diode loaded 4 with the decision tails halved to 45 uA a side, so the diodes "
+            "carry half the current whose mismatch they refer", DIODE_5, options=PEAKED),
     Variant("self-biased 1", BUFFERS, "halves with a PMOS pair into NMOS loads, both tails on the bias node, behind "
             "today's decision stage", comparator=channel.COMPARATOR | {"buffer": {"self_biased": SELF_BIASED_PMOS}}),
     Variant("self-biased 2", BUFFERS, "halves of Figure 7, an NMOS and a PMOS pair, tails of 0.26 um, behind today's "
