@@ -135,7 +135,9 @@ def figure_value(bench, crossing, figure, rows, values, run):
     row = rows.get(f"{bench}.{figure}")
     if row is not None and (row, crossing) in values:
         return values[row, crossing], None
-    if row is None and isinstance(run, dict) and figure in run:
+
+    # signoff writes no value of a row that some run left unmeasured, so the run's own printed figure stands in
+    if isinstance(run, dict) and figure in run:
         return run[figure], None
 
     # gumwood.counting leaves the delay out when no pulse took a count

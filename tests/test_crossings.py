@@ -109,10 +109,24 @@ def test_an_empty_values_file_fails(tmp_path):
     assert all(entry.failed for entry in crossings.read_bench(folder, "alt125", BOTH, ROWS).values())
 
 
-def test_a_corner_missing_from_values_fails_that_crossing_only(tmp_path):
+def without(path, word):
+    text = Path(path).read_text().splitlines()
+    Path(path).write_text("\n".join(line for line in text if word not in line) + "\n")
+
+
+def test_a_row_that_signoff_left_unwritten_takes_the_run_s_printed_figure(tmp_path):
+    # signoff writes no value of a row that some run did not measure; each run's printed figures still stand
     folder = lay_out(tmp_path, "alt125")
-    text = (folder / "spec" / "values.csv").read_text().splitlines()
-    (folder / "spec" / "values.csv").write_text("\n".join(line for line in text if "ss_bcs_hot" not in line) + "\n")
+    without(folder / "spec" / "values.csv", "delay_alternating")
+    found = crossings.read_bench(folder, "alt125", BOTH, ROWS)
+    assert found["ss_bcs_hot"].values == {"missed": 1, "extra": 0, "delay_ps": 575.3}
+    assert not crossings.failures({"alt125": found})
+
+
+def test_a_corner_missing_from_values_and_the_printed_runs_fails_that_crossing_only(tmp_path):
+    folder = lay_out(tmp_path, "alt125")
+    without(folder / "spec" / "values.csv", "ss_bcs_hot")
+    without(folder / crossings.PRINTED, "alt125 ss_bcs_hot:")
     found = crossings.read_bench(folder, "alt125", BOTH, ROWS)
     assert not found["ff_lowv_hot_typ"].failed
     assert found["ss_bcs_hot"].values == dict.fromkeys(crossings.FIGURES)
