@@ -62,6 +62,10 @@ BENCH_STAGE = "testbench VREF source"
 SWITCH = re.compile(r"^\(\s*mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*1\s*\)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 ERROR_LINE = re.compile(r"^error_ua\s*=\s*(\S+)\s*$", re.M)
+SWITCH_LINE = re.compile(r"^switch\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.M | re.I)
+
+# the threshold bench's DC sweep of the input, in A
+SWEEP = (0.0, 12e-6)
 
 
 class BudgetError(RuntimeError):
@@ -443,6 +447,12 @@ def read_error(text):
         raise BudgetError(f"error_ua is not a number: {found[0]!r}") from None
     if not math.isfinite(value):
         raise BudgetError(f"error_ua is {found[0]}")
+
+    # a measured switch point outside the sweep is ngspice's extrapolation, not a threshold
+    switch = SWITCH_LINE.findall(text)
+    if len(switch) == 1 and not SWEEP[0] <= float(switch[0]) <= SWEEP[1]:
+        raise BudgetError(f"undecided: the switch point {float(switch[0]):g} A lies outside the sweep from "
+                          f"{SWEEP[0]:g} to {SWEEP[1]:g} A")
     return value
 
 
@@ -561,6 +571,7 @@ def budget(netlist_text, corner, out, jobs=1, kit=None, reference=2.5e-6):
 class MonteCarlo:
     values: dict
     never_switched: list
+    undecided: list = field(default_factory=list)
 
     @property
     def sigma(self):
@@ -577,18 +588,21 @@ def monte_carlo(folder, corner, bench_name=BENCH):
                   key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
     if not logs:
         raise BudgetError(f"no samples of {bench_name} at {corner} under {folder}")
-    values, never = {}, []
+    values, never, undecided = {}, [], []
     for log in logs:
         sample = int(log.parent.name.rsplit("_", 1)[1])
         try:
             values[sample] = read_error(log.read_text())
         except BudgetError as error:
-            if "never switches" not in str(error):
+            if "never switches" in str(error):
+                never.append(sample)
+            elif str(error).startswith("undecided"):
+                undecided.append(sample)
+            else:
                 raise BudgetError(f"{log}: {error}") from None
-            never.append(sample)
     if len(values) < 2:
         raise BudgetError(f"{len(values)} samples under {folder} switched; a sigma needs two")
-    return MonteCarlo(values, never)
+    return MonteCarlo(values, never, undecided)
 
 
 # report
@@ -652,7 +666,8 @@ def main(argv=None):
             sigma, samples = sampled.sigma, len(sampled.values)
             never = ", ".join(map(str, sampled.never_switched)) or "none"
             print(f"Monte Carlo: {samples} samples switch, mean {sampled.mean:+.3f} uA, sigma {sigma:.3f} uA; "
-                  f"{len(sampled.never_switched)} never switch (samples {never})")
+                  f"{len(sampled.never_switched)} never switch (samples {never}), "
+                  f"{len(sampled.undecided)} undecided (samples {', '.join(map(str, sampled.undecided)) or 'none'})")
 
         text = args.netlist.read_text() if args.netlist else channel.channel_spice()
         result = budget(text, args.corner, args.out, jobs=args.jobs)

@@ -172,14 +172,23 @@ def monte_carlo(jobs, corners, out, defines=()):
 
         # a sample without a value counts as never switching only where its sweep ran and found no edge
         samples = budget.monte_carlo(ROOT / out / corner, corner)
-        if len(samples.values) + len(samples.never_switched) != SAMPLES:
-            raise StudyError(f"threshold at {corner}: {len(samples.values)} values and {len(samples.never_switched)} "
-                             f"that never switch, for {SAMPLES} samples")
-        mean, sigma, least, greatest, never = statistics(list(samples.values.values()), SAMPLES)
-        found[corner] = {"mean": mean, "sigma": sigma, "least": least, "greatest": greatest, "never": never,
-                         "minutes": run.seconds / 60, "command": run.command}
+        found[corner] = threshold_statistics(samples, SAMPLES, corner) | {"minutes": run.seconds / 60,
+                                                                          "command": run.command}
+        mean, sigma, never = (found[corner][name] for name in ("mean", "sigma", "never"))
         print(f"threshold {corner}: mean {mean:+.3f} sigma {sigma:.3f} never {never}", flush=True)
     return found
+
+
+def threshold_statistics(samples, expected, corner):
+    """mean, sigma and range of the samples that switch, with those that never switch and those whose switch point
+    ngspice put outside the sweep (undecided) counted beside them."""
+    undecided = len(samples.undecided)
+    if len(samples.values) + len(samples.never_switched) + undecided != expected:
+        raise StudyError(f"threshold at {corner}: {len(samples.values)} values, {len(samples.never_switched)} that "
+                         f"never switch and {undecided} undecided, for {expected} samples")
+    mean, sigma, least, greatest, never = statistics(list(samples.values.values()), expected - undecided)
+    return {"mean": mean, "sigma": sigma, "least": least, "greatest": greatest, "never": never,
+            "undecided": undecided}
 
 
 # threshold budget by sensitivity
@@ -260,6 +269,9 @@ def probes(jobs, corners, out, defines=()):
 def failures(results):
     """Every figure that the study could not measure, with its reason."""
     found = list(results.get("probes", {}).get("failures", []))
+    found += [f"threshold at {corner}: {entry['undecided']} of {SAMPLES} samples put the switch point outside the "
+              "sweep" for corner, entry in results.get("threshold", {}).items()
+              if isinstance(entry, dict) and entry.get("undecided")]
     found += [f"count margin at {corner}: {entry['reason']}" for corner, entry in results.get("margin", {}).items()
               if isinstance(entry, dict) and entry.get("largest") is None]
     return found
@@ -428,13 +440,17 @@ def monte_carlo_section(results, stamp):
     for corner, found in results["threshold"].items():
         rows.append([corner, number(found["mean"], 3, True), number(found["sigma"], 3),
                      f"{found['least']:+.2f} to {found['greatest']:+.2f}",
-                     number(abs(found["mean"]) + 3 * found["sigma"]), str(found["never"])])
+                     number(abs(found["mean"]) + 3 * found["sigma"]), str(found["never"]),
+                     str(found.get("undecided", 0))])
     return heading("Threshold Monte Carlo") + [
         f"{SAMPLES} mismatch samples at each corner, drawn with ``--seed {seed()}`` (``threshold_seed`` in "
         f"``{CONFIG}``), at {stamp}. A sample that never switches gives no value. The statistics are of the samples "
         "that switch, and those that never switch are counted beside them. The row holds abs(mean) + 3 sigma to "
         "1.5 uA and the budget to 1.0 uA.", ""] + table(
-        ["corner", "mean, uA", "sigma, uA", "range, uA", "abs(mean) + 3 sigma, uA", "never switch"], rows)
+        ["corner", "mean, uA", "sigma, uA", "range, uA", "abs(mean) + 3 sigma, uA", "never switch",
+         "undecided"], rows) + ["A sample is undecided when ngspice's measure puts its switch point outside the "
+                                "sweep; it counts in neither figure and is listed among the figures not measured.",
+                                ""]
 
 
 def budget_section(results, stamp):
@@ -842,16 +858,22 @@ def attempt_screen(variant, jobs, out):
         found["benches"][bench] = {corner: entry.values for corner, entry in entries.items()}
     folder = Path(out) / variant.slug / "threshold"
     sim(("threshold",), ("tt",), folder, jobs, samples=SCREEN_SAMPLES, seed_base=seed(), defines=defines)
-    samples = budget.monte_carlo(ROOT / folder, "tt")
-    if len(samples.values) < 2:
-        found["threshold"] = {"never": len(samples.never_switched), "values": len(samples.values)}
-    else:
-        mean, sigma, least, greatest, never = statistics(list(samples.values.values()), SCREEN_SAMPLES)
-        found["threshold"] = {"mean": mean, "sigma": sigma, "never": never, "values": len(samples.values)}
+    found["threshold"] = screen_threshold(ROOT / folder)
     found["area"] = drawn_devices(variant.netlist())["total"]
     found["minutes"] = (time.monotonic() - start) / 60
     print(f"{variant.name}: {found['minutes']:.1f} min", flush=True)
     return found
+
+
+def screen_threshold(folder):
+    """The attempt's threshold at tt from its samples; too few that switch leave only the counts."""
+    try:
+        samples = budget.monte_carlo(folder, "tt")
+    except budget.BudgetError as error:
+        if "samples under" not in str(error):
+            raise
+        return {"never": SCREEN_SAMPLES, "values": 0}
+    return threshold_statistics(samples, SCREEN_SAMPLES, "tt") | {"values": len(samples.values)}
 
 
 def changes(variant):
@@ -883,6 +905,8 @@ def attempts_section(attempts):
         threshold = found["threshold"]
         spread = (f"{threshold['mean']:+.2f} / {threshold['sigma']:.2f}, {threshold['never']} never"
                   if "sigma" in threshold else f"{threshold['never']} of {SCREEN_SAMPLES} never switch")
+        if threshold.get("undecided"):
+            spread += f", {threshold['undecided']} undecided"
         rows.append([found["name"], found["route"], found["note"], found["changes"],
                      *(" ".join(crossing_runs.figure_text(name, benches[bench][corner][name])
                                 for corner in LOCKED for name in ("missed", "extra"))

@@ -119,6 +119,25 @@ def test_monte_carlo_counts_samples_that_never_switch(tmp_path):
     assert sampled.sigma == pytest.approx(math.sqrt(((0.5 - 0) ** 2 + 1.5 ** 2 + 1.0 ** 2) / 2))
 
 
+@pytest.mark.parametrize("switch, undecided", [(-1e-12, True), (0.0, False), (12e-6, False), (12.01e-6, True),
+                                               (-1.01331e6, True)])
+def test_a_switch_point_outside_the_sweep_is_undecided(switch, undecided):
+    text = f"switch              =  {switch:e}\nerror_ua = {(switch - 2.5e-6) * 1e6:.9e}\n"
+    if undecided:
+        with pytest.raises(BudgetError, match="undecided: the switch point .* lies outside the sweep"):
+            budget.read_error(text)
+    else:
+        assert budget.read_error(text) == pytest.approx((switch - 2.5e-6) * 1e6)
+
+
+def test_monte_carlo_lists_undecided_samples_apart(tmp_path):
+    for sample, value in ((1, 0.5), (2, -1.5)):
+        write_sample(tmp_path, "ff_cold", sample, f"switch = {(value + 2.5) * 1e-6:e}\nerror_ua = {value}\n")
+    write_sample(tmp_path, "ff_cold", 3, "switch              =  -1.013310e+06\nerror_ua = -1.013310000e+12\n")
+    sampled = budget.monte_carlo(tmp_path, "ff_cold")
+    assert sampled.values == {1: 0.5, 2: -1.5} and sampled.undecided == [3] and sampled.never_switched == []
+
+
 def test_monte_carlo_with_a_garbled_log_fails(tmp_path):
     write_sample(tmp_path, "tt", 1, "error_ua = 0.5\n")
     write_sample(tmp_path, "tt", 2, "error_ua = x\n")
@@ -305,9 +324,11 @@ def test_an_unknown_corner_fails(tmp_path):
         budget.budget((CASES / "budget_inverters.spice").read_text(), "nocorner", tmp_path)
 
 
-def test_the_budget_at_tt_agrees_with_the_monte_carlo():
-    # the recorded run of the channel: a factor of 2 either way, or a budget that missed a stage, fails
-    recorded = tomllib.loads((CASES / "budget_against_monte_carlo" / "tt.toml").read_text())
+@pytest.mark.parametrize("case", ["tt.toml", "diode_loaded_4_tt.toml"])
+def test_the_budget_at_tt_agrees_with_the_monte_carlo(case):
+    # the recorded runs of today's channel and of the study's chosen variant: a factor of 2 either way, or a budget
+    # that missed a stage, fails
+    recorded = tomllib.loads((CASES / "budget_against_monte_carlo" / case).read_text())
     ratio, agrees = budget.agreement(recorded["budget"], recorded["monte_carlo_sigma"])
     assert agrees, f"budget {recorded['budget']} uA against Monte Carlo {recorded['monte_carlo_sigma']} uA"
     assert not budget.agreement(2 * recorded["budget"], recorded["monte_carlo_sigma"])[1]

@@ -234,3 +234,18 @@ def test_an_undecided_margin_leaves_the_least_margin_unmeasured():
     results = study()
     results["margin"]["ss_hot"] = {"margin": None}
     assert decision.standing(results)["margin"] is None
+
+
+def test_threshold_statistics_count_never_and_undecided_apart():
+    from gumwood.budget import MonteCarlo
+    samples = MonteCarlo({1: 1.0, 2: 3.0}, [3], [4])
+    found = decision.threshold_statistics(samples, 4, "ff_cold")
+    assert (found["mean"], found["never"], found["undecided"]) == (2.0, 1, 1)
+    with pytest.raises(decision.StudyError, match="2 values, 1 that never switch and 1 undecided, for 5 samples"):
+        decision.threshold_statistics(samples, 5, "ff_cold")
+
+
+def test_undecided_samples_are_figures_not_measured():
+    results = {"threshold": {"tt": {"undecided": 0}, "ff_cold": {"undecided": 3}}}
+    assert decision.failures(results) == [
+        f"threshold at ff_cold: 3 of {decision.SAMPLES} samples put the switch point outside the sweep"]
