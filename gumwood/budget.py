@@ -465,6 +465,12 @@ def simulate(folder, head, cells, deck, init):
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text()
     if done.returncode:
+        # ngspice exits non-zero when the sweep's measure finds no edge; that is a sweep that never switches
+        try:
+            read_error(text)
+        except BudgetError as error:
+            if "never switches" in str(error):
+                raise
         raise BudgetError(f"ngspice exited with {done.returncode}")
     return read_error(text)
 
@@ -489,6 +495,7 @@ class Budget:
     stages: list
     total: float
     dummies: list = field(default_factory=list)
+    stopped: list = field(default_factory=list)
 
     def draws(self):
         """Each kind of draw summed in squares over every device, largest first."""
@@ -499,16 +506,21 @@ class Budget:
         return sorted(((name, math.sqrt(value)) for name, value in squares.items()), key=lambda item: -item[1])
 
 
-def combine(corner, nominal, devices, errors, dummies=()):
-    """Budget from the nominal error and {(path, parameter): error at +1 sigma}; every draw must be there."""
+def combine(corner, nominal, devices, errors, dummies=(), stopped=()):
+    """Budget from the nominal error and {(path, parameter): error at +1 sigma}; every draw must be there, except the
+    draws in stopped, whose +1 sigma stops the output from switching, which are listed and left out of the sums."""
     contributions = []
     for device in devices:
         shifts = {}
         for parameter in device.parameters:
+            if (device.path, parameter) in stopped:
+                continue
             if (device.path, parameter) not in errors:
                 raise BudgetError(f"{device.path}: no result for {parameter}")
             shifts[parameter.removeprefix(PREFIX)] = errors[device.path, parameter] - nominal
         if not shifts:
+            if any(device.path == path for path, _ in stopped):
+                continue
             raise BudgetError(f"{device.path} has no draw")
         contributions.append(Contribution(device, shifts))
     if not contributions:
@@ -523,7 +535,8 @@ def combine(corner, nominal, devices, errors, dummies=()):
     stages = sorted(((name, math.sqrt(value), count) for name, (value, count) in squares.items()),
                     key=lambda item: (-item[1], item[0]))
     total = math.sqrt(sum(item.sigma ** 2 for item in contributions))
-    return Budget(corner, nominal, contributions, stages, total, list(dummies))
+    return Budget(corner, nominal, contributions, stages, total, list(dummies),
+                  [f"{path} {parameter.removeprefix(PREFIX)}" for path, parameter in stopped])
 
 
 def budget(netlist_text, corner, out, jobs=1, kit=None, reference=2.5e-6):
@@ -557,12 +570,14 @@ def budget(netlist_text, corner, out, jobs=1, kit=None, reference=2.5e-6):
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(run, enumerate(tasks)))
-    failures = [failure for _, _, failure in results if failure]
+    # a device's draw that stops the output from switching is listed; any other failure, or the nominal's, fails
+    stopped = [key for key, _, failure in results if failure and key != (None, None) and "never switches" in failure]
+    failures = [failure for key, _, failure in results if failure and key not in stopped]
     if failures:
         raise BudgetError(f"{len(failures)} of {len(tasks)} runs at {corner['name']} failed:\n"
                           + "\n".join(failures[:20]))
-    errors = {key: value for key, value, _ in results}
-    return combine(corner["name"], errors[None, None], devices, errors, cells.dummies + deck.dummies)
+    errors = {key: value for key, value, failure in results if not failure}
+    return combine(corner["name"], errors[None, None], devices, errors, cells.dummies + deck.dummies, stopped)
 
 
 # Monte Carlo from signoff's runs

@@ -202,7 +202,7 @@ def sensitivity(jobs, corners, out, netlist):
         found[corner] = {
             "nominal": result.nominal, "total": result.total, "minutes": (time.monotonic() - start) / 60,
             "stages": {name: value for name, value, _ in result.stages},
-            "draws": dict(result.draws()),
+            "draws": dict(result.draws()), "stopped": result.stopped,
             "devices": [[item.device.path, item.device.stage, item.sigma, item.shifts]
                         for item in result.contributions],
         }
@@ -269,6 +269,8 @@ def probes(jobs, corners, out, defines=()):
 def failures(results):
     """Every figure that the study could not measure, with its reason."""
     found = list(results.get("probes", {}).get("failures", []))
+    found += [f"budget at {corner}: the +1 sigma draw {draw} stops the output from switching, so its shift is not "
+              "measured" for corner, entry in results.get("budget", {}).items() for draw in entry.get("stopped", [])]
     found += [f"threshold at {corner}: {entry['undecided']} of {SAMPLES} samples put the switch point outside the "
               "sweep" for corner, entry in results.get("threshold", {}).items()
               if isinstance(entry, dict) and entry.get("undecided")]

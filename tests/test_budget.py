@@ -67,6 +67,19 @@ def test_a_missing_draw_fails():
         budget.combine("tt", 0.0, [device("XB1.XM1", "buffer 1")], {("XB1.XM1", "sens_delvto"): 0.1})
 
 
+def test_a_draw_that_stops_the_switch_is_listed_and_left_out():
+    devices = [device("XB1.XM1", "buffer 1"), device("XSINKS.XM1_1", "sinks")]
+    shifts = {("XB1.XM1", "sens_delvto"): 0.3, ("XB1.XM1", "sens_factuo"): 0.4,
+              ("XSINKS.XM1_1", "sens_delvto"): 0.1}
+    stopped = [("XSINKS.XM1_1", "sens_factuo")]
+    result = budget.combine("ss_hot", 0.0, devices, errors(0.0, shifts), stopped=stopped)
+    assert result.stopped == ["XSINKS.XM1_1 factuo"]
+    assert result.contributions[1].shifts == {"delvto": pytest.approx(0.1)}
+    assert result.total == pytest.approx(math.sqrt(0.25 + 0.01))
+    with pytest.raises(BudgetError, match="XSINKS.XM1_1: no result for sens_factuo"):
+        budget.combine("ss_hot", 0.0, devices, errors(0.0, shifts))
+
+
 @pytest.mark.parametrize("total, sigma, agrees", [(1.26, 1.0, False), (1.24, 1.0, True), (0.74, 1.0, False),
                                                   (0.76, 1.0, True)])
 def test_agreement_within_a_quarter(total, sigma, agrees):

@@ -249,3 +249,9 @@ def test_undecided_samples_are_figures_not_measured():
     results = {"threshold": {"tt": {"undecided": 0}, "ff_cold": {"undecided": 3}}}
     assert decision.failures(results) == [
         f"threshold at ff_cold: 3 of {decision.SAMPLES} samples put the switch point outside the sweep"]
+
+
+def test_a_draw_that_stops_the_switch_is_a_figure_not_measured():
+    results = {"budget": {"ss_hot": {"stopped": ["XCD.XMCL l"]}, "tt": {"stopped": []}}}
+    assert decision.failures(results) == [
+        "budget at ss_hot: the +1 sigma draw XCD.XMCL l stops the output from switching, so its shift is not measured"]
