@@ -692,6 +692,10 @@ def run_sections(results, level="-"):
              vbc_section(results, stamp), own_parts_section(results)]
     if "routes" in results:
         parts.append(routes_section(results, stamp))
+    later = results.get("later_parts", {})
+    if later:
+        parts.insert(1, [f"These parts ran later, on the saved results, at the commits named: "
+                         f"{', '.join(f'{name} at {stamp}' for name, stamp in later.items())}.", ""])
     lines = [line for part in parts + [minutes_section(results)] for line in part]
     return demote(lines, level) if level != "-" else lines
 
@@ -1114,6 +1118,8 @@ def run_study(args, base):
     for name, part in parts:
         if name in wanted or (not wanted and name not in results):
             results[name] = part()
+            if wanted:
+                results.setdefault("later_parts", {})[name] = commit()
             saved.write_text(json.dumps(results, indent=1))
 
 
