@@ -914,14 +914,14 @@ def attempts_section(attempts):
         if threshold.get("undecided"):
             spread += f", {threshold['undecided']} undecided"
         rows.append([found["name"], found["route"], found["note"], found["changes"],
-                     *(" ".join(crossing_runs.figure_text(name, benches[bench][corner][name])
-                                for corner in LOCKED for name in ("missed", "extra"))
+                     *(", ".join(" / ".join(crossing_runs.figure_text(name, benches[bench][corner][name])
+                                            for name in ("missed", "extra")) for corner in LOCKED)
                        for bench in SCREEN), spread, rest_text(found["rest"]) if "rest" in found else "not run",
                      f"{found['area']:.0f}", found["commit"]])
     return lines + table(["attempt", "route", "what it changes", "sizes and options", "pulse5u, per corner",
                           "lone, per corner", "threshold at tt, mean / sigma, uA",
                           "at rest at tt: OP - OM, B1P - B1M, B2P - B2M, B3, V", "device area, um2", "run"],
-                         rows) + [f"The corners run in the order {', '.join(LOCKED)}, missed then extra. A buffer "
+                         rows) + [f"Each cell is missed / extra at {', '.join(LOCKED)} in turn. A buffer "
                                   "whose outputs rest near the rails is saturated by the decision stage's offset at "
                                   "zero input, which is 2.5 uA below the threshold.", ""]
 
