@@ -286,6 +286,27 @@ that survive are drawn and run in part two, so each finding below is measured he
        ff_lowv_hot_typ and ff_wcs_hot and 8 extra at ff_lowv_hot_bcs, and ``lone`` 17 to 23 extra at every
        crossing. The crossing rows come with the chosen route and are listed in ``signoff/pending``.
 
+Part two drew the routes and ran them (``doc/reports/decision_study.rst``: the attempts screened at ``3d6bd62`` to
+``7574359``, and diode loaded 4 run whole at ``3d6bd62``, self-biased 3 and bounded 3 at ``7c80810``, with the parts
+run later named there). What each finding's test or run shows for the routes:
+
+- **D1.** No route has a count margin: the chosen route, diode loaded 4, has -3.46, -2.93, -3.01 and -7.04 uA at
+  the four corners, and 21 of 40 mismatch samples of ``pulse5u`` at ss_hot miss pulses (4 of 40 on today's channel).
+  The search can't start for self-biased 3 at any corner or for bounded 3 at ss_hot, whose trains already miss at
+  2.5 uA. ``margin_5u`` stays listed.
+- **D2.** Nothing new: no route changed the conveyor bias, and the input pole at ss_hot stays at 192 to 195 ps.
+- **D3.** The diode loads bound the diode-loaded stage as the paper predicted, and worse: carrying the tails' current,
+  XM6 is the largest device of every studied variant's budget at its worst corner, ff_cold, and on diode loaded 4
+  XM3 and XM6 refer 0.82 to 0.84 uA each at tt and 1.48 to 1.52 uA at ff_cold. The budget agrees with the chosen route's 200-sample Monte Carlo at tt,
+  1.738 against 1.569 uA (``tests/test_budget.py``, with the recorded run in
+  ``tests/cases/budget_against_monte_carlo``). Cutting the degeneration gives the least threshold sigma of any
+  attempt, 0.71 uA at tt, but no such attempt counts a 5 uA pulse.
+- **D4.** No route touches the conveyors, so forward VBC is unchanged, 0.48 to 0.60 V at rest and up to 0.98 V in the
+  transients on every studied variant.
+- **D5.** On the chosen route ``alt125`` has 8 extra at ff_lowv_hot_typ and 8 missed and 8 extra at ff_wcs_hot, and
+  ``lone`` 9 to 19 extra at the three crossings of the planned rows. Its rows would add about 16 minutes to CI on two
+  cores, priced from its own train minutes.
+
 Findings of the block layout review
 -----------------------------------
 

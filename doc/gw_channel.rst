@@ -1081,6 +1081,48 @@ design review D1 is -0.87, -0.37, -1.60 and -2.20 uA at the four corners. Lone p
 counts at every corner and crossing, most after a tail or an undershoot, and forward VBC reaches 0.59 V at rest (Q2) and 0.99 V in the
 transients (Q1). The routes on paper and their figures are in the study's report.
 
+Decision path, second round: the routes drawn
+---------------------------------------------
+
+Part two of the decision path study drew each route that survived on paper as a variant of this channel's
+template (``gumwood/blocks/variants.py``), with no ideal element, and ran it beside the channel, which stays as it
+is until the build issue. Every figure below is from ``doc/reports/decision_study.rst``, which names the run of
+each table: the attempts were screened at ``3d6bd62`` to ``7574359``, and the studied variants run whole at
+``3d6bd62`` (diode loaded 4) and ``7c80810`` (self-biased 3 and bounded 3), with later parts named there.
+
+- **The specification's decision stage**, five recorded attempts. With the rppd loads and the peaking capacitor
+  gone (attempts 1 to 3), the diode loads and the cross-coupled pair hold the decision outputs 21 to 64 mV apart at
+  rest at tt, and no 5 uA pulse is counted at any corner. Cutting the degeneration (attempts 2 and 3) raises the
+  stage's gain from the ``D`` nodes and brings the threshold sigma at tt down to 0.84 and 0.71 uA over 40 samples,
+  the least of any attempt, and the lone pulses' extra counts to 0 to 6 a corner, with 2 or 3 of them missed, but
+  the 5 uA train is still missed. With the peaking capacitor kept (attempts 4
+  and 5) every 5 uA pulse is counted again, and the lone pulses make 5 to 23 extra counts a corner against today's
+  14 to 25. The diode loads share the tails' 90 uA a side with the cross pair, so their mismatch current is large:
+  in the whole study of attempt 4 they are the largest devices of the threshold budget (0.82 to 0.84 uA each at tt,
+  1.48 to 1.52 uA at ff_cold), the
+  threshold's abs(mean) + 3 sigma reaches 9.26 uA at ff_cold with 46 of 800 samples that never switch, and the 5 uA
+  train at ss_hot takes 980 ps, and with the wiring allowance its slowest pulse is not counted. Halving the tails (attempt 5) gives
+  1.42 uA sigma at tt against attempt 4's 1.38 uA over the same 40 samples.
+- **The reference paper's self-biased buffers**, three recorded attempts, set aside. The first half-circuit (a PMOS
+  pair into NMOS loads, both tails on the bias node) and the paper's own Figure 7 (an NMOS and a PMOS pair on the
+  same inputs) both have so much gain that the decision stage's offset at zero input, 2.5 uA below the threshold,
+  drives them to the rails at rest: the second buffer rests 0.73 to 1.20 V out of balance at tt. Behind today's
+  decision stage, whose outputs rest at 0.35 V, Figure 7's NMOS pair and tail have no room, and its first buffer
+  rests only 52 mV out of balance for the stage's 17 mV. Behind a diode-loaded stage whose outputs rest near 0.64 V
+  (attempt 3) the first buffer swings 0.67 V for the stage's 23 mV, and the second rests at the rails. No attempt
+  counts a 5 uA pulse at any corner, and the lone pulses are missed 2 to 29 times a corner.
+- **Bounded D nodes**, three recorded attempts. One mirrored clamp of 40/0.13 in place of the stepped pair, a
+  limiter of two PMOS diodes on a tail finger across the ``D`` nodes and no peaking capacitor (attempt 1) misses the
+  5 uA train at ss_hot and ff_cold and leaves 16 to 24 extra lone counts a corner. The limiter across the diode-loaded
+  stage of attempt 4 (attempt 2), and with a ceiling on each ``D`` node as well (attempt 3), misses 15 of the 16
+  pulses at ss_hot and leaves 5 to 23 extra lone counts a corner. Bounding the ``D`` nodes in both signs leaves the
+  extra counts as they were, which points back at the clamps' hand-back that the repair study found.
+
+No route meets the threshold and delay budgets together. The study chooses the one closest on the count rows first,
+which is the diode-loaded stage of attempt 4; the report gives by how much each misses and which device dominates.
+A lone pulse's single count waits for a clamp that hands back without a step, which none of the attempts has.
+``signoff/pending`` lists the two cells of the specification and the budgets with these figures.
+
 Routes that were not chosen
 ---------------------------
 
