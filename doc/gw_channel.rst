@@ -1086,7 +1086,7 @@ Decision path, second round: the routes drawn
 
 Part two of the decision path study drew each route that survived on paper as a variant of this channel's
 template (``gumwood/blocks/variants.py``), with no ideal element, and ran it beside the channel, which stays as it
-is until the build issue. Every figure below is from ``doc/reports/decision_study.rst``, which names the run of
+is until the chosen route is built into it. Every figure below is from ``doc/reports/decision_study.rst``, which names the run of
 each table: the attempts were screened at ``3d6bd62`` to ``7574359``, and the studied variants run whole at
 ``3d6bd62`` (diode loaded 4) and ``7c80810`` (self-biased 3 and bounded 3), with later parts named there.
 

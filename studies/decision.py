@@ -683,7 +683,7 @@ def summary(results, corners):
     return lines
 
 
-def run_sections(results, level="-"):
+def run_sections(results):
     """Every table of one whole study: today's channel's or a variant's."""
     stamp = results["commit"]
     corners = list(LOCKED) + list(results["crossings"])
@@ -696,8 +696,7 @@ def run_sections(results, level="-"):
     if later:
         parts.insert(1, [f"These parts ran later, on the saved results, at the commits named: "
                          f"{', '.join(f'{name} at {stamp}' for name, stamp in later.items())}.", ""])
-    lines = [line for part in parts + [minutes_section(results)] for line in part]
-    return demote(lines, level) if level != "-" else lines
+    return [line for part in parts + [minutes_section(results)] for line in part]
 
 
 def demote(lines, level):
@@ -979,7 +978,6 @@ def report_all(today_results, studied, attempts, ci):
 def choice_section(standings, chosen, met, ci):
     found = standings[chosen]
     lines = heading("The choice")
-    others = [name for name in standings if name not in (chosen, "today's channel")]
     if met:
         lines.append(f"{chosen} meets the threshold and delay budgets together, and of those that do it has the "
                      "fewest missed and extra counts on the count rows' trains.")
@@ -1007,7 +1005,7 @@ def choice_section(standings, chosen, met, ci):
 
 
 def ci_minutes(results):
-    """Two-core minutes of the rows that issue 26 adds, from one study's train minutes: each bench's wall minutes
+    """Two-core minutes of the rows that come with the chosen route, from one study's train minutes: each bench's wall minutes
     over its ten corners and crossings, times the study's jobs, is its one-core minutes per run."""
     minutes = results["trains"]["minutes"]
     runs = len(LOCKED) + len(results["crossings"])

@@ -20,7 +20,7 @@ XQ C A VSS VSS npn13G2 Nx=4
 
 
 def test_every_placement_counts_its_devices():
-    # by hand: (2 x 0.5 + 4 x 0.5) um2 a pair, placed twice; 5 um2 of rppd; 25 um2 of cap_cmim
+    # worked out from the sizes: (2 x 0.5 + 4 x 0.5) um2 a pair, placed twice; 5 um2 of rppd; 25 um2 of cap_cmim
     found = area.device_area(CELL, "top")
     assert (found.mos, found.rppd, found.cmim, found.npn) == (pytest.approx(6.0), pytest.approx(5.0),
                                                                pytest.approx(25.0), 1)

@@ -50,8 +50,7 @@ XLOADS OUTP VSS OUTM VSS VSS gw_buffer_loads
 
 {% set size = comparator.output %}
 {% if size.self_biased | default(false) %}
-* output stage: one more self-biased half, whose output swings rail to rail about the first inverter's threshold;
-* OUT rises with INP
+* output stage: one more self-biased half in place of the PMOS pair and its mirror; OUT rises with INP
 .subckt gw_output_stage INP INM OUT VDD VSS VBT
 XH INP INM OUT VDD VSS gw_self_biased
 .ends gw_output_stage
