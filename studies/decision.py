@@ -144,18 +144,23 @@ BUFFER_PAIR = channel.COMPARATOR["buffer"]["pair"]
 
 # trains at the corners and crossings
 
+def bench_runs(bench, corners, folder, jobs, defines=()):
+    """{corner: Entry} of one train at the corners; a run that gave no figure fails."""
+    crossing_runs.simulate(CONFIG, bench, corners, folder, jobs, defines)
+    entries = crossing_runs.read_bench(ROOT / folder, bench, corners, crossing_runs.rows_by_figure(
+        crossing_runs.load(CONFIG)))
+    failed = crossing_runs.failures({bench: entries})
+    if failed:
+        raise StudyError("trains that gave no figure:\n" + "\n".join(failed))
+    return entries
+
+
 def trains(jobs, corners, out, defines=()):
     results, minutes = {}, {}
     for bench in TRAINS + RANDOM:
-        folder = Path(out) / bench
         start = time.monotonic()
-        crossing_runs.simulate(CONFIG, bench, corners, folder, jobs, defines)
+        entries = bench_runs(bench, corners, Path(out) / bench, jobs, defines)
         minutes[bench] = (time.monotonic() - start) / 60
-        entries = crossing_runs.read_bench(ROOT / folder, bench, corners, crossing_runs.rows_by_figure(
-            crossing_runs.load(CONFIG)))
-        failed = crossing_runs.failures({bench: entries})
-        if failed:
-            raise StudyError("trains that gave no figure:\n" + "\n".join(failed))
         results[bench] = {corner: {"values": entry.values, "reasons": entry.reasons}
                           for corner, entry in entries.items()}
         print(f"{bench}: {minutes[bench]:.1f} min", flush=True)
@@ -817,8 +822,8 @@ def choose(standings):
     return min(met or list(standings), key=key), bool(met)
 
 
-def figure(value, digits=2, unit=""):
-    return "not measured" if value is None else f"{value:.{digits}f}{unit}"
+def figure(value, digits=2):
+    return "not measured" if value is None else f"{value:.{digits}f}"
 
 
 def side_by_side(standings):
@@ -853,13 +858,7 @@ def attempt_screen(variant, jobs, out):
     found = {"name": variant.name, "route": variant.route, "note": variant.note, "commit": commit(),
              "changes": changes(variant), "benches": {}}
     for bench in SCREEN:
-        folder = Path(out) / variant.slug / bench
-        crossing_runs.simulate(CONFIG, bench, LOCKED, folder, jobs, defines)
-        entries = crossing_runs.read_bench(ROOT / folder, bench, LOCKED,
-                                           crossing_runs.rows_by_figure(crossing_runs.load(CONFIG)))
-        failed = crossing_runs.failures({bench: entries})
-        if failed:
-            raise StudyError(f"{variant.name}: runs that gave no figure:\n" + "\n".join(failed))
+        entries = bench_runs(bench, LOCKED, Path(out) / variant.slug / bench, jobs, defines)
         found["benches"][bench] = {corner: entry.values for corner, entry in entries.items()}
     folder = Path(out) / variant.slug / "threshold"
     sim(("threshold",), ("tt",), folder, jobs, samples=SCREEN_SAMPLES, seed_base=seed(), defines=defines)
@@ -935,7 +934,7 @@ def variant_netlist(variant):
 
 # the report
 
-def report_all(today_results, studied, attempts, ci):
+def report_all(today_results, studied, attempts):
     """The whole report: today's channel, the attempts, every studied variant, the variants side by side and the
     choice. studied pairs each variant with its saved results, or with None where its study has not run."""
     title = "Decision path study"
@@ -964,6 +963,7 @@ def report_all(today_results, studied, attempts, ci):
         ""] + side_by_side(standings)
     if missing:
         lines += [f"Not studied yet: {listed(missing)}.", ""]
+    ci = ci_minutes(next(results for variant, results in studied if variant.name == chosen)) if chosen else None
     lines += choice_section(standings, chosen, met, ci) if chosen else heading("The choice") + [
         "No variant has been studied whole, so there is nothing to choose from.", ""]
     lines += attempts_section(attempts) if attempts else heading("Attempts") + ["The attempts were not run.", ""]
@@ -1089,6 +1089,8 @@ def run_study(args, base):
             results["routes"] = routes_table(results)
         saved.write_text(json.dumps(results, indent=1))
         return
+    if args.parts and not saved.is_file():
+        raise StudyError(f"--parts runs on saved results, and {saved} is missing")
     results = json.loads(saved.read_text()) if (args.resume or args.parts) and saved.is_file() else {}
     if args.resume and results.get("commit", commit()) != commit():
         raise StudyError(f"{saved} was made at {results['commit']}, not at {commit()}; run without --resume")
@@ -1135,9 +1137,7 @@ def write_report(path, base):
     attempts_saved = ROOT / base / "attempts" / "results.json"
     attempts = json.loads(attempts_saved.read_text()) if attempts_saved.is_file() else {}
     standings = {variant.name: results for variant, results in studied if results}
-    chosen = choose({name: standing(results) for name, results in standings.items()})[0] if standings else None
-    ci = ci_minutes(standings[chosen]) if chosen else None
-    path.write_text(report_all(today_results, studied, attempts, ci))
+    path.write_text(report_all(today_results, studied, attempts))
     print(f"wrote {path}")
     unmeasured = [f"{name}: {line}" for name, results in [("today's channel", today_results), *standings.items()]
                   for line in failures(results)]

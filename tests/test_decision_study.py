@@ -255,3 +255,11 @@ def test_a_draw_that_stops_the_switch_is_a_figure_not_measured():
     results = {"budget": {"ss_hot": {"stopped": ["XCD.XMCL l"]}, "tt": {"stopped": []}}}
     assert decision.failures(results) == [
         "budget at ss_hot: the +1 sigma draw XCD.XMCL l stops the output from switching, so its shift is not measured"]
+
+
+def test_parts_want_saved_results(tmp_path, monkeypatch):
+    monkeypatch.setattr(decision, "ROOT", tmp_path)
+    monkeypatch.setattr(decision, "commit", lambda: "abc1234")
+    monkeypatch.chdir(tmp_path)  # main() moves to ROOT; the fixture moves back after the test
+    with pytest.raises(decision.StudyError, match="--parts runs on saved results"):
+        decision.main(["--parts", "power", "--out", "nowhere"])

@@ -12,7 +12,7 @@ from . import channel
 class Variant:
     """One attempt at a route: the channel's sizes and comparator with the route's changes, and the template's options
     (decision: "diode_loaded" drops the rppd loads of the decision stage; peaking: keeps or drops its capacitor;
-    limiter and bleed: see channel_link.spice.j2)."""
+    limiter, ceiling and bleed: see channel_link.spice.j2)."""
 
     name: str
     route: str
@@ -94,7 +94,6 @@ ATTEMPTS = (
             "conducts only above the node's rest, so both signs are bounded", DIODE_4,
             options=PEAKED | {"limiter": LIMITER, "ceiling": CEILING}),
 )
-VARIANTS = ATTEMPTS
 
 
 def named(slug):
