@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 VENV := .venv/installed
 BUILD := build
-CONFIGS := signoff/primitives.toml signoff/channel.toml
+CONFIGS := signoff/primitives.toml signoff/channel.toml signoff/channel_crossings.toml
 JOBS ?= 2
 
 .PHONY: all layouts schematics benches check test signoff pending npn-study ring-study sizing link-study repair-study crossings decision-study clean

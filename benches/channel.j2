@@ -31,12 +31,17 @@ Cwire_{{ name }} {{ net }} {{ far }} {{ value }}
 {% endmacro %}
 
 {# a 2 ps step cap keeps the 300 ps pulses' edges to within a few ps of their count #}
-{% macro train_control(train, step_cap="2p", power=False) %}
+{% macro train_control(train, step_cap="2p", power=False, vbc=False) %}
 .control
 tran 10p {{ "%.4g" % train.stop() }} 0 {{ step_cap }}
 set wr_singlescale
 set wr_vecnames
 wrdata out.txt v(out)
+{% if vbc %}
+
+* forward VBC of every npn13G2 of both conveyors over the same run, for gumwood.vbc
+{{ vbc_write() }}
+{% endif %}
 {% if power %}
 
 * mean supply power over the sixteen periods of the train

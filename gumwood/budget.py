@@ -50,8 +50,6 @@ DECISION = {
     "xlimt": "decision limiter",
     "xlimd": "decision limiter",
     "xlimr": "decision limiter",
-    "xblp": "decision bleed",
-    "xblm": "decision bleed",
     "xceild": "decision ceiling",
     "xceilr": "decision ceiling",
 }
@@ -400,10 +398,10 @@ def corners(config=ROOT / "signoff" / "channel.limits.toml"):
     return {corner["name"]: {"res": "typ", "cap": "typ", "hbt": "typ"} | corner for corner in limits["corner"]}
 
 
-def header(corner, models_copy, kit=None, config=ROOT / "signoff" / "channel.toml"):
+def header(corner, models_copy, kit=None, config=ROOT / "signoff" / "channel_benches.toml"):
     """Models, options and temperature as signoff writes them, with the plain corner sections and the copy."""
     models = (kit or Kit()).models
-    options = tomllib.loads(Path(config).read_text()).get("spice", {}).get("options", "")
+    options = tomllib.loads(Path(config).read_text())["spice"]["options"]
     dio = corner["process"] if corner["process"] in ("ss", "ff") else "tt"
     lines = [
         f"* {corner['name']}, {corner['vdd']} V, {corner['temp']} C, sensitivity to one mismatch draw",

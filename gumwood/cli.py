@@ -4,7 +4,7 @@ from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from . import devices, geometry, stimulus
+from . import devices, geometry, margin, stimulus
 from .blocks import channel
 from .kit import Kit
 from . import library
@@ -61,6 +61,9 @@ def benches(args):
         decks = {name: {}}
         if name == "random":
             decks = {f"random_{seed}": {"seed": seed} for seed in stimulus.RANDOM_SEEDS}
+        if name == "pulse5u_margin":
+            corner, iref_ua = margin.raised_reference(Path(args.source) / "margin_5u.toml")
+            decks = {name: {"corner": corner, "iref_ua": iref_ua}}
         for deck, context in decks.items():
             path = target / f"{deck}.sp"
             path.write_text(render_bench(name, args.source, **context))

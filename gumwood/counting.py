@@ -104,7 +104,8 @@ def figures(pulses, times, values, vdd, width=MINIMUM_WIDTH):
     """The printed figures by name; delay_ps is left out when no pulse took a count."""
     counts = rising(times, values, MIDDLE * vdd)
     counted = match(pulses, counts)
-    found = {"missed": counted.missed, "extra": counted.extra, "quiet_counts": counted.quiet}
+    found = {"missed": counted.missed, "extra": counted.extra, "errors": counted.missed + counted.extra,
+             "quiet_counts": counted.quiet}
     if counted.delay_ps is not None:
         found["delay_ps"] = counted.delay_ps
     found["weak_counts"] = len(weak(times, values, vdd, width))

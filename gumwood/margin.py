@@ -3,6 +3,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from . import delay
@@ -125,6 +126,33 @@ def margin(largest_ua, mean_ua, sigma_ua, reference_ua=REFERENCE * 1e6):
     if not sigma_ua >= 0:
         raise MarginError(f"sigma {sigma_ua:g} uA is negative")
     return largest_ua - reference_ua - abs(mean_ua) - 3 * sigma_ua
+
+
+# (d) the reference current of the margin_5u row
+
+RAISED = ("corner", "run", "samples", "mean_ua", "sigma_ua")
+
+
+def raised_reference(path):
+    """(corner, IREF in uA) of the margin_5u row: the reference raised by abs(mean) + 3 sigma of the threshold Monte
+    Carlo in the file, which names its corner, the run that made it, its samples and the two figures."""
+    path = Path(path)
+    if not path.is_file():
+        raise MarginError(f"{path} is missing")
+    try:
+        found = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise MarginError(f"{path} is not TOML: {error}") from error
+    if missing := [key for key in RAISED if key not in found]:
+        raise MarginError(f"{path} has no {', '.join(missing)}")
+    for key in ("mean_ua", "sigma_ua"):
+        if not isinstance(found[key], (int, float)) or not math.isfinite(found[key]):
+            raise MarginError(f"{path}: {key} = {found[key]!r} is not a number")
+    if not isinstance(found["samples"], int) or found["samples"] < 2:
+        raise MarginError(f"{path}: samples = {found['samples']!r}; a sigma needs two or more")
+    if found["sigma_ua"] < 0:
+        raise MarginError(f"{path}: sigma {found['sigma_ua']:g} uA is negative")
+    return found["corner"], REFERENCE * 1e6 + abs(found["mean_ua"]) + 3 * found["sigma_ua"]
 
 
 def main(argv=None):

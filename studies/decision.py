@@ -29,7 +29,8 @@ SAMPLES = 200
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 
 # what the runs are made of; a change elsewhere, such as a document or the pending list, does not mark the run
-INPUTS = ("gumwood", "benches", "studies", "signoff/channel.toml", "signoff/channel.limits.toml")
+INPUTS = ("gumwood", "benches", "studies", "signoff/channel.toml", "signoff/channel_benches.toml",
+          "signoff/channel.limits.toml")
 
 
 class StudyError(RuntimeError):
@@ -136,10 +137,12 @@ def commit():
 # stages of the sensitivity budget: ahead of the D nodes, the decision stage that compares them, and what follows
 AHEAD = ("sinks", "folds", "link loads", "bias", "conveyor HBTs", "conveyor MOS", "testbench VREF source")
 COMPARING = ("decision tails", "decision pair", "decision loads and cross pair", "decision degeneration",
-             "decision peaking", "decision limiter", "decision bleed", "decision ceiling")
+             "decision peaking", "decision limiter", "decision ceiling")
 VBC_BENCHES = ("vbc_rest", "vbc_transfer", "vbc_recovery", "vbc_tail", "vbc_lone")
 MARGIN_BOUNDS = (2.5, 10.0)
 BUFFER_PAIR = channel.COMPARATOR["buffer"]["pair"]
+# the channel the study was run on, before its choice; gw_channel is now its diode loaded 4
+BASE = variants.BEFORE_SIZES
 
 
 # trains at the corners and crossings
@@ -372,15 +375,15 @@ def drawn_area(primitive):
 def today(results, corner):
     values = results["probes"]["values"]
     rin = values["rin"]["ss_hot"]["vt_over_ic_ohm"]
-    sink = channel.SIZES["sink"]
-    diode = sizing.sink_current(sink["w"], sink["l"], sink["ng"], 25e-6, channel.SIZES["ratio"], 0.27, "ss_hot")
+    sink = BASE["sink"]
+    diode = sizing.sink_current(sink["w"], sink["l"], sink["ng"], 25e-6, BASE["ratio"], 0.27, "ss_hot")
     parts = split(results["budget"][corner]["stages"])
-    named = {primitive.name: primitive for primitive in link.primitives(channel.SIZES)}
+    named = {primitive.name: primitive for primitive in link.primitives(BASE)}
     return routes.Today(
         rin=rin, pole=values["delay"]["ss_hot"]["input_pole_ps"] * 1e-12,
         peak=values["delay"]["ss_hot"]["collector_peak_ua"] * 1e-6, sink_capacitance=diode["drain_capacitance"],
         sink_area=drawn_area(named["gw_link_sinks"]), fold_area=drawn_area(named["gw_link_folds"]),
-        vref_cold=sizing.vbe(100e-6, channel.SIZES["q1_nx"], "ss_cold") + 0.27,
+        vref_cold=sizing.vbe(100e-6, BASE["q1_nx"], "ss_cold") + 0.27,
         ahead=parts["ahead"] * 1e-6, comparing=parts["comparing"] * 1e-6, later=parts["later"] * 1e-6,
         transimpedance=transimpedance(results["budget"][corner]))
 
@@ -889,8 +892,8 @@ def changes(variant):
             return f"{value['w']:g}/{value['l']:g}" + (f" ng {value['ng']}" if value.get("ng", 1) != 1 else "")
         return ", ".join(f"{key} {size(item)}" for key, item in value.items())
 
-    found = [f"{name} {size(value)}" for name, value in variant.sizes.items() if channel.SIZES.get(name) != value]
-    found += [f"{name} removed" for name in channel.SIZES if name not in variant.sizes]
+    found = [f"{name} {size(value)}" for name, value in variant.sizes.items() if BASE.get(name) != value]
+    found += [f"{name} removed" for name in BASE if name not in variant.sizes]
     found += [f"{name}: {size(value)}" for name, value in variant.comparator.items()
               if channel.COMPARATOR.get(name) != value]
     found += [f"{name} {size(value)}" for name, value in variant.options.items()]
@@ -1076,7 +1079,7 @@ def rest_text(found):
 
 def run_study(args, base):
     # a variant's netlist stands in for build/spice through the configuration's netlists entry
-    netlist, defines, out = channel.channel_spice(), (), args.out or base
+    netlist, defines, out = variants.before(), (), args.out or base
     if args.variant:
         variant = variant_named(args.variant)
         out = args.out or base / variant.slug

@@ -85,7 +85,7 @@ def test_two_pulses_merged_into_one_count():
     out = [(peak + 200 * PS, peak + 500 * PS, 1.0) for peak in peaks(pulses)]
     out[3:5] = [(out[3][0], out[4][1], 1.0)]
     found = counting.figures(pulses, *waveform(out), VDD)
-    assert (found["missed"], found["extra"], found["counts"]) == (1, 0, 15)
+    assert (found["missed"], found["extra"], found["errors"], found["counts"]) == (1, 0, 1, 15)
 
 
 @pytest.mark.parametrize("delays, largest", [((300, 200), 300), ((200, 300), 300), ((100, -300), 100)])
@@ -130,7 +130,7 @@ def test_a_second_count_in_a_tails_window_is_extra():
     out = [(first.peak + 100 * PS, first.peak + 1e-9, 1.0), (first.peak + 2e-9, first.peak + 3e-9, 1.0),
            (second.peak + 500 * PS, second.peak + 800 * PS, 1.0)]
     found = counting.figures(pulses, *waveform(out), VDD)
-    assert (found["missed"], found["extra"], found["counts"]) == (0, 1, 3)
+    assert (found["missed"], found["extra"], found["errors"], found["counts"]) == (0, 1, 1, 3)
 
 
 @pytest.mark.parametrize("gaps", [(2e-9, 8e-9), (8e-9, 2e-9)])
@@ -152,8 +152,8 @@ def test_the_command_line_counts_a_sequence_list(tmp_path, capsys):
                                                            (second.peak + 400 * PS, second.peak + 700 * PS, 1.0)]))
     code, lines, _ = run(capsys, sequence.write(tmp_path), path, "--vdd", VDD)
     assert code == 0
-    assert lines == ["missed = 0", "extra = 0", "quiet_counts = 0", "delay_ps = 400.0", "weak_counts = 0",
-                     "counts = 2"]
+    assert lines == ["missed = 0", "extra = 0", "errors = 0", "quiet_counts = 0", "delay_ps = 400.0",
+                     "weak_counts = 0", "counts = 2"]
 
 
 def test_a_garbled_stimulus_list_fails(tmp_path, capsys):
@@ -204,15 +204,15 @@ def test_delay_of_a_hand_ramp(tmp_path, capsys):
     path = write_waveform(tmp_path / "out.txt", times, values)
     code, lines, _ = run(capsys, train.write(tmp_path), path, "--vdd", VDD)
     assert code == 0
-    assert lines == ["missed = 0", "extra = 0", "quiet_counts = 0", "delay_ps = 237.0", "weak_counts = 0",
-                     "counts = 1"]
+    assert lines == ["missed = 0", "extra = 0", "errors = 0", "quiet_counts = 0", "delay_ps = 237.0",
+                     "weak_counts = 0", "counts = 1"]
 
 
 def test_no_count_prints_no_delay(tmp_path, capsys):
     path = write_waveform(tmp_path / "out.txt", [0.0, STOP], [0.0, 0.0])
     code, lines, _ = run(capsys, stimulus.pulse5u.write(tmp_path), path, "--vdd", VDD)
     assert code == 0
-    assert lines == ["missed = 16", "extra = 0", "quiet_counts = 0", "weak_counts = 0", "counts = 0"]
+    assert lines == ["missed = 16", "extra = 0", "errors = 16", "quiet_counts = 0", "weak_counts = 0", "counts = 0"]
 
 
 def test_supply_from_the_environment(tmp_path, capsys, monkeypatch):

@@ -64,13 +64,13 @@ def test_benches_writes_a_random_deck_for_each_seed_and_no_random_deck(tmp_path)
 
 def test_the_lone_bench_and_its_rows_in_the_channel_configuration():
     text = Path("signoff/channel.toml").read_text()
-    bench = benches_of("signoff/channel.toml")["lone"]
+    bench = benches_of("signoff/channel_benches.toml")["lone"]
     assert bench["deck"] == "build/benches/lone.sp"
     assert "gumwood.counting build/benches/lone.stimulus.csv $SIGNOFF_DIR/out.txt" in bench["post"]
     rows = {row["name"]: row for row in tomllib.loads(text)["spec"]}
     assert (rows["lone_missed"]["figure"], rows["lone_missed"]["max"]) == ("lone.missed", 0)
     assert (rows["lone_extra"]["figure"], rows["lone_extra"]["max"]) == ("lone.extra", 0)
-    assert not any(name.startswith("random") for name in benches_of("signoff/channel.toml"))
+    assert not any(name.startswith("random") for name in benches_of("signoff/channel_benches.toml"))
 
 
 def test_the_random_benches_are_study_benches():

@@ -1,23 +1,33 @@
-"""The decision path's routes of the decision study's second round, each drawn in recorded attempts beside today's
-gw_channel, which renders as before. Sizes in um."""
+"""The decision path's routes of the decision study's second round, each drawn in recorded attempts beside the channel
+before the study's choice; gw_channel is now the chosen attempt, diode loaded 4. Sizes in um."""
 import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import channel
+from . import channel, link
+
+# the channel before the decision path study's choice (gw_channel up to daa7446): the link's rppd loads beside its
+# narrow diode loads and cross pair; every attempt is drawn against it, and it renders with no options
+BEFORE_SIZES = channel.SIZES | {name: link.CHOSEN[name] for name in ("diode_load", "cross")} | {
+    "resistor_load": {"w": 1.5, "l": 21.6}}
+
+
+def before():
+    """The netlist of the channel before the decision path study's choice."""
+    return channel.channel_spice(BEFORE_SIZES, channel.COMPARATOR, {})
 
 
 @dataclass(frozen=True)
 class Variant:
     """One attempt at a route: the channel's sizes and comparator with the route's changes, and the template's options
     (decision: "diode_loaded" drops the rppd loads of the decision stage; peaking: keeps or drops its capacitor;
-    limiter, ceiling and bleed: see channel_link.spice.j2)."""
+    limiter and ceiling: see channel_link.spice.j2)."""
 
     name: str
     route: str
     note: str
-    sizes: dict = field(default_factory=lambda: channel.SIZES)
+    sizes: dict = field(default_factory=lambda: BEFORE_SIZES)
     comparator: dict = field(default_factory=lambda: channel.COMPARATOR)
     options: dict = field(default_factory=dict)
 
@@ -39,12 +49,12 @@ PEAKED = DIODE_LOADED | {"peaking": True}
 
 # the specification's decision stage: the decision pair's currents into diode loads beside a cross-coupled pair of
 # k times their width, with the rppd loads gone
-DIODE_1 = channel.SIZES | {"diode_load": {"w": 6, "l": 0.5}, "cross": {"w": 4.5, "l": 0.5}}
-DIODE_2 = channel.SIZES | {"degeneration": {"w": 0.5, "l": 4}, "diode_load": {"w": 3, "l": 0.5},
+DIODE_1 = BEFORE_SIZES | {"diode_load": {"w": 6, "l": 0.5}, "cross": {"w": 4.5, "l": 0.5}}
+DIODE_2 = BEFORE_SIZES | {"degeneration": {"w": 0.5, "l": 4}, "diode_load": {"w": 3, "l": 0.5},
                            "cross": {"w": 2.25, "l": 0.5}}
-DIODE_3 = channel.SIZES | {"degeneration": {"w": 2, "l": 0.5}, "diode_load": {"w": 3, "l": 0.5},
+DIODE_3 = BEFORE_SIZES | {"degeneration": {"w": 2, "l": 0.5}, "diode_load": {"w": 3, "l": 0.5},
                            "cross": {"w": 1.5, "l": 0.5}}
-DIODE_4 = channel.SIZES | {"diode_load": {"w": 3, "l": 0.5}, "cross": {"w": 1.5, "l": 0.5}}
+DIODE_4 = BEFORE_SIZES | {"diode_load": {"w": 3, "l": 0.5}, "cross": {"w": 1.5, "l": 0.5}}
 DIODE_5 = DIODE_4 | {"tail": {"w": 12, "l": 2, "ng": 6}}
 
 # the reference paper's self-biased buffer: first a half with a PMOS pair and NMOS loads, then its Figure 7, an NMOS
@@ -62,7 +72,7 @@ DIODE_MIDDLE = DIODE_4 | {"diode_load": {"w": 1.5, "l": 0.5}, "cross": {"w": 0.7
 
 # one clamp on each collector in place of the stepped pair: the mirrored clamp grown to carry 1.25 mA alone
 DEEP = ("deep_clamp", "deep_clamp_driver", "deep_clamp_pullup")
-ONE_CLAMP = {name: size for name, size in channel.SIZES.items() if name not in DEEP} | {
+ONE_CLAMP = {name: size for name, size in BEFORE_SIZES.items() if name not in DEEP} | {
     "clamp": {"w": 40, "l": 0.13, "ng": 8}}
 LIMITER = {"tail": 1, "w": 2, "l": 0.5}
 CEILING = {"w": 1, "l": 0.13}

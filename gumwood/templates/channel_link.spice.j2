@@ -80,7 +80,8 @@ XMP2 OM DR SR VDD sg13_lv_pmos w={{ pair.w }}u l={{ pair.l }}u ng={{ pair.ng }}
 * loads: the reference paper's diode loads M3, M6 beside the cross-coupled pair M4, M5 of k times their width, and
 * nothing else, so shrinking the diodes makes the stage latch
 {% else %}
-* loads: resistors beside the reference paper's diode loads M3, M6 and cross-coupled pair M4, M5
+* loads of the link study and of the channel before the decision path study: resistors beside the reference
+* paper's diode loads M3, M6 and cross-coupled pair M4, M5
 XLOADS OP VSS OM VSS VSS gw_decision_loads
 {% endif %}
 {% if options.limiter is defined %}
@@ -96,12 +97,6 @@ XLIMR DR DR SL VDD sg13_lv_pmos w={{ limiter.w }}u l={{ limiter.l }}u ng=1
 * lift a D node far over the other
 XCEILD DD DD VSS VSS sg13_lv_nmos w={{ options.ceiling.w }}u l={{ options.ceiling.l }}u ng=1
 XCEILR DR DR VSS VSS sg13_lv_nmos w={{ options.ceiling.w }}u l={{ options.ceiling.l }}u ng=1
-{% endif %}
-{% if options.bleed is defined %}
-* a bleed of {{ options.bleed }} 2/2 finger(s) of VBT into each output keeps its diode load on, so neither output falls
-* far below its rest when the other side takes the whole tail
-XBLP OP VBT VDD VDD sg13_lv_pmos w={{ 2 * options.bleed }}u l=2u ng={{ options.bleed }}
-XBLM OM VBT VDD VDD sg13_lv_pmos w={{ 2 * options.bleed }}u l=2u ng={{ options.bleed }}
 {% endif %}
 XM3 OP OP VSS VSS sg13_lv_nmos w={{ diode_load.w }}u l={{ diode_load.l }}u ng={{ diode_load.ng | default(1) }}
 XM6 OM OM VSS VSS sg13_lv_nmos w={{ diode_load.w }}u l={{ diode_load.l }}u ng={{ diode_load.ng | default(1) }}
