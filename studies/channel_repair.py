@@ -14,7 +14,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from gumwood import counting, stimulus  # noqa: E402
-from gumwood.blocks import channel, link, variants  # noqa: E402
+from gumwood.blocks import channel, link  # noqa: E402
 from gumwood.cli import render_bench  # noqa: E402
 from gumwood.kit import Kit  # noqa: E402
 
@@ -33,7 +33,7 @@ class StudyError(RuntimeError):
 
 def first_sizes():
     """The first channel schematic (65fd6fa): the link study's single clamp and common gate."""
-    sizes = {key: value for key, value in variants.BEFORE_SIZES.items() if key not in NEW_PARTS}
+    sizes = {key: value for key, value in channel.SIZES.items() if key not in NEW_PARTS}
     return sizes | {key: link.CHOSEN[key] for key in ("clamp_driver", "clamp_pullup", "clamp", "common_gate")}
 
 
@@ -56,13 +56,13 @@ class Attempt:
     edit: object = None
 
     def netlist(self):
-        text = channel.channel_spice(self.sizes, variant={})
+        text = channel.channel_spice(self.sizes)
         return self.edit(text) if self.edit else text
 
 
 def attempts():
     before = first_sizes()
-    chosen = variants.BEFORE_SIZES
+    chosen = channel.SIZES
     shared_well = chosen | {"common_gate": link.CHOSEN["common_gate"]}
     mirrored = {key: value for key, value in shared_well.items() if not key.startswith("deep_")}
     return [

@@ -141,8 +141,6 @@ COMPARING = ("decision tails", "decision pair", "decision loads and cross pair",
 VBC_BENCHES = ("vbc_rest", "vbc_transfer", "vbc_recovery", "vbc_tail", "vbc_lone")
 MARGIN_BOUNDS = (2.5, 10.0)
 BUFFER_PAIR = channel.COMPARATOR["buffer"]["pair"]
-# the channel the study was run on, before its choice; gw_channel is now its diode loaded 4
-BASE = variants.BEFORE_SIZES
 
 
 # trains at the corners and crossings
@@ -375,15 +373,15 @@ def drawn_area(primitive):
 def today(results, corner):
     values = results["probes"]["values"]
     rin = values["rin"]["ss_hot"]["vt_over_ic_ohm"]
-    sink = BASE["sink"]
-    diode = sizing.sink_current(sink["w"], sink["l"], sink["ng"], 25e-6, BASE["ratio"], 0.27, "ss_hot")
+    sink = channel.SIZES["sink"]
+    diode = sizing.sink_current(sink["w"], sink["l"], sink["ng"], 25e-6, channel.SIZES["ratio"], 0.27, "ss_hot")
     parts = split(results["budget"][corner]["stages"])
-    named = {primitive.name: primitive for primitive in link.primitives(BASE)}
+    named = {primitive.name: primitive for primitive in link.primitives(channel.SIZES)}
     return routes.Today(
         rin=rin, pole=values["delay"]["ss_hot"]["input_pole_ps"] * 1e-12,
         peak=values["delay"]["ss_hot"]["collector_peak_ua"] * 1e-6, sink_capacitance=diode["drain_capacitance"],
         sink_area=drawn_area(named["gw_link_sinks"]), fold_area=drawn_area(named["gw_link_folds"]),
-        vref_cold=sizing.vbe(100e-6, BASE["q1_nx"], "ss_cold") + 0.27,
+        vref_cold=sizing.vbe(100e-6, channel.SIZES["q1_nx"], "ss_cold") + 0.27,
         ahead=parts["ahead"] * 1e-6, comparing=parts["comparing"] * 1e-6, later=parts["later"] * 1e-6,
         transimpedance=transimpedance(results["budget"][corner]))
 
@@ -892,8 +890,8 @@ def changes(variant):
             return f"{value['w']:g}/{value['l']:g}" + (f" ng {value['ng']}" if value.get("ng", 1) != 1 else "")
         return ", ".join(f"{key} {size(item)}" for key, item in value.items())
 
-    found = [f"{name} {size(value)}" for name, value in variant.sizes.items() if BASE.get(name) != value]
-    found += [f"{name} removed" for name in BASE if name not in variant.sizes]
+    found = [f"{name} {size(value)}" for name, value in variant.sizes.items() if channel.SIZES.get(name) != value]
+    found += [f"{name} removed" for name in channel.SIZES if name not in variant.sizes]
     found += [f"{name}: {size(value)}" for name, value in variant.comparator.items()
               if channel.COMPARATOR.get(name) != value]
     found += [f"{name} {size(value)}" for name, value in variant.options.items()]
@@ -937,7 +935,7 @@ def variant_netlist(variant):
 
 # the report
 
-def report_all(today_results, studied, attempts):
+def report_all(today_results, studied, attempts, placed=None):
     """The whole report: today's channel, the attempts, every studied variant, the variants side by side and the
     choice. studied pairs each variant with its saved results, or with None where its study has not run."""
     title = "Decision path study"
@@ -969,6 +967,7 @@ def report_all(today_results, studied, attempts):
     ci = ci_minutes(next(results for variant, results in studied if variant.name == chosen)) if chosen else None
     lines += choice_section(standings, chosen, met, ci) if chosen else heading("The choice") + [
         "No variant has been studied whole, so there is nothing to choose from.", ""]
+    lines += in_channel_section(placed) if placed else []
     lines += attempts_section(attempts) if attempts else heading("Attempts") + ["The attempts were not run.", ""]
     lines += heading("Today's channel") + demote(run_sections(today_results), "~")
     for variant, results in studied:
@@ -1024,6 +1023,8 @@ def main(argv=None):
     parser.add_argument("--variant", help="run the whole study on a variant of gumwood.blocks.variants, by its name "
                                           "in lower case with underscores, in place of today's channel")
     parser.add_argument("--attempts", action="store_true", help="screen every attempt of gumwood.blocks.variants")
+    parser.add_argument("--in-channel", action="store_true", help="today's channel and the chosen route with its "
+                                                                      "resizings on the benches of the rows it keeps")
     parser.add_argument("--parts", help="only these parts, comma separated, on the saved results")
     parser.add_argument("--out", type=Path, default=None, help="default build/decision, or build/decision/VARIANT")
     parser.add_argument("--report", type=Path, default=ROOT / "doc" / "reports" / "decision_study.rst")
@@ -1042,8 +1043,11 @@ def main(argv=None):
         for variant in (None, *variants.STUDIED):
             run_study(argparse.Namespace(**(vars(args) | {"variant": variant and variant.slug, "out": None})), base)
         run_attempts(args, base)
+        run_in_channel(args, base)
     elif args.attempts:
         run_attempts(args, base)
+    elif args.in_channel:
+        run_in_channel(args, base)
     elif not args.report_only:
         run_study(args, base)
     if args.all or args.report_only:
@@ -1064,6 +1068,74 @@ def run_attempts(args, base):
         saved.write_text(json.dumps(found, indent=1))
 
 
+# the chosen route in the channel: the benches of the rows that today's channel meets and a route must keep
+
+IN_CHANNEL_BENCHES = ("pulse5u", "alt125", "pulse5u_wired")
+REST_NODES = ("xdut.op", "xdut.om", "xdut.xb1.p", "xdut.b1p", "xdut.b1m")
+
+
+def in_channel(jobs, out):
+    """Today's channel and each variant of variants.IN_CHANNEL on IN_CHANNEL_BENCHES at the four corners, and the
+    decision outputs, the first buffer's tail node and outputs at rest at each corner."""
+    found = {}
+    for variant in (None, *variants.IN_CHANNEL):
+        slug = "today" if variant is None else variant.slug
+        defines = () if variant is None else variant_netlist(variant)
+        netlist = channel.channel_spice() if variant is None else variant.netlist()
+        entry = {"name": "today's channel" if variant is None else variant.name, "commit": commit(), "benches": {},
+                 "rest": {}}
+        for bench in IN_CHANNEL_BENCHES:
+            entries = bench_runs(bench, LOCKED, Path(out) / slug / bench, jobs, defines)
+            entry["benches"][bench] = {corner: found_entry.values for corner, found_entry in entries.items()}
+        printed = read_runs(ROOT / out / slug / "pulse5u", ("pulse5u",))
+        for corner in LOCKED:
+            weak = printed.get(("pulse5u", corner), {}).get("weak_counts")
+            if weak is None:
+                raise StudyError(f"{entry['name']}: pulse5u at {corner} printed no weak_counts")
+            entry["benches"]["pulse5u"][corner]["weak_counts"] = weak
+        for corner in LOCKED:
+            folder = ROOT / out / slug / "rest" / corner
+            entry["rest"][corner] = variants.rest(netlist, budget.corners()[corner], folder, REST_NODES)
+        found[slug] = entry
+        print(f"{entry['name']}: in the channel", flush=True)
+    return found
+
+
+def run_in_channel(args, base):
+    saved = ROOT / base / "in_channel" / "results.json"
+    saved.parent.mkdir(parents=True, exist_ok=True)
+    saved.write_text(json.dumps(in_channel(args.jobs, base / "in_channel"), indent=1))
+
+
+def train_text(values, weak=False):
+    """missed / extra / largest delay of one train at one corner, and its weak counts where asked."""
+    text = " / ".join(crossing_runs.figure_text(name, values.get(name, crossing_runs.NO_COUNT))
+                      for name in ("missed", "extra", "delay_ps"))
+    return text + (f", {crossing_runs.figure_text('weak_counts', values.get('weak_counts'))} weak" if weak else "")
+
+
+def in_channel_section(found):
+    commits = sorted({entry["commit"] for entry in found.values()})
+    lines = heading("The chosen route in the channel") + [
+        "Today's channel, the chosen route and three resizings of it on the benches of rows that today's channel "
+        "meets: ``pulse5u`` (``count_5u``, ``extra_5u``, ``delay_5u`` and the weak counts of ``out_levels``), "
+        "``alt125`` (``count_alternating``, ``extra_alternating``, ``delay_alternating``) and ``pulse5u_wired`` "
+        "(``wired_missed_5u``, ``wired_delay_5u``), at the four corners (``studies/decision.py --in-channel`` at "
+        f"{listed(commits)}). Each train cell is missed / extra / the largest delay in ps. At rest, OP is the "
+        "decision stage's output, and the room is the supply less the first buffer's tail node, what its 4/2 PMOS "
+        "tail has to stay in saturation; B1P and B1M are that buffer's outputs.", ""]
+    rows = []
+    for entry in found.values():
+        for corner in LOCKED:
+            benches, volts = entry["benches"], entry["rest"][corner]
+            rows.append([entry["name"], corner, train_text(benches["pulse5u"][corner], weak=True),
+                         train_text(benches["alt125"][corner]), train_text(benches["pulse5u_wired"][corner]),
+                         f"{volts['xdut.op']:.3f}", f"{locked_vdd(corner) - volts['xdut.xb1.p']:.3f}",
+                         f"{volts['xdut.b1p']:.3f} / {volts['xdut.b1m']:.3f}"])
+    return lines + table(["study", "corner", "pulse5u", "alt125", "pulse5u_wired", "OP at rest, V",
+                          "room of buffer 1's tail, V", "B1P / B1M at rest, V"], rows)
+
+
 def rest_voltages(variant, out):
     """The decision path's nodes at rest at tt, with no input."""
     found = variants.rest(variant.netlist(), budget.corners()["tt"], ROOT / out / variant.slug / "rest")
@@ -1079,7 +1151,7 @@ def rest_text(found):
 
 def run_study(args, base):
     # a variant's netlist stands in for build/spice through the configuration's netlists entry
-    netlist, defines, out = variants.before(), (), args.out or base
+    netlist, defines, out = channel.channel_spice(), (), args.out or base
     if args.variant:
         variant = variant_named(args.variant)
         out = args.out or base / variant.slug
@@ -1139,8 +1211,10 @@ def write_report(path, base):
         studied.append((variant, json.loads(saved.read_text()) if saved.is_file() else None))
     attempts_saved = ROOT / base / "attempts" / "results.json"
     attempts = json.loads(attempts_saved.read_text()) if attempts_saved.is_file() else {}
+    placed_saved = ROOT / base / "in_channel" / "results.json"
+    placed = json.loads(placed_saved.read_text()) if placed_saved.is_file() else None
     standings = {variant.name: results for variant, results in studied if results}
-    path.write_text(report_all(today_results, studied, attempts))
+    path.write_text(report_all(today_results, studied, attempts, placed))
     print(f"wrote {path}")
     unmeasured = [f"{name}: {line}" for name, results in [("today's channel", today_results), *standings.items()]
                   for line in failures(results)]

@@ -155,8 +155,8 @@ def test_the_diode_load_fault_shrinks_m3_and_m6_only(tmp_path):
                           cwd=root, check=True, capture_output=True, text=True)
     widths = {fields[0]: fields[6] for fields in instances(subcircuits(done.stdout)["gw_decision"])
               if fields[0] in ("XM3", "XM4", "XM5", "XM6")}
-    assert widths == {"XM3": "w=1u", "XM6": "w=1u", "XM4": "w=1.5u", "XM5": "w=1.5u"}
-    assert "XM3 OP OP VSS VSS sg13_lv_nmos w=3u l=0.5u" in subcircuits(channel.channel_spice())["gw_decision"]
+    assert widths == {"XM3": "w=0.15u", "XM6": "w=0.15u", "XM4": "w=0.15u", "XM5": "w=0.15u"}
+    assert "w=0.3u" in subcircuits(channel.channel_spice())["gw_decision"]
 
 
 def allowance_in_the_document():

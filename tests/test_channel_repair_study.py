@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from gumwood import stimulus
-from gumwood.blocks import channel, link, variants
+from gumwood.blocks import channel, link
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("channel_repair", ROOT / "studies" / "channel_repair.py")
@@ -21,13 +21,13 @@ def test_the_first_attempt_is_the_channel_before_the_repair():
     assert sizes["peaking"] == channel.SIZES["peaking"]
 
 
-def test_the_chosen_attempt_is_the_channel_before_the_decision_path_study():
+def test_the_chosen_attempt_is_the_product():
     chosen = next(attempt for attempt in repair.attempts() if attempt.name == "chosen")
-    assert chosen.netlist() == variants.before()
+    assert chosen.netlist() == channel.channel_spice()
 
 
 def test_the_bound_replaces_only_the_detectors_clamp():
-    text = repair.proportional_clamp(channel.channel_spice(repair.first_sizes(), variant={}))
+    text = repair.proportional_clamp(channel.channel_spice(repair.first_sizes()))
     assert text.count("*XMCL C k VDD VDD") == 1
     assert text.index("*XMCL C k VDD VDD") < text.index(".subckt gw_conveyor_reference")
     assert "BCLAMP VDD CD I = max(0, v(CR) - 0.06 - v(CD)) * 5m" in text

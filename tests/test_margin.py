@@ -193,3 +193,60 @@ def test_missing_or_garbled_waveforms_fail(tmp_path, capsys, listed, case):
     assert code == 2
     assert not figures
     assert error.startswith("margin:")
+
+
+# (d) the reference current of the margin_5u row
+
+RAISED = 'corner = "ss_hot"\nrun = "a run"\nsamples = 200\nmean_ua = {mean}\nsigma_ua = {sigma}\n'
+
+
+@pytest.mark.parametrize("mean", [0.3, -0.3])
+def test_the_reference_is_raised_by_abs_mean_and_three_sigma(tmp_path, mean):
+    path = tmp_path / "margin.toml"
+    path.write_text(RAISED.format(mean=mean, sigma=0.5))
+    assert margin.raised_reference(path) == ("ss_hot", pytest.approx(2.5 + 0.3 + 1.5))
+
+
+def test_a_sigma_just_below_zero_fails_and_zero_gives_the_mean_alone(tmp_path):
+    path = tmp_path / "margin.toml"
+    path.write_text(RAISED.format(mean=0.1, sigma=0.0))
+    assert margin.raised_reference(path)[1] == pytest.approx(2.6)
+    path.write_text(RAISED.format(mean=0.1, sigma=-0.001))
+    with pytest.raises(MarginError, match="negative"):
+        margin.raised_reference(path)
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "missing"),
+    ("corner = \n", "not TOML"),
+    (RAISED.format(mean=0.1, sigma=0.5).replace("samples = 200\n", ""), "no samples"),
+    (RAISED.format(mean='"low"', sigma=0.5), "mean_ua = 'low' is not a number"),
+    (RAISED.format(mean="nan", sigma=0.5), "not a number"),
+    (RAISED.format(mean=0.1, sigma=0.5).replace("samples = 200", "samples = 1"), "two or more"),
+])
+def test_a_missing_or_garbled_figure_file_fails(tmp_path, text, words):
+    path = tmp_path / "margin.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MarginError, match=words):
+        margin.raised_reference(path)
+
+
+def test_the_margin_bench_takes_the_monte_carlo_of_the_decision_study():
+    """The rendered bench's IREF against the channel's threshold Monte Carlo at ss_hot as the decision study's report
+    gives it: 2.5 uA + abs(mean) + 3 sigma, within the report's rounding; the study's channel is today's netlist."""
+    from pathlib import Path
+
+    from gumwood.cli import render_bench
+
+    corner, iref_ua = margin.raised_reference(Path("benches/margin_5u.toml"))
+    report = Path("doc/reports/decision_study.rst").read_text()
+    section = report[report.index("Today's channel\n---------------\n"):]
+    section = section[section.index("Threshold Monte Carlo\n"):section.index("Threshold budget by sensitivity\n")]
+    cells = re.search(rf"^   \* - {corner}\n((?:     - .*\n){{6}})", section, re.M)[1]
+    mean, sigma, _, total = [value.strip() for value in re.findall(r"- (.*)", cells)][:4]
+    assert "9f87580" in section and corner == "ss_hot"
+    assert iref_ua == pytest.approx(2.5 + abs(float(mean)) + 3 * float(sigma), abs=0.005)
+    assert iref_ua == pytest.approx(2.5 + float(total), abs=0.006)
+    deck = render_bench("pulse5u_margin", corner=corner, iref_ua=iref_ua)
+    assert re.search(r"^Iref iref 0 (\S+)u$", deck, re.M)[1] == f"{iref_ua:.4f}"

@@ -1,4 +1,5 @@
 import re
+import subprocess
 
 import pytest
 
@@ -96,3 +97,35 @@ def test_every_vbc_bench_writes_a_column_for_each_device(bench):
     assert all(vbc.COLUMN.fullmatch(name) for name in written)
     for name in written:
         assert re.search(rf"^let {name} = v\(\S+\) - v\(\S+\)$", deck, re.M)
+
+
+@pytest.mark.parametrize("bench", ["recovery", "tail", "lone"])
+def test_the_sequence_benches_write_the_same_columns_beside_out(bench):
+    deck = render_bench(bench)
+    assert re.search(r"^wrdata out\.txt v\(out\)$", deck, re.M)
+    assert re.search(r"^wrdata vbc\.txt (.*)$", deck, re.M)[1].split() == list(DEVICES)
+
+
+def test_the_rest_figures_against_the_operating_point(tmp_path, capsys):
+    """vbc_rest at ss_hot against its own operating point: Q1's forward VBC is VREF less its collector CD, and Q2's
+    is the common gate's Vsg, CD less its gate g, which a conducting sg13_lv_pmos holds between 0.3 and 0.8 V; a
+    factor of 2 or a swapped sign in the bench's columns or in gumwood.vbc falls outside 2 mV of those."""
+    from gumwood import sizing
+    from test_channel import corner_deck
+
+    bench = render_bench("vbc_rest").replace(".endc", "op\nprint v(vref) v(xdut.cd) v(xdut.xcd.g)\n.endc", 1)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + "".join(
+        f"osdi {sizing.Kit().root / 'libs.tech' / 'ngspice' / 'osdi' / name}\n" for name in sizing.OSDI))
+    (tmp_path / "deck.sp").write_text(corner_deck(bench, "ss_hot"))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-1000:]
+    node = {name: float(value) for name, value in re.findall(r"^v\(([\w.]+)\)\s*=\s*(\S+)$", done.stdout, re.M)}
+    code, figures, _, _ = run(capsys, tmp_path / "vbc.txt")
+    assert code == 0
+    q1 = node["vref"] - node["xdut.cd"]
+    vsg = node["xdut.cd"] - node["xdut.xcd.g"]
+    assert 0.3 < vsg < 0.8
+    assert figures["vbc_xcd_xq1_v"] == pytest.approx(q1, abs=2e-3)
+    assert figures["vbc_xcd_xq2_0_v"] == pytest.approx(vsg, abs=2e-3)
+    assert figures["vbc_max_v"] == pytest.approx(max(q1, vsg, figures["vbc_xcr_xq1_v"], figures["vbc_xcr_xq2_0_v"]),
+                                                 abs=1e-3)

@@ -6,21 +6,14 @@ from . import link
 PORTS = ("VDD", "VSS", "IN", "IREF", "VREF", "IBIAS", "OUT")
 
 # the link study's decision stage resized, so that a 5 uA pulse takes OP 15 to 40 mV above OM, the swing the
-# buffers need; then the decision path study's chosen route (doc/reports/decision_study.rst, diode loaded 4): the
-# specification's decision stage, diode loads M3 and M6 of 3/0.5 beside a cross-coupled pair of k = 0.5 and no
-# resistor beside them; the degeneration and the peaking capacitor stay, since without that capacitor no attempt
-# counted a 5 uA pulse. Sizes in um
-SIZES = {name: size for name, size in link.CHOSEN.items() if name != "resistor_load"} | {
+# buffers need; sizes in um
+SIZES = link.CHOSEN | {
     "tail": {"w": 24, "l": 2, "ng": 12},
     "pair": {"w": 8, "l": 0.13, "ng": 2},
     "degeneration": {"w": 0.5, "l": 30},
     "peaking": {"w": 7, "l": 7},
-    "diode_load": {"w": 3, "l": 0.5},
-    "cross": {"w": 1.5, "l": 0.5},
+    "resistor_load": {"w": 1.5, "l": 21.6},
 }
-
-# the decision stage's options in channel_link.spice.j2: diode loaded, with the peaking capacitor
-OPTIONS = {"decision": "diode_loaded", "peaking": True}
 
 # the clamp split in two (doc/gw_channel.rst, repair of the decision path): a small clamp mirrored 2:1 from a
 # diode on k, and the study's 40 um clamp behind an inverter that trips only near VDD; the common gate sits in a
@@ -59,16 +52,16 @@ def primitives(sizes=SIZES, comparator=COMPARATOR, kit=None):
     return link.primitives(sizes, kit) + [loads, decoupling]
 
 
-def channel_spice(sizes=SIZES, comparator=COMPARATOR, variant=OPTIONS):
+def channel_spice(sizes=SIZES, comparator=COMPARATOR, variant=None):
     """Every subcircuit of gw_channel, then gw_channel itself; a variant of the decision study names its decision
-    stage in variant ({} is the rppd-loaded stage of the channel before the study) and its buffers in comparator."""
+    stage in variant and its buffers in comparator."""
     link.check_fingers(sizes)
     if link.finger(sizes["tail_bias"]) != TAIL_FINGER["w"] or sizes["tail_bias"]["l"] != TAIL_FINGER["l"]:
         raise ValueError(f"the buffers' tails are drawn in 2/2 fingers, and tail_bias has fingers of "
                          f"{link.finger(sizes['tail_bias']):g}/{sizes['tail_bias']['l']:g} um")
     primitive_spice = "\n".join(primitive.spice() for primitive in primitives(sizes, comparator))
     return TEMPLATES.get_template("channel.spice.j2").render(study=False, primitives=primitive_spice, ports=PORTS,
-                                                            comparator=comparator, variant=variant, **sizes)
+                                                            comparator=comparator, variant=variant or {}, **sizes)
 
 
 def write(folder, sizes=SIZES):

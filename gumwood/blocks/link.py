@@ -46,14 +46,10 @@ def primitives(sizes=CHOSEN, kit=None):
         return ResistorPair(name, ratio=(1, 1), segments=SEGMENTS, width=resistor["w"],
                             length=resistor["l"] / SEGMENTS, kit=kit)
 
-    # IN and IREF never run side by side in the sinks; currents are a unit's at rest; a diode-loaded decision stage
-    # has no resistor_load
-    found = [mirror("gw_link_sinks", "nmos", sizes["sink"], 50e-6, apart=("D1", "D2")),
-             mirror("gw_link_folds", "pmos", sizes["fold"], 70e-6), pair("gw_link_loads", sizes["load"]),
-             mirror("gw_decision_tails", "pmos", sizes["tail"], 60e-6)]
-    if "resistor_load" in sizes:
-        found.append(pair("gw_decision_loads", sizes["resistor_load"]))
-    return found
+    # IN and IREF never run side by side in the sinks; currents are a unit's at rest
+    return [mirror("gw_link_sinks", "nmos", sizes["sink"], 50e-6, apart=("D1", "D2")),
+            mirror("gw_link_folds", "pmos", sizes["fold"], 70e-6), pair("gw_link_loads", sizes["load"]),
+            mirror("gw_decision_tails", "pmos", sizes["tail"], 60e-6), pair("gw_decision_loads", sizes["resistor_load"])]
 
 
 def primitive_spice(sizes=CHOSEN):

@@ -1,21 +1,11 @@
-"""The decision path's routes of the decision study's second round, each drawn in recorded attempts beside the channel
-before the study's choice; gw_channel is now the chosen attempt, diode loaded 4. Sizes in um."""
+"""The decision path's routes of the decision study's second round, each drawn in recorded attempts beside today's
+gw_channel, which renders as before. Sizes in um."""
 import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import channel, link
-
-# the channel before the decision path study's choice (gw_channel up to daa7446): the link's rppd loads beside its
-# narrow diode loads and cross pair; every attempt is drawn against it, and it renders with no options
-BEFORE_SIZES = channel.SIZES | {name: link.CHOSEN[name] for name in ("diode_load", "cross")} | {
-    "resistor_load": {"w": 1.5, "l": 21.6}}
-
-
-def before():
-    """The netlist of the channel before the decision path study's choice."""
-    return channel.channel_spice(BEFORE_SIZES, channel.COMPARATOR, {})
+from . import channel
 
 
 @dataclass(frozen=True)
@@ -27,7 +17,7 @@ class Variant:
     name: str
     route: str
     note: str
-    sizes: dict = field(default_factory=lambda: BEFORE_SIZES)
+    sizes: dict = field(default_factory=lambda: channel.SIZES)
     comparator: dict = field(default_factory=lambda: channel.COMPARATOR)
     options: dict = field(default_factory=dict)
 
@@ -49,12 +39,12 @@ PEAKED = DIODE_LOADED | {"peaking": True}
 
 # the specification's decision stage: the decision pair's currents into diode loads beside a cross-coupled pair of
 # k times their width, with the rppd loads gone
-DIODE_1 = BEFORE_SIZES | {"diode_load": {"w": 6, "l": 0.5}, "cross": {"w": 4.5, "l": 0.5}}
-DIODE_2 = BEFORE_SIZES | {"degeneration": {"w": 0.5, "l": 4}, "diode_load": {"w": 3, "l": 0.5},
+DIODE_1 = channel.SIZES | {"diode_load": {"w": 6, "l": 0.5}, "cross": {"w": 4.5, "l": 0.5}}
+DIODE_2 = channel.SIZES | {"degeneration": {"w": 0.5, "l": 4}, "diode_load": {"w": 3, "l": 0.5},
                            "cross": {"w": 2.25, "l": 0.5}}
-DIODE_3 = BEFORE_SIZES | {"degeneration": {"w": 2, "l": 0.5}, "diode_load": {"w": 3, "l": 0.5},
+DIODE_3 = channel.SIZES | {"degeneration": {"w": 2, "l": 0.5}, "diode_load": {"w": 3, "l": 0.5},
                            "cross": {"w": 1.5, "l": 0.5}}
-DIODE_4 = BEFORE_SIZES | {"diode_load": {"w": 3, "l": 0.5}, "cross": {"w": 1.5, "l": 0.5}}
+DIODE_4 = channel.SIZES | {"diode_load": {"w": 3, "l": 0.5}, "cross": {"w": 1.5, "l": 0.5}}
 DIODE_5 = DIODE_4 | {"tail": {"w": 12, "l": 2, "ng": 6}}
 
 # the reference paper's self-biased buffer: first a half with a PMOS pair and NMOS loads, then its Figure 7, an NMOS
@@ -72,10 +62,16 @@ DIODE_MIDDLE = DIODE_4 | {"diode_load": {"w": 1.5, "l": 0.5}, "cross": {"w": 0.7
 
 # one clamp on each collector in place of the stepped pair: the mirrored clamp grown to carry 1.25 mA alone
 DEEP = ("deep_clamp", "deep_clamp_driver", "deep_clamp_pullup")
-ONE_CLAMP = {name: size for name, size in BEFORE_SIZES.items() if name not in DEEP} | {
+ONE_CLAMP = {name: size for name, size in channel.SIZES.items() if name not in DEEP} | {
     "clamp": {"w": 40, "l": 0.13, "ng": 8}}
 LIMITER = {"tail": 1, "w": 2, "l": 0.5}
 CEILING = {"w": 1, "l": 0.13}
+
+# diode loaded 4 built into gw_channel rests its decision outputs 0.2 V higher than the rppd loads did, which leaves
+# the first buffer's tail little room at 1.14 V; three resizings that lower that rest or shorten the stage's pole
+DIODE_6 = DIODE_4 | {"diode_load": {"w": 5, "l": 0.5}, "cross": {"w": 2.5, "l": 0.5}}
+DIODE_7 = DIODE_4 | {"tail": {"w": 12, "l": 2, "ng": 6}, "cross": {"w": 0.75, "l": 0.5}}
+DIODE_8 = DIODE_4 | {"diode_load": {"w": 3, "l": 0.26}, "cross": {"w": 1.5, "l": 0.26}}
 
 ATTEMPTS = (
     Variant("diode loaded 1", DIODE, "diode loads 6/0.5 at the tails' current, cross pair k = 0.75, today's "
@@ -103,6 +99,12 @@ ATTEMPTS = (
     Variant("bounded 3", BOUNDED, "bounded 2 with a ceiling on each D node as well, an NMOS diode of 1/0.13 that "
             "conducts only above the node's rest, so both signs are bounded", DIODE_4,
             options=PEAKED | {"limiter": LIMITER, "ceiling": CEILING}),
+    Variant("diode loaded 6", DIODE, "diode loaded 4 with diode loads of 5/0.5 and a cross pair of 2.5/0.5, k = 0.5, "
+            "so that the decision outputs rest lower", DIODE_6, options=PEAKED),
+    Variant("diode loaded 7", DIODE, "diode loaded 4 with the decision tails halved and k = 0.25, the least current "
+            "in the loads and the least regeneration", DIODE_7, options=PEAKED),
+    Variant("diode loaded 8", DIODE, "diode loaded 4 with its diode loads and cross pair at 0.26 um, more "
+            "transconductance for the same rest", DIODE_8, options=PEAKED),
 )
 
 
@@ -115,6 +117,9 @@ def named(slug):
 
 # the best attempt of each route, run through the whole decision study
 STUDIED = tuple(named(slug) for slug in ("diode_loaded_4", "self_biased_3", "bounded_3"))
+
+# the chosen route and its resizings, run beside today's channel on the benches of the rows it must keep
+IN_CHANNEL = tuple(named(slug) for slug in ("diode_loaded_4", "diode_loaded_6", "diode_loaded_7", "diode_loaded_8"))
 
 
 # the decision path's nodes, which the attempts' rest voltages name

@@ -80,8 +80,7 @@ XMP2 OM DR SR VDD sg13_lv_pmos w={{ pair.w }}u l={{ pair.l }}u ng={{ pair.ng }}
 * loads: the reference paper's diode loads M3, M6 beside the cross-coupled pair M4, M5 of k times their width, and
 * nothing else, so shrinking the diodes makes the stage latch
 {% else %}
-* loads of the link study and of the channel before the decision path study: resistors beside the reference
-* paper's diode loads M3, M6 and cross-coupled pair M4, M5
+* loads: resistors beside the reference paper's diode loads M3, M6 and cross-coupled pair M4, M5
 XLOADS OP VSS OM VSS VSS gw_decision_loads
 {% endif %}
 {% if options.limiter is defined %}
