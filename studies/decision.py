@@ -1114,6 +1114,30 @@ def train_text(values, weak=False):
     return text + (f", {crossing_runs.figure_text('weak_counts', values.get('weak_counts'))} weak" if weak else "")
 
 
+# the rows that the in-channel benches hold: (row, bench, figure, largest value met)
+KEPT_ROWS = (("count_5u", "pulse5u", "missed", 0), ("extra_5u", "pulse5u", "extra", 0),
+             ("delay_5u", "pulse5u", "delay_ps", 600), ("out_levels", "pulse5u", "weak_counts", 0),
+             ("count_alternating", "alt125", "missed", 0), ("extra_alternating", "alt125", "extra", 0),
+             ("delay_alternating", "alt125", "delay_ps", 600), ("wired_missed_5u", "pulse5u_wired", "missed", 0),
+             ("wired_extra_5u", "pulse5u_wired", "extra", 0), ("wired_delay_5u", "pulse5u_wired", "delay_ps", 600))
+
+
+def meets_row(value, limit):
+    """A figure within its row's limit; no count or no figure does not meet it."""
+    return isinstance(value, (int, float)) and value <= limit
+
+
+def lost_rows(today, entry):
+    """[(row, [corners])] that today's channel meets and the entry misses, in KEPT_ROWS order."""
+    found = []
+    for row, bench, figure, limit in KEPT_ROWS:
+        corners = [corner for corner in LOCKED if meets_row(today["benches"][bench][corner].get(figure), limit)
+                   and not meets_row(entry["benches"][bench][corner].get(figure), limit)]
+        if corners:
+            found.append((row, corners))
+    return found
+
+
 def in_channel_section(found):
     commits = sorted({entry["commit"] for entry in found.values()})
     lines = heading("The chosen route in the channel") + [
@@ -1132,8 +1156,18 @@ def in_channel_section(found):
                          train_text(benches["alt125"][corner]), train_text(benches["pulse5u_wired"][corner]),
                          f"{volts['xdut.op']:.3f}", f"{locked_vdd(corner) - volts['xdut.xb1.p']:.3f}",
                          f"{volts['xdut.b1p']:.3f} / {volts['xdut.b1m']:.3f}"])
-    return lines + table(["study", "corner", "pulse5u", "alt125", "pulse5u_wired", "OP at rest, V",
-                          "room of buffer 1's tail, V", "B1P / B1M at rest, V"], rows)
+    lines += table(["study", "corner", "pulse5u", "alt125", "pulse5u_wired", "OP at rest, V",
+                    "room of buffer 1's tail, V", "B1P / B1M at rest, V"], rows)
+    today = found.get("today")
+    if today is None:
+        return lines + ["Today's channel was not run, so no row is compared.", ""]
+    said = []
+    for slug, entry in found.items():
+        if slug != "today":
+            lost = lost_rows(today, entry)
+            said.append(f"{entry['name']} loses " + (listed([f"{row} at {listed(corners)}" for row, corners in lost])
+                                                     if lost else "none of them"))
+    return lines + ["Of the rows that today's channel meets on these benches, " + "; ".join(said) + ".", ""]
 
 
 def rest_voltages(variant, out):

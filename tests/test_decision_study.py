@@ -263,3 +263,61 @@ def test_parts_want_saved_results(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)  # main() moves to ROOT; the fixture moves back after the test
     with pytest.raises(decision.StudyError, match="--parts runs on saved results"):
         decision.main(["--parts", "power", "--out", "nowhere"])
+
+
+# the chosen route in the channel
+
+def placed(op, tail_node, delay=412.3):
+    trains = {"missed": 0, "extra": 0, "delay_ps": delay}
+    return {"name": "a route", "commit": "abc1234",
+            "benches": {"pulse5u": {corner: trains | {"weak_counts": 0} for corner in decision.LOCKED},
+                        "alt125": {corner: dict(trains) for corner in decision.LOCKED},
+                        "pulse5u_wired": {corner: {"missed": 16, "extra": 0, "delay_ps": "no count"}
+                                          for corner in decision.LOCKED}},
+            "rest": {corner: {"xdut.op": op, "xdut.om": op + 0.02, "xdut.xb1.p": tail_node, "xdut.b1p": 0.1,
+                              "xdut.b1m": 0.12} for corner in decision.LOCKED}}
+
+
+def test_the_room_of_the_first_buffer_s_tail_is_the_locked_supply_less_its_node():
+    lines = decision.in_channel_section({"today": placed(0.317, 0.910), "route": placed(0.534, 1.041)})
+    text = "\n".join(lines)
+    assert "abc1234" in text
+    # ss_hot runs at 1.14 V: 1.14 - 1.041 and 1.14 - 0.910; tt at 1.2 V
+    assert "     - 0.099\n" in text and "     - 0.230\n" in text and "     - 0.290\n" in text
+    assert "0 / 0 / 412.3, 0 weak" in text and "16 / 0 / no count" in text
+
+
+def test_a_train_with_no_figure_reads_as_failed():
+    assert decision.train_text({"missed": None, "extra": 0}) == "failed / 0 / no count"
+    assert decision.train_text({"missed": 2, "extra": 1, "delay_ps": 700.04}, weak=True) == "2 / 1 / 700.0, failed weak"
+
+
+def with_delay(entry, bench, corner, delay):
+    entry["benches"][bench][corner]["delay_ps"] = delay
+    return entry
+
+
+@pytest.mark.parametrize("delay, lost", [(600.0, []), (600.1, [("delay_alternating", ["ss_hot"])]),
+                                         ("no count", [("delay_alternating", ["ss_hot"])])])
+def test_a_row_is_lost_just_past_its_limit_or_with_no_count(delay, lost):
+    today = placed(0.3, 0.9)
+    assert decision.lost_rows(today, with_delay(placed(0.5, 1.0), "alt125", "ss_hot", delay)) == lost
+
+
+def test_only_rows_that_today_s_channel_meets_can_be_lost():
+    today = with_delay(placed(0.3, 0.9), "alt125", "ss_hot", 700.0)
+    route = with_delay(placed(0.5, 1.0), "alt125", "ss_hot", 800.0)
+    assert decision.lost_rows(today, route) == []
+    # the other way round, the route meets what today's channel misses, and loses nothing either
+    assert decision.lost_rows(route, today) == []
+    # today's channel misses the wired train at every corner in placed(), so a route can't lose it
+    assert all(row != "wired_missed_5u" for row, _ in decision.lost_rows(today, route))
+
+
+def test_the_section_names_what_each_route_loses():
+    today = placed(0.3, 0.9)
+    route = with_delay(placed(0.5, 1.0), "pulse5u", "ss_cold", 701.5)
+    text = "\n".join(decision.in_channel_section({"today": today, "diode_loaded_4": route}))
+    assert "a route loses delay_5u at ss_cold." in text
+    text = "\n".join(decision.in_channel_section({"diode_loaded_4": route}))
+    assert "Today's channel was not run" in text

@@ -104,7 +104,7 @@ ATTEMPTS = (
     Variant("diode loaded 7", DIODE, "diode loaded 4 with the decision tails halved and k = 0.25, the least current "
             "in the loads and the least regeneration", DIODE_7, options=PEAKED),
     Variant("diode loaded 8", DIODE, "diode loaded 4 with its diode loads and cross pair at 0.26 um, more "
-            "transconductance for the same rest", DIODE_8, options=PEAKED),
+            "transconductance at the same current", DIODE_8, options=PEAKED),
 )
 
 

@@ -48,6 +48,13 @@ benches of `studies/decision.toml`, with no row in `signoff/channel.toml`.
 `python -m gumwood.datasheet build/signoff/channel/spec/values.csv --config
 signoff/channel.toml` prints every row at every corner as a reStructuredText table.
 
+`signoff/channel_benches.toml` holds `gw_channel` and its benches. `signoff/channel.toml` adds the locked
+specification and the project's rows at the four locked corners; `signoff/channel_crossings.toml` adds the crossing
+rows on `pulse5u`, `alt125` and `lone` at three crossings of the decision path study, in a file of their own because
+signoff runs every row that names no corners at every corner of its file. The `recovery`, `tail` and `lone` benches
+also print the largest forward VBC of every npn13G2 (`gumwood.vbc`), and `pulse5u_margin` runs `pulse5u` at ss_hot
+with `IREF` raised by the threshold Monte Carlo's abs(mean) + 3 sigma from `benches/margin_5u.toml`.
+
 `make check` runs the geometry checks on the built cells. `make npn-study` runs the study behind
 `doc/reports/npn_ratio.rst`, and `make ring-study` the one behind `doc/reports/ring_contacts.rst`.
 `make link-study` runs the channel's conveyor-to-decision link study, which writes
@@ -64,12 +71,13 @@ crossings, a 200-sample threshold Monte Carlo at each corner, the threshold budg
 node, the 5 uA count margin, forward VBC, 40 mismatch samples of `pulse5u` at ss_hot, power at tt, the devices'
 drawn area (`gumwood/area.py`) and, for today's channel, the routes on paper (`gumwood/routes.py`). It screens every
 recorded attempt of the variants on `pulse5u` and `lone` at the four corners, with a 40-sample threshold Monte Carlo
-at tt. It then writes the variants side by side against the budgets, with the choice among them. The whole study
+at tt, and runs the chosen route and its resizings beside today's channel on `pulse5u`, `alt125` and
+`pulse5u_wired` at the four corners, with the first buffer's room at rest (`--in-channel`). It then writes the variants side by side against the budgets, with the choice among them. The whole study
 takes about two and a half hours with `JOBS=8`. Each study keeps its finished parts in
 `build/decision/[VARIANT/]results.json`, and the attempts keep theirs in `build/decision/attempts/results.json`, so
 the parts run apart: `studies/decision.py --variant diode_loaded_4`, `--attempts`, `--parts pulse5u_mc,power` on
 saved results, `--resume` after a stop, and `--report-only` to write the report. A variant's
-netlist stands in for `build/spice` through the `netlists` entry of `signoff/channel.toml`. Its instruments also run
+netlist stands in for `build/spice` through the `netlists` entry of `signoff/channel_benches.toml`. Its instruments also run
 alone:
 
 | command | gives |
@@ -85,8 +93,8 @@ alone:
 
 The project needs the `signoff` command, which judges what the project has built: the kit's DRC and LVS,
 extraction, and the benches on the extracted netlists at every corner of the locked specification in
-`signoff/*.limits.toml`. `make signoff` runs it on `signoff/primitives.toml` and `signoff/channel.toml`; the
-channel has no layout yet, so its rows are held on the schematic. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+`signoff/*.limits.toml`. `make signoff` runs it on `signoff/primitives.toml`, `signoff/channel.toml` and
+`signoff/channel_crossings.toml`; the channel has no layout yet, so its rows are held on the schematic. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, and is not a sign-off.
 
 ## Example
