@@ -241,7 +241,7 @@ that survive are drawn and run in part two, so each finding below is measured he
    * - D1
      - The 5 uA count at ss_hot has no margin at the row's own 3 sigma, and 40 samples rarely show it.
      - The count margin is the largest ``IREF`` at which every ``pulse5u`` pulse is counted, less 2.5 uA and the
-       200-sample abs(mean) + 3 sigma, at every corner; the row ``margin_5u`` comes with the chosen route.
+       200-sample abs(mean) + 3 sigma, at every corner; the row ``margin_5u`` holds ss_hot (below).
      - ``gumwood.margin`` and ``tests/test_margin.py`` (bisection with its bounds in both orders, a start that
        already misses, a margin just past zero in both signs, garbled Monte Carlo values). ``make decision-study``:
        the margin is -0.87 (tt), -0.37 (ss_cold), -1.60 (ss_hot) and -2.20 uA (ff_cold). At ss_hot the 5 uA peak
@@ -272,7 +272,8 @@ that survive are drawn and run in part two, so each finding below is measured he
    * - D4
      - Q2 sits near 0.5 V of forward VBC at rest, and the budget was checked at 1.25 mA only.
      - Forward VBC of every npn13G2 at rest, at 1.25 mA and at its largest over ``recovery``, ``tail`` and
-       ``lone``, at every corner; rows ``vbc_rest`` and ``vbc_peak`` with the chosen route.
+       ``lone``, at every corner; rows ``vbc_rest`` and ``vbc_peak_recovery``, ``vbc_peak_tail`` and
+       ``vbc_peak_lone`` (below).
      - ``gumwood.vbc`` and ``tests/test_vbc.py``. ``make decision-study``: Q2 rests at 0.48 to 0.59 V and Q1 at
        0.27 V, and over the transients Q1 reaches 0.81 to 0.99 V and Q2 0.73 to 0.87 V. The reference conveyor's
        Q2 swings as far, though its input carries no pulse. Listed in ``signoff/pending``.
@@ -284,7 +285,8 @@ that survive are drawn and run in part two, so each finding below is measured he
        134 s, so every train at six crossings adds about 17 minutes on two cores and the nine chosen runs about 5.
        ``make crossings`` and ``tests/test_crossings.py``. Today ``alt125`` has 8 missed and 8 extra at
        ff_lowv_hot_typ and ff_wcs_hot and 8 extra at ff_lowv_hot_bcs, and ``lone`` 17 to 23 extra at every
-       crossing. The crossing rows come with the chosen route and are listed in ``signoff/pending``.
+       crossing. The crossing rows are in ``signoff/channel_crossings.toml`` (below) and listed in
+       ``signoff/pending``.
 
 Part two drew the routes and ran them (``doc/reports/decision_study.rst``: the attempts screened at ``3d6bd62`` to
 ``7574359``, and diode loaded 4 run whole at ``3d6bd62``, self-biased 3 and bounded 3 at ``7c80810``, with the parts
@@ -306,6 +308,25 @@ run later named there). What each finding's test or run shows for the routes:
 - **D5.** On the chosen route ``alt125`` has 8 extra at ff_lowv_hot_typ and 8 missed and 8 extra at ff_wcs_hot, and
   ``lone`` 9 to 19 extra at the three crossings of the planned rows. Its rows would add about 16 minutes to CI on two
   cores, priced from its own train minutes.
+
+The chosen route was then built into ``gw_channel`` at ``73d935c`` and taken out again at ``c3013ea``, because it
+loses ``delay_alternating``, ``out_levels`` and ``wired_missed_5u`` at ss_hot, rows that the channel meets
+(``doc/gw_channel.rst``, section "Decision path, second round: the chosen route in the channel and its rows"). The
+findings' rows stand on the channel as it is, each run by ``signoff run`` at ``c3013ea`` and listed in
+``signoff/pending`` while unmet:
+
+- **D1.** ``margin_5u`` runs ``pulse5u`` at ss_hot with ``IREF`` at 4.95 uA, 2.5 uA raised by the channel's
+  abs(mean) + 3 sigma there (``benches/margin_5u.toml``); all 16 pulses are missed. ``tests/test_margin.py`` reads
+  the bench's ``IREF`` against the Monte Carlo table of ``doc/reports/decision_study.rst`` it came from, and
+  refuses a missing or garbled figure file.
+- **D3.** The stretch row ``threshold_budget`` prints the threshold's samples against the 1.0 uA budget.
+- **D4.** ``vbc_rest``, ``vbc_peak_recovery``, ``vbc_peak_tail`` and ``vbc_peak_lone``: 0.480 to 0.593 V at rest
+  and up to 0.985 V in the transients. ``tests/test_vbc.py`` compares the ``vbc_rest`` figures at ss_hot with the
+  bench's own operating point: Q1's VBC with ``VREF`` less its collector, and Q2's with its common gate's Vsg, 0.498
+  V.
+- **D5.** The crossing rows on ``pulse5u``, ``alt125`` and ``lone`` at ff_lowv_hot_typ, ff_wcs_hot and ss_bcs_hot
+  stand in ``signoff/channel_crossings.toml``: 8 missed and 8 extra on ``alt125`` at both ff crossings, 17 to 21
+  extra lone counts and 676.4 ps on ``pulse5u`` at ss_bcs_hot. Their minutes are in ``doc/reports/ci_time.rst``.
 
 Findings of the block layout review
 -----------------------------------
