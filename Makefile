@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 VENV := .venv/installed
 BUILD := build
-CONFIGS := signoff/primitives.toml signoff/channel.toml signoff/channel_crossings.toml
+CONFIGS := signoff/primitives.toml signoff/channel.toml signoff/channel_crossings.toml signoff/bandgap.toml
 JOBS ?= 2
 
 .PHONY: all layouts schematics benches check test signoff pending npn-study ring-study sizing link-study repair-study crossings decision-study clean
@@ -53,6 +53,7 @@ ring-study: $(VENV)
 
 sizing: $(VENV)
 	$(PYTHON) -m gumwood.sizing
+	$(PYTHON) -m gumwood.bandgap_sizing
 
 link-study: $(VENV)
 	$(PYTHON) studies/link.py --jobs 2 --report doc/reports/link_study.rst

@@ -146,7 +146,8 @@ been simulated.
        the state. A start-up that releases once any current flows can hold ``IREF`` near 1 uA.
      - The start-up releases only when the npn13G2 branches conduct.
      - Not built yet: the three start-up benches run with the amplifier's 3 sigma offset in both signs, as the
-       project row ``startup_offset`` of ``signoff/bandgap.toml``.
+       project row ``startup_offset`` of ``signoff/bandgap.toml``. The start-up of ``gw_bandgap`` senses the HBT
+       branch's own current (B2).
    * - S2
      - A count is any rising edge of ``OUT`` through half the supply, so a runt that reaches 0.62 V on a 1.14 V
        supply scores as a count that no counter after the channel would see.
@@ -157,6 +158,51 @@ been simulated.
        ``OUT`` pulse does not hold 80 % of the supply for 100 ps, or does not fall below 20 % before the next
        count. ``tests/test_counting.py`` puts cases just past each limit. Met on the schematic at every corner
        (``signoff run`` at ``65fd6fa`` and at ``e64fb5d``). A weak count is scored apart and not as a miss.
+
+Findings of the reference review
+--------------------------------
+
+The reference part of the plan was reviewed once before its schematic. ``gw_bandgap`` now exists as a schematic
+(``doc/gw_bandgap.rst``), and ``signoff run signoff/bandgap.toml`` holds its rows at the four locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - test or run
+   * - B1
+     - ``vref_load_step`` can't hold 5 mV on the channels' 2 pF to 8 pF alone.
+     - A reservoir on ``VREF`` inside ``gw_bandgap`` makes ``VREF`` the loop's dominant pole.
+     - The ``load`` bench at every corner with 2 pF and 8 pF and a 100 ps edge. The drawn reservoir, an NMOS of
+       100/100, leaves 7.3 to 14.3 mV, so the row is listed in ``signoff/pending``.
+   * - B2
+     - A start-up that senses the summed core current has no safe release threshold.
+     - The start-up senses the HBT branch's own current: four npn13G2 units on Q8's base, mirrored against a weak
+       pull-down, hold the injectors on until they conduct.
+     - Every bench finds the running state with neither ``.nodeset`` nor ``.ic`` (``tests/test_bandgap.py`` at
+       tt, and the ``dc`` bench at every corner). The fall-back point at -40 C and the start-up rows come with the
+       start-up benches and stay listed.
+   * - B3
+     - A flat ``IREF`` over a plain rppd output resistor drifts ``VBG`` by about 180 ppm/C.
+     - ``VBG`` is taken over rppd in series with rhigh of 0.073 of its resistance, and the replica's target is tapped
+       from the rppd section.
+     - ``make sizing`` (2 ppm/C on paper with an ideal amplifier and mirror) and the ``tempco`` bench on the
+       schematic, 39 to 87 ppm/C, listed against the stretch row's 50 ppm/C. ``vref_window`` holds at every
+       corner.
+   * - B4
+     - The ``VREF`` output device changes mode across the line sweep, so one stability point proves nothing.
+     - The output device mirrors a diode that a second stage drives, so its gate can reach the supply, and the
+       reservoir sets the dominant pole.
+     - Not built yet: the broken-loop ``loop`` bench and the ``vref_phase_margin`` row. ``line`` holds at every
+       corner.
+   * - B5
+     - The supply-current table left no margin at ff_cold.
+     - The table holds the ``VBG`` branch, and ``supply_current`` counts ``IREF`` and ``IBIAS`` with both loaded.
+     - ``supply_current`` at every corner from the ``dc`` bench, with ``IREF`` at 0.3 V and ``IBIAS`` at 0.6 V:
+       81.0 uA at ff_cold against 100 uA.
 
 Findings of the decision-path review
 ------------------------------------

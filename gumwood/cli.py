@@ -5,7 +5,7 @@ from pathlib import Path
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from . import devices, geometry, margin, stimulus
-from .blocks import channel
+from .blocks import bandgap, channel
 from .kit import Kit
 from . import library
 
@@ -41,6 +41,7 @@ def check(args):
 
 def schematics(args):
     print(f"wrote {channel.write(Path(args.build) / 'spice')}")
+    print(f"wrote {bandgap.write(Path(args.build) / 'spice')}")
     return 0
 
 

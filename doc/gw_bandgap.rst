@@ -1,0 +1,460 @@
+gw_bandgap
+==========
+
+``gw_bandgap`` is the front end's reference block, a current-mode (Banba-type) bandgap that works from 1.14 V at
+both temperature ends. An npn13G2 array of one unit against eight makes a PTAT current through R1, and an R2 across
+each branch adds a CTAT current, Vbe over R2. An amplifier holds the two branch nodes equal and drives a PMOS mirror,
+which copies the branch current into the output resistor that gives ``VBG`` below 1 V and into the NMOS mirror
+outputs ``IREF`` (2.5 uA) and ``IBIAS`` (10 uA). Because ``IREF`` must stay within 2.2 to 2.8 uA at every corner
+and temperature, the current and not ``VBG`` is made flat, and the output resistor is an rppd section in series with
+an rhigh section whose negative tc cancels the rppd's. A replica conveyor holds ``VREF`` in the channel's window
+through a PMOS output device, and the start-up circuit senses the PTAT voltage of the HBT branch.
+
+Sizing
+------
+
+No schematic of the block exists yet. ``gumwood/bandgap_sizing.py`` sizes the core on paper from the kit's model
+files and from small ngspice runs of kit devices, and ``make sizing`` prints every table of this section after the
+sizes. The module reads the npn13G2 emission coefficient from ``sg13g2_hbt_mod.lib`` (nf 1.018, rising by 1.5e-4/K),
+the sheet resistance of each resistor corner from ``cornerRES.lib``, and the width offset, head resistance and
+temperature coefficients of rppd and rhigh from ``resistors_mod.lib``. A missing or unreadable value stops it with
+an error. On paper a segment's body is the sheet resistance times its length over its width plus the offset, with
+tc1 and tc2, and each of its two heads has a resistance and tc of its own (rppd +170 ppm/K in the body and -950
+ppm/K in the heads, rhigh -2300 ppm/K in both). This agrees with the kit's rppd and rhigh in ngspice within 0.02 %
+at bcs and wcs, -40 C and 125 C (``tests/test_bandgap_sizing.py``).
+
+.. list-table:: Sizes, ``SIZES`` and ``MIRROR_UNITS`` in ``gumwood/bandgap_sizing.py``, in um
+   :header-rows: 1
+
+   * - element
+     - drawn as
+     - size
+     - role
+   * - ``gw_bandgap_ptat``, side A
+     - ``ResistorPair``, ratio (4, 18), one segment
+     - 4 segments of rppd 1/28.54
+     - R1
+   * - ``gw_bandgap_ptat``, side B
+     - the same pair
+     - 18 segments of rppd 1/28.54
+     - rppd section of the ``VBG`` resistor
+   * - ``gw_bandgap_ctat``, sides A and B
+     - ``ResistorPair``, ratio (1, 1), 30 segments
+     - 30 segments of rppd 1/28.54 each
+     - R2 of each branch
+   * - rhigh section
+     - no primitive yet
+     - one segment of rhigh 1/6.46
+     - rhigh section of the ``VBG`` resistor
+   * - mirror unit
+     - sg13_lv_pmos 4/8
+     - two units a core branch and for ``VBG``, one for ``IREF``, four for ``IBIAS``
+     - core mirror and its outputs
+   * - ``IREF`` diode and output
+     - sg13_lv_nmos 10/10, two fingers
+     - one each
+     - ``IREF`` sink, 1:1
+
+Every rppd is the same segment, so each ratio is a segment count and the heads scale with the bodies. Both pairs
+are drawn by ``ResistorPair`` and pass its geometry check (``draw`` and ``check`` at ``7ffcb57`` and the working
+tree). ``gw_bandgap_ptat`` is 34.0 um by 36.9 um, and ``gw_bandgap_ctat`` is 83.4 um by 36.9 um.
+
+Delta-Vbe
+~~~~~~~~~
+
+The array's run forces 2 uA of collector current into one unit and into eight units in parallel, each base on its
+collector, in the HBT section that each locked corner uses. Delta-Vbe is 1.3 % above VT ln 8 at -40 C and 4.1 %
+above it at 125 C. Most of that is the rising emission coefficient. The rest, 0.5 % to 0.8 % above n VT ln 8, comes
+mostly from the model's reverse Early voltage (ver = 5.3 V), which acts on the 42 to 74 mV between the two sides'
+Vbe. The HBT corners move Vbe by +8 mV (wcs) and -6 mV (bcs) at 27 C and delta-Vbe by less than 0.03 mV. Each
+later figure moves Vbe on paper from the run's 2 uA to the HBT branch's own current by n VT ln(I / 2 uA).
+
+.. list-table:: Delta-Vbe of the 1:8 array at 2 uA a side, ``make sizing`` at ``7ffcb57`` and the working tree
+   :header-rows: 1
+
+   * - HBT
+     - temp
+     - Vbe
+     - delta-Vbe
+     - VT ln 8
+     - n
+     - n VT ln 8
+     - over VT ln 8
+   * - typ (tt)
+     - -40 C
+     - 771.0 mV
+     - 42.32 mV
+     - 41.78 mV
+     - 1.0078
+     - 42.10 mV
+     - +1.30 %
+   * - typ (tt)
+     - 27 C
+     - 683.8 mV
+     - 55.08 mV
+     - 53.78 mV
+     - 1.0180
+     - 54.75 mV
+     - +2.42 %
+   * - typ (tt)
+     - 125 C
+     - 546.9 mV
+     - 74.27 mV
+     - 71.35 mV
+     - 1.0330
+     - 73.70 mV
+     - +4.09 %
+   * - wcs (ss_cold, ss_hot)
+     - -40 C
+     - 777.2 mV
+     - 42.34 mV
+     - 41.78 mV
+     - 1.0078
+     - 42.10 mV
+     - +1.34 %
+   * - wcs (ss_cold, ss_hot)
+     - 27 C
+     - 691.7 mV
+     - 55.10 mV
+     - 53.78 mV
+     - 1.0180
+     - 54.75 mV
+     - +2.44 %
+   * - wcs (ss_cold, ss_hot)
+     - 125 C
+     - 557.7 mV
+     - 74.28 mV
+     - 71.35 mV
+     - 1.0330
+     - 73.70 mV
+     - +4.11 %
+   * - bcs (ff_cold)
+     - -40 C
+     - 766.3 mV
+     - 42.31 mV
+     - 41.78 mV
+     - 1.0078
+     - 42.10 mV
+     - +1.26 %
+   * - bcs (ff_cold)
+     - 27 C
+     - 677.6 mV
+     - 55.07 mV
+     - 53.78 mV
+     - 1.0180
+     - 54.75 mV
+     - +2.39 %
+   * - bcs (ff_cold)
+     - 125 C
+     - 538.7 mV
+     - 74.25 mV
+     - 71.35 mV
+     - 1.0330
+     - 73.70 mV
+     - +4.08 %
+
+Core resistors and branch current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The branch current is delta-Vbe/R1 + Vbe/R2. R1 and R2 are solved from the typical run for 4.93 uA at 27 C and the
+same current at -40 C and 125 C, so the current's rise through the PTAT term cancels the rppd's own tc1. The drawn
+counts of 4 and 30 segments give R2/R1 = 7.5 against the 7.546 wanted, and the segment length of 28.54 um puts
+4.93 uA at 27 C. The branch current at tt then stays between 4.909 and 4.931 uA from -40 C to 125 C, 27 ppm/K as a
+box. The ends bow down with the curvature of Vbe and of the PTAT term, and the rounded ratio leaves a tilt of
+-8 ppm/K. The branch current is 4.93 uA rather than the plan's 5 uA, which puts the least and greatest ``IREF`` of
+the budget equally far inside the row.
+
+The check deck places the kit's npn13G2 and the drawn ``ResistorPair`` subcircuits around an ideal amplifier and
+mirror (one transconductance of 1 A/V into each branch and the ``VBG`` branch) and sweeps the temperature from 27 C
+outwards. It agrees with the paper within 0.02 %.
+
+.. list-table:: Core resistors, rppd at 27 C and typ, ``make sizing`` at ``7ffcb57`` and the working tree
+   :header-rows: 1
+
+   * - resistor
+     - wanted
+     - drawn
+     - segments x w/l um
+   * - R1, PTAT
+     - 29.50 kohm
+     - 29.61 kohm
+     - 4 x 1/28.54
+   * - R2, CTAT, each branch
+     - 222.64 kohm
+     - 222.07 kohm
+     - 30 x 1/28.54
+
+.. list-table:: Branch current at tt, paper and check deck, ``make sizing`` at ``7ffcb57`` and the working tree
+   :header-rows: 1
+
+   * - temp
+     - R1
+     - R2
+     - PTAT
+     - Vbe
+     - CTAT
+     - branch
+     - check
+   * - -40 C
+     - 29.35 kohm
+     - 220.10 kohm
+     - 1.442 uA
+     - 764.4 mV
+     - 3.473 uA
+     - 4.915 uA
+     - 4.914 uA
+   * - 27 C
+     - 29.61 kohm
+     - 222.07 kohm
+     - 1.860 uA
+     - 681.9 mV
+     - 3.070 uA
+     - 4.931 uA
+     - 4.930 uA
+   * - 125 C
+     - 30.18 kohm
+     - 226.39 kohm
+     - 2.460 uA
+     - 554.3 mV
+     - 2.448 uA
+     - 4.909 uA
+     - 4.909 uA
+
+VBG
+~~~
+
+The ``VBG`` branch carries the branch current through the rppd section, 18 segments of the ptat pair (133.2 kohm),
+and an rhigh section of 9.71 kohm. That is 0.0729 of the rppd section, the fraction of least box drift on paper,
+against the 0.074 that the two tc1 alone would give. ``VBG`` is 0.705 V. Its box drift at tt from -40 C to 125 C in
+5 C steps is 2.0 ppm/C on paper and 2.7 ppm/C in the check deck, against 163 ppm/C for the rppd section alone.
+Because rhigh spreads by -25 % and +25 % over the resistor corners and rppd by -10 % and +10 %, ``VBG`` moves by
+about -1.1 % at bcs and +0.9 % at wcs, which no row bounds.
+
+.. list-table:: VBG at tt, paper and check deck, ``make sizing`` at ``7ffcb57`` and the working tree
+   :header-rows: 1
+
+   * - temp
+     - VBG
+     - check
+   * - -40 C
+     - 0.7046 V
+     - 0.7045 V
+   * - 27 C
+     - 0.7049 V
+     - 0.7048 V
+   * - 125 C
+     - 0.7046 V
+     - 0.7047 V
+
+IREF budget
+~~~~~~~~~~~
+
+The ``iref`` row is judged at 0.3 V on ``IREF``, and signoff runs it at each locked corner at -40, 27 and 125 C.
+ss_cold and ss_hot differ only in temperature, so they share their rows. Each row takes the rppd sheet of its
+resistor corner, the rppd body's tc at its temperature, the HBT corner's Vbe and delta-Vbe, and the branch current
+on paper. An ngspice deck of the kit's MOS devices at the corner's process, supply and temperature then gives
+``IREF``. An ideal amplifier holds the core's PMOS (two units) at the branch node's voltage while it carries the
+branch current, its one-unit copy feeds the NMOS diode, and the NMOS output's drain is set to 0.1, 0.3 and 0.6 V. The
+mirror error is ``IREF`` at 0.3 V against half the branch current. It comes from the copy's larger source-drain
+voltage and from the output's 0.3 V against the diode's gate voltage.
+
+.. list-table:: IREF budget, ``make sizing`` at ``7ffcb57`` and the working tree
+   :header-rows: 1
+
+   * - corner
+     - temp
+     - MOS
+     - res
+     - HBT
+     - supply
+     - rppd ohm/sq
+     - rppd tc
+     - Vbe
+     - delta-Vbe
+     - branch
+     - mirror error
+     - IREF 0.1 V
+     - IREF 0.3 V
+     - IREF 0.6 V
+     - row
+   * - tt
+     - -40 C
+     - tt
+     - typ
+     - typ
+     - 1.2 V
+     - 260
+     - -0.96 %
+     - 764.4 mV
+     - 42.32 mV
+     - 4.915 uA
+     - +0.20 %
+     - 2.213 uA
+     - 2.463 uA
+     - 2.680 uA
+     - met, 0.263 uA inside
+   * - tt
+     - 27 C
+     - tt
+     - typ
+     - typ
+     - 1.2 V
+     - 260
+     - +0.00 %
+     - 681.9 mV
+     - 55.08 mV
+     - 4.931 uA
+     - +0.75 %
+     - 2.130 uA
+     - 2.484 uA
+     - 2.674 uA
+     - met, 0.284 uA inside
+   * - tt
+     - 125 C
+     - tt
+     - typ
+     - typ
+     - 1.2 V
+     - 260
+     - +2.05 %
+     - 554.3 mV
+     - 74.27 mV
+     - 4.909 uA
+     - +1.63 %
+     - 1.919 uA
+     - 2.494 uA
+     - 2.653 uA
+     - met, 0.294 uA inside
+   * - ss_cold, ss_hot
+     - -40 C
+     - ss
+     - wcs
+     - wcs
+     - 1.14 V
+     - 286
+     - -0.96 %
+     - 768.7 mV
+     - 42.34 mV
+     - 4.491 uA
+     - -0.54 %
+     - 2.008 uA
+     - 2.233 uA
+     - 2.437 uA
+     - met, 0.033 uA inside
+   * - ss_cold, ss_hot
+     - 27 C
+     - ss
+     - wcs
+     - wcs
+     - 1.14 V
+     - 286
+     - +0.00 %
+     - 687.4 mV
+     - 55.10 mV
+     - 4.509 uA
+     - +0.08 %
+     - 1.942 uA
+     - 2.257 uA
+     - 2.436 uA
+     - met, 0.057 uA inside
+   * - ss_cold, ss_hot
+     - 125 C
+     - ss
+     - wcs
+     - wcs
+     - 1.14 V
+     - 286
+     - +2.05 %
+     - 561.7 mV
+     - 74.28 mV
+     - 4.496 uA
+     - +1.04 %
+     - 1.760 uA
+     - 2.271 uA
+     - 2.422 uA
+     - met, 0.071 uA inside
+   * - ff_cold
+     - -40 C
+     - ff
+     - bcs
+     - bcs
+     - 1.26 V
+     - 234
+     - -0.96 %
+     - 761.8 mV
+     - 42.31 mV
+     - 5.441 uA
+     - +0.93 %
+     - 2.465 uA
+     - 2.746 uA
+     - 2.980 uA
+     - met, 0.054 uA inside
+   * - ff_cold
+     - 27 C
+     - ff
+     - bcs
+     - bcs
+     - 1.26 V
+     - 234
+     - +0.00 %
+     - 678.5 mV
+     - 55.07 mV
+     - 5.455 uA
+     - +1.38 %
+     - 2.360 uA
+     - 2.765 uA
+     - 2.969 uA
+     - met, 0.035 uA inside
+   * - ff_cold
+     - 125 C
+     - ff
+     - bcs
+     - bcs
+     - 1.26 V
+     - 234
+     - +2.05 %
+     - 549.7 mV
+     - 74.25 mV
+     - 5.426 uA
+     - +2.22 %
+     - 2.110 uA
+     - 2.773 uA
+     - 2.943 uA
+     - met, 0.027 uA inside
+
+Every row holds. The least ``IREF`` is 2.233 uA at ss and -40 C, 0.033 uA inside the row, and the greatest is
+2.773 uA at ff_cold and 125 C, 0.027 uA inside. That leaves 1 % to 1.5 % on each side for what the budget leaves
+out, which is the core amplifier's offset and gain, mismatch (the ``iref_mismatch`` row), leakage and the layout.
+
+The output compliance falls short of the port table. From 0.1 V to 0.6 V ``IREF`` spans 1.760 uA (ss, 125 C,
+0.1 V) to 2.980 uA (ff_cold, -40 C, 0.6 V), because an sg13_lv_nmos at 2.5 uA has a low output resistance even at
+10 um length and leaves saturation near 0.1 V at 125 C. At 0.1 V six of the nine rows are below 2.2 uA, and at
+0.6 V the three ff_cold rows are above 2.8 uA. The channel holds the pin near its conveyors' emitter voltage,
+0.245 V to 0.293 V, a little below the row's 0.3 V.
+
+.. list-table:: Sized branches at each corner's own temperature, ``make sizing`` at ``7ffcb57`` and the working tree
+   :header-rows: 1
+
+   * - corner
+     - temp
+     - branch
+     - supply
+   * - tt
+     - 27 C
+     - 4.931 uA
+     - 39.4 uA
+   * - ss_cold
+     - -40 C
+     - 4.491 uA
+     - 35.9 uA
+   * - ss_hot
+     - 125 C
+     - 4.496 uA
+     - 36.0 uA
+   * - ff_cold
+     - -40 C
+     - 5.441 uA
+     - 43.5 uA
+
+The sized branches draw 39.4 uA at tt and 43.5 uA at ff_cold, against the plan's 40 uA for them at tt (two core
+branches of 5 uA, 5 uA for ``VBG`` and about 25 uA for ``IREF`` and ``IBIAS`` with their diodes).
