@@ -13,7 +13,7 @@ through a PMOS output device, and the start-up circuit senses the PTAT voltage o
 Sizing
 ------
 
-No schematic of the block exists yet. ``gumwood/bandgap_sizing.py`` sizes the core on paper from the kit's model
+``gumwood/bandgap_sizing.py`` sizes the core on paper from the kit's model
 files and from small ngspice runs of kit devices, and ``make sizing`` prints every table of this section after the
 sizes. The module reads the npn13G2 emission coefficient from ``sg13g2_hbt_mod.lib`` (nf 1.018, rising by 1.5e-4/K),
 the sheet resistance of each resistor corner from ``cornerRES.lib``, and the width offset, head resistance and
@@ -458,3 +458,175 @@ The output compliance falls short of the port table. From 0.1 V to 0.6 V ``IREF`
 
 The sized branches draw 39.4 uA at tt and 43.5 uA at ff_cold, against the plan's 40 uA for them at tt (two core
 branches of 5 uA, 5 uA for ``VBG`` and about 25 uA for ``IREF`` and ``IBIAS`` with their diodes).
+
+Schematic
+---------
+
+``gw_bandgap`` is written by ``gumwood.blocks.bandgap`` from ``gumwood/templates/bandgap.spice.j2``, and ``make
+schematics`` writes ``build/spice/gw_bandgap.spice``. It holds kit devices and the library's primitives only, with
+no ideal element.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - description
+   * - ``VDD``, ``VSS``
+     - supply and ground
+   * - ``VREF``
+     - the conveyors' common base, held by the replica loop
+   * - ``IREF``
+     - sinks 2.5 uA
+   * - ``IBIAS``
+     - sinks 10 uA
+   * - ``VBG``
+     - the sub-1 V bandgap voltage, about 0.70 V
+
+The core is the sizing's, drawn as the library's primitives. ``gw_bandgap_array`` is the 1:8 ``NpnArray`` with every
+unit an instance of its own. The two R2 are ``gw_bandgap_ctat``, 30 segments a side. R1 is ``gw_bandgap_ptat``, two
+segments a side in series, and the ``VBG`` branch's rppd section is ``gw_bandgap_vbg``, 10 segments above the tap
+and 8 below it, so the sizing's 4 and 18 segments are drawn in two pairs that expose the tap. The rhigh section is a
+kit device of 1/6.46. The core amplifier is an NMOS pair of 4/2 with PMOS loads of 1/2, whose output ``PG`` drives
+the core mirror ``gw_bandgap_core_copies`` (two 1/2 units a branch) and carries a 20 x 20 cap_cmim to ``VDD``.
+``gw_bandgap_copies`` copies the branch current into the NMOS diode and into ``VBG``. The NMOS units are 5/10:
+``gw_bandgap_outputs`` holds the diode (two units) and ``IBIAS`` (four), ``gw_bandgap_sinks`` ``IREF`` (one) and the
+core amplifier's tail (two), and ``gw_bandgap_standing`` the replica's 10 uA and a standing 5 uA on ``VREF``. The
+mirror devices are not the sizing's 4/8 PMOS and 10/10 NMOS: the core's PMOS units of 1/2 keep its amplifier out of a
+second operating point that a 2/2 unit showed in a scratch run, and 5/10 NMOS units centre ``IREF`` at 0.3 V.
+
+``VREF`` is held by a replica conveyor, an npn13G2 of Nx = 1 with its base on ``VREF`` and 10 uA out of its emitter,
+two fifths of the channel Q1's current density. A PMOS pair compares the replica's emitter with ``TAP``, and a second
+stage drives the diode that the 10/0.5 output device mirrors, so that the output device's gate can reach the supply
+when the load falls. ``TAP`` is 8 of the 18 rppd segments of the ``VBG`` branch, a ratio of like resistors. A
+100/100 NMOS on ``VREF`` is the loop's reservoir.
+
+The start-up senses the HBT branch's own current. Four npn13G2 units on the base of the eight carry a copy of their
+unit current, mirrored by a PMOS pair into ``Y`` against an NMOS of 0.15/80 whose gate is on ``VDD``. While the
+array carries little current ``Y`` is low, and two 0.15/2 PMOS devices inject current into ``A`` and into the NMOS
+diode. Once the array conducts, ``Y`` rises to the supply and the injectors are off. Every bench finds the running
+state with neither ``.nodeset`` nor ``.ic``.
+
+Benches
+~~~~~~~
+
+Each bench feeds ``gw_bandgap`` from the corner's supply, holds ``IREF`` at 0.3 V and ``IBIAS`` at 0.6 V, and
+biases an npn13G2 of Nx = 4 at 100 uA from a supply of its own, as the channel's Q1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it runs
+     - prints
+   * - ``dc``
+     - operating point, ``IREF`` moved to 0.1 and 0.6 V, supply swept from 1.14 to 1.26 V
+     - ``iref_ua``, ``ibias_ua``, ``supply_ua`` (``VDD`` with both outputs' currents), ``vref_window_v``,
+       ``iref_compliance_ua`` (twice), ``vref_line_mv``
+   * - ``tempco``
+     - DC sweep of temperature from -40 to 125 C
+     - ``drift_ppm_per_c``, the box method over the mean of ``VBG``
+   * - ``load``
+     - 20 uA step of ``VREF`` load with a 100 ps edge, ``cvref`` of 2 pF and 8 pF
+     - ``vref_step_mv``, the largest deviation within 2 us
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row of ``signoff/bandgap.toml`` at every corner, from ``spec/values.csv`` of ``signoff run
+signoff/bandgap.toml`` at ``1130b51``, written by ``python -m gumwood.datasheet build/signoff/bandgap/spec/values.csv
+--config signoff/bandgap.toml``. A cell with three values is the row at -40, 27 and 125 C, least first, and one with
+two is a pair (mean - 3 sigma and mean + 3 sigma, or the two cases of the row). ``iref_mismatch`` runs 40 samples at
+tt. ``gw_bandgap`` has no layout yet, so every figure is the schematic's.
+
+.. generated by python -m gumwood.datasheet from build/signoff/bandgap/spec/values.csv of the signoff run at 1130b51
+
+.. list-table:: gw_bandgap on the schematic, signoff run at 1130b51
+   :header-rows: 1
+
+   * - row
+     - unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - ``iref``
+     - uA
+     - 2.455 / 2.46 / 2.465
+     - 2.234 / 2.237 / 2.241
+     - 2.234 / 2.237 / 2.241
+     - 2.725 / 2.737 / 2.741
+   * - ``iref_mismatch``
+     - uA
+     - 2.233 / 2.68
+     - no value
+     - no value
+     - no value
+   * - ``startup_fast``
+     - uA
+     - no value
+     - no value
+     - no value
+     - no value
+   * - ``startup_slow``
+     - uA
+     - no value
+     - no value
+     - no value
+     - no value
+   * - ``startup_dip``
+     - uA
+     - no value
+     - no value
+     - no value
+     - no value
+   * - ``line``
+     - mV
+     - 0.4827
+     - 1.091
+     - 1.635
+     - 0.06767
+   * - ``vref_load_step``
+     - mV
+     - 9.912 / 10.09
+     - 11.58 / 11.74
+     - 14.06 / 14.31
+     - 7.276 / 7.404
+   * - ``supply_current``
+     - uA
+     - 67.59
+     - 63.55
+     - 59.08
+     - 81.05
+   * - ``drift``
+     - ppm/C
+     - 65.82
+     - 87.09
+     - 87.09
+     - 39.27
+   * - ``vref_window``
+     - V
+     - 0.2656
+     - 0.2671
+     - 0.2573
+     - 0.2702
+   * - ``ibias``
+     - uA
+     - 10.32 / 10.46 / 10.53
+     - 9.415 / 9.525 / 9.582
+     - 9.415 / 9.525 / 9.582
+     - 11.44 / 11.61 / 11.69
+   * - ``iref_compliance``
+     - uA
+     - 1.953 / 2.615
+     - 1.939 / 2.396
+     - 1.539 / 2.354
+     - 2.346 / 2.923
+
+``iref``, ``iref_mismatch``, ``line``, ``supply_current`` and ``vref_window`` hold at every corner. ``IREF`` spans
+2.234 to 2.741 uA, close to the sizing's 2.233 to 2.773 uA. ``ibias`` misses at ff_cold, because ``IBIAS`` is 4.24
+times ``IREF`` where the mirror's ratio is 4, and ``iref_compliance`` misses at 0.1 V on the pin (1.54 uA at ss_hot)
+and at 0.6 V at ff_cold (2.92 uA). ``vref_load_step`` leaves 7.3 to 14.3 mV against 5 mV, so the reservoir and the
+loop's crossover fall short of design review B1. The stretch row ``drift`` gives 39 to 87 ppm/C against the sizing's
+2 ppm/C with an ideal amplifier and mirror. The start-up rows, the ``loop`` bench with its ``vref_phase_margin``
+row, and the fall-back point at -40 C are not built yet. ``signoff/pending`` lists each unmet row with its figure.
+

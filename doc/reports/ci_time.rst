@@ -2,7 +2,7 @@ CI time
 =======
 
 Each issue that adds runs records the minutes of every CI step here. The figures below come from ``.ci/run``
-on a fresh clone of commit ``1cfe340`` with ``shared/`` beside it, pinned to two cores with ``taskset -c 2,3``,
+on a fresh clone of commit ``7ffcb57`` with ``shared/`` beside it, pinned to two cores with ``taskset -c 2,3``,
 with an empty ``HOME``. Each step prints its own seconds, except ``make`` and ``make check``, whose time is what
 ``make test`` took beyond pytest and ``signoff run``. ``signoff run`` still sees the machine's eight cores and
 starts that many jobs on the two.
@@ -14,25 +14,35 @@ starts that many jobs on the two.
      - time
      - what it runs
    * - ``make`` and ``make check``
-     - 0.4 min (23 s)
+     - 0.3 min (19 s)
      - ``.venv`` and ``pip install -e '.[test]'``, device export by ``klayout -zz``, fourteen netlists, fourteen
-       Magic layouts with the feed check among the geometry checks, the channel's netlist, 29 benches and eleven
+       Magic layouts with the feed check among the geometry checks, the channel's netlist, the benches and their
        stimulus lists
    * - pytest
-     - 1.0 min (58 s)
-     - 635 tests; the channel's tests run one threshold sweep of the channel schematic, the budget's tests a few
-       small ngspice decks, the variants' tests an operating point of each at every corner, and the fault tests
-       patch copies of the templates
+     - 1.5 min (87 s)
+     - 752 tests
    * - ``signoff run signoff/primitives.toml``
-     - 0.5 min (30 s)
+     - 0.5 min (32 s)
      - checks side by side: DRC, LVS, extraction, five benches at four corners, the four faults
    * - ``signoff run signoff/channel.toml``
-     - 17.9 min (1075 s)
-     - the schematic of ``gw_channel``: eleven benches at four corners and 160 threshold sweeps (40 seeds at each
-       corner), then the three faults
+     - 17.6 min (1053 s)
+     - the schematic of ``gw_channel``: thirteen benches at four corners, ``pulse5u_margin`` at ss_hot and 160
+       threshold sweeps (40 seeds at each corner), then the three faults
+   * - ``signoff run signoff/channel_crossings.toml``
+     - 6.3 min (380 s)
+     - ``pulse5u``, ``alt125`` and ``lone`` at the three crossings of the decision path, nine runs
    * - whole ``make test``
-     - 19.8 min (1186 s)
+     - 26.2 min (1571 s)
      -
+
+The second round's rows added the ``vbc_rest`` bench (four operating points), ``pulse5u_margin`` (one train at
+ss_hot) and the VBC columns of ``recovery``, ``tail`` and ``lone`` to the channel, whose run went from 17.9 to 17.6
+minutes, within the spread of earlier runs. The crossing rows took 6.3 minutes against the 4.6 to 6.1 minutes priced
+below. ``signoff run signoff/bandgap.toml`` came after this run: its ``dc``, ``tempco`` and ``load`` benches at four
+corners and 40 samples of ``dc`` at tt took 43 s on two cores (``taskset -c 4,5`` at ``1130b51``, while no other
+simulation ran).
+
+The run before it, at ``daa7446``, took 19.1 minutes for ``make test``, 17.9 of them the channel.
 
 The decision path study's first part added the ``lone`` bench and its two rows, four runs of about 2.2 minutes on
 one core, to the channel, whose run rose from 13.8 to 17.9 minutes on two cores. Two earlier runs of the same
