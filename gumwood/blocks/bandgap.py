@@ -22,7 +22,7 @@ SIZES = {
     "vref_pair": {"w": 4, "l": 1},
     "vref_load": {"w": 2, "l": 2},
     "output": {"w": 10, "l": 0.5},
-    "reservoir": {"w": 100, "l": 100},
+    "reservoir": {"w": 200, "l": 100},
     "sense_units": 4,
     "sense_pmos": {"w": 1, "l": 2},
     "weak": {"w": 0.15, "l": 80},
