@@ -163,7 +163,8 @@ Findings of the reference review
 --------------------------------
 
 The reference part of the plan was reviewed once before its schematic. ``gw_bandgap`` now exists as a schematic
-(``doc/gw_bandgap.rst``), and ``signoff run signoff/bandgap.toml`` holds its rows at the four locked corners.
+(``doc/gw_bandgap.rst``), and ``signoff run signoff/bandgap.toml`` at ``a34935a`` holds its rows at the four locked
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +178,7 @@ The reference part of the plan was reviewed once before its schematic. ``gw_band
      - ``vref_load_step`` can't hold 5 mV on the channels' 2 pF to 8 pF alone.
      - A reservoir on ``VREF`` inside ``gw_bandgap`` makes ``VREF`` the loop's dominant pole.
      - The ``load`` bench at every corner with 2 pF and 8 pF and a 100 ps edge. The drawn reservoir, an NMOS of
-       100/100, leaves 7.3 to 14.3 mV, so the row is listed in ``signoff/pending``.
+       200/100, leaves 5.3 to 11.3 mV, so the row is listed in ``signoff/pending``.
    * - B2
      - A start-up that senses the summed core current has no safe release threshold.
      - The start-up senses the HBT branch's own current: four npn13G2 units on Q8's base, mirrored against a weak
@@ -196,13 +197,15 @@ The reference part of the plan was reviewed once before its schematic. ``gw_band
      - The ``VREF`` output device changes mode across the line sweep, so one stability point proves nothing.
      - The output device mirrors a diode that a second stage drives, so its gate can reach the supply, and the
        reservoir sets the dominant pole.
-     - Not built yet: the broken-loop ``loop`` bench and the ``vref_phase_margin`` row. ``line`` holds at every
-       corner.
+     - The ``loop`` bench opens the loop at the amplifier's input in a copy of the netlist (``gumwood.loop``), and
+       ``vref_phase_margin`` holds 45 degrees at 1.14 and 1.26 V, 2 and 8 pF, 0 and 20 uA of load, at every corner:
+       48.1 degrees at the least. ``tests/test_loop.py`` reads two-pole loops against a hand calculation and
+       compares the choke opening with a series source at tt. ``line`` holds at every corner.
    * - B5
      - The supply-current table left no margin at ff_cold.
      - The table holds the ``VBG`` branch, and ``supply_current`` counts ``IREF`` and ``IBIAS`` with both loaded.
      - ``supply_current`` at every corner from the ``dc`` bench, with ``IREF`` at 0.3 V and ``IBIAS`` at 0.6 V:
-       81.0 uA at ff_cold against 100 uA.
+       89.6 uA at ff_cold against 100 uA.
 
 Findings of the decision-path review
 ------------------------------------

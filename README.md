@@ -87,15 +87,19 @@ alone:
 | `python -m gumwood.vbc FILE` | post script of the `vbc_*` benches: the largest forward VBC of each npn13G2 |
 | `python -m gumwood.margin search --corner ss_hot --out DIR` | the largest `IREF` at which every 5 uA pulse is still counted |
 
-`make sizing` prints the channel's paper calculation from `gumwood/sizing.py`.
+`make sizing` prints the channel's paper calculation from `gumwood/sizing.py` and the reference's from
+`gumwood/bandgap_sizing.py`. `make schematics` also writes `build/spice/gw_bandgap.spice`, the reference
+(`doc/gw_bandgap.rst`); its `loop` bench is a command, `python -m gumwood.loop`, that opens the `VREF` loop in a copy
+of the netlist and prints the phase margin.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project has built: the kit's DRC and LVS,
 extraction, and the benches on the extracted netlists at every corner of the locked specification in
-`signoff/*.limits.toml`. `make signoff` runs it on `signoff/primitives.toml`, `signoff/channel.toml` and
-`signoff/channel_crossings.toml`; the channel has no layout yet, so its rows are held on the schematic. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is listed in `signoff/pending`, and is not a sign-off.
+`signoff/*.limits.toml`. `make signoff` runs it on `signoff/primitives.toml`, `signoff/channel.toml`,
+`signoff/channel_crossings.toml` and `signoff/bandgap.toml`; the channel and the reference have no layout yet, so
+their rows are held on the schematic. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`, and is not a sign-off.
 
 ## Example
 
