@@ -184,8 +184,10 @@ corners.
      - The start-up senses the HBT branch's own current: four npn13G2 units on Q8's base, mirrored against a weak
        pull-down, hold the injectors on until they conduct.
      - Every bench finds the running state with neither ``.nodeset`` nor ``.ic`` (``tests/test_bandgap.py`` at
-       tt, and the ``dc`` bench at every corner). The fall-back point at -40 C and the start-up rows come with the
-       start-up benches and stay listed.
+       tt, and the ``dc`` bench at every corner). The ``fallback`` bench (``gumwood.fallback``,
+       ``tests/test_fallback.py``) puts the fall-back point with the pair's 3 sigma offset at -40 C at 3.1 to 3.2 %
+       of the PTAT voltage (61 % of the current) and the release at 44 to 54 % (81 to 93 %). The start-up rows come
+       with the start-up benches and stay listed.
    * - B3
      - A flat ``IREF`` over a plain rppd output resistor drifts ``VBG`` by about 180 ppm/C.
      - ``VBG`` is taken over rppd in series with rhigh of 0.073 of its resistance, and the replica's target is tapped

@@ -528,6 +528,11 @@ biases an npn13G2 of Nx = 4 at 100 uA from a supply of its own, as the channel's
    * - ``load``
      - 20 uA step of ``VREF`` load with a 100 ps edge, ``cvref`` of 2 pF and 8 pF
      - ``vref_step_mv``, the largest deviation within 2 us
+   * - ``fallback``
+     - a command, ``gumwood.fallback``: the core amplifier cut from ``PG`` in a copy of the netlist, ``PG`` swept
+       from 0.2 to 0.8 V below ``VDD``, once without the start-up's injectors and once with them
+     - the running PTAT voltage over R1, the amplifier's 3 sigma offset, and in percent of the running PTAT
+       voltage and ``IREF`` the fall-back point and the start-up's release point
    * - ``loop``
      - a command, ``gumwood.loop``: the ``VREF`` loop opened at its amplifier's input in a copy of the netlist, a
        1 GH choke from the replica's emitter and a 1 F injection, AC from 1 Hz to 1 GHz, at 1.14 and 1.26 V,
@@ -641,5 +646,65 @@ with a reservoir of half the area (``signoff run`` at ``1130b51``), which points
 ``IREF`` where the mirror's ratio is 4, and ``iref_compliance`` misses at 0.1 V on the pin (1.54 uA at ss_hot) and at
 0.6 V at ff_cold (2.92 uA). ``vref_load_step`` leaves 5.3 to 11.3 mV against 5 mV, so the reservoir and the loop's
 crossover still fall short of design review B1. The stretch row ``drift`` gives 39 to 87 ppm/C against the
-sizing's 2 ppm/C with an ideal amplifier and mirror. The start-up rows and the fall-back point at -40 C are not built
-yet. ``signoff/pending`` lists each unmet row with its figure.
+sizing's 2 ppm/C with an ideal amplifier and mirror. The start-up rows are not built yet. ``signoff/pending`` lists each
+unmet row with its figure.
+
+Start-up against the fall-back point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With an input offset the core amplifier pushes the core back to zero below the point at which the amplifier's input,
+``B`` less ``A``, first reaches the offset; in the resistor-only state that input is near zero. The ``fallback``
+bench finds that point for the 3 sigma offset of the 4/2 NMOS pair alone, 5.85 mV from the kit's 3.9 mV um, and the
+point at which ``Y`` passes half the supply and the injectors let go. ``signoff sim signoff/bandgap.toml fallback
+--corner tt,ss_cold,ff_cold --at temp=-40,27,125`` at ``0606edc`` gives, in percent of the running PTAT voltage
+(IREF's share in parentheses):
+
+.. list-table:: Fall-back and release points, signoff sim at 0606edc
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - fall-back point, %
+     - release point, %
+   * - tt
+     - -40 C
+     - 3.1 (61.4)
+     - 50.7 (85.8)
+   * - tt
+     - 27 C
+     - 1.9 (49.0)
+     - 29.0 (71.8)
+   * - tt
+     - 125 C
+     - 1.4 (31.1)
+     - 15.1 (51.0)
+   * - ss_cold
+     - -40 C
+     - 3.2 (61.5)
+     - 43.8 (81.3)
+   * - ss_cold
+     - 27 C
+     - 2.1 (49.4)
+     - 27.3 (66.8)
+   * - ss_cold
+     - 125 C
+     - 1.3 (31.4)
+     - 14.1 (47.8)
+   * - ff_cold
+     - -40 C
+     - 3.1 (61.3)
+     - 54.1 (93.1)
+   * - ff_cold
+     - 27 C
+     - 1.7 (48.6)
+     - 32.1 (75.5)
+   * - ff_cold
+     - 125 C
+     - 1.3 (30.8)
+     - 15.7 (54.4)
+
+The start-up lets go well above the fall-back point everywhere. At -40 C the core falls back below 61 % of its
+current, as design review B2 found with an ideal core (57 to 62 %). The release point spans 14 to 54 % of the PTAT
+voltage against the plan's 20 to 50 %; at ff_cold and -40 C the injectors hold until the core carries 93 % of its
+current. The start-up rows and the rows with the offset in both signs come with the start-up benches.
+

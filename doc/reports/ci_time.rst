@@ -39,8 +39,8 @@ The second round's rows added the ``vbc_rest`` bench (four operating points), ``
 ss_hot) and the VBC columns of ``recovery``, ``tail`` and ``lone`` to the channel, whose run went from 17.9 to 17.6
 minutes, within the spread of earlier runs. The crossing rows took 6.3 minutes against the 4.6 to 6.1 minutes priced
 below. ``signoff run signoff/bandgap.toml`` came after this run: its ``dc``, ``tempco`` and ``load`` benches at four
-corners and 40 samples of ``dc`` at tt took 43 s on two cores (``taskset -c 4,5`` at ``1130b51``, while no other
-simulation ran).
+corners, the ``loop`` command in its 32 cases and 40 samples of ``dc`` at tt took 49 s on two cores (``taskset -c
+4,5`` at ``0606edc``, while no other simulation ran).
 
 The run before it, at ``daa7446``, took 19.1 minutes for ``make test``, 17.9 of them the channel.
 

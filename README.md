@@ -90,7 +90,8 @@ alone:
 `make sizing` prints the channel's paper calculation from `gumwood/sizing.py` and the reference's from
 `gumwood/bandgap_sizing.py`. `make schematics` also writes `build/spice/gw_bandgap.spice`, the reference
 (`doc/gw_bandgap.rst`); its `loop` bench is a command, `python -m gumwood.loop`, that opens the `VREF` loop in a copy
-of the netlist and prints the phase margin.
+of the netlist and prints the phase margin, and `python -m gumwood.fallback` prints the core's fall-back point
+against the start-up's release point (`signoff sim signoff/bandgap.toml fallback`).
 
 ## Sign-off
 
