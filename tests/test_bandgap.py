@@ -62,3 +62,42 @@ def test_each_bench_places_the_cell_once(bench):
     deck = render_bench(bench)
     assert deck.startswith(f"* {bench}: ")
     assert len(re.findall(r"^XDUT vdd 0 vref iref ibias vbg gw_bandgap$", deck, re.M)) == 1
+
+
+# the benches' own measures, on stand-ins for the cell whose answers are known by hand
+
+STAND_IN = {
+    # VREF held at 1 V through 1 kohm: a 20 uA step settles 20 mV away from where it started
+    "load": ".subckt gw_bandgap VDD VSS VREF IREF IBIAS VBG\nVHOLD HOLD VSS 1\nRHOLD HOLD VREF 1k\n"
+            "RIREF IREF VSS 120k\nRIBIAS IBIAS VSS 60k\nRVBG VBG VSS 1meg\n.ends gw_bandgap\n",
+    # VBG rising linearly by 100 ppm/C from 0.7 V at 27 C
+    "tempco": ".subckt gw_bandgap VDD VSS VREF IREF IBIAS VBG\nBVBG VBG VSS V = 0.7 * (1 + 100e-6 * (temper - 27))\n"
+              "RVREF VREF VSS 1meg\nRIREF IREF VSS 120k\nRIBIAS IBIAS VSS 60k\n.ends gw_bandgap\n",
+}
+
+
+def bench_with(bench, stand_in, tmp_path, replace=()):
+    deck = render_bench(bench)
+    for old, new in replace:
+        assert old in deck
+        deck = deck.replace(old, new)
+    models = Kit().models
+    title, body = deck.split("\n", 1)
+    text = (f"{title}\n.lib {models}/cornerHBT.lib hbt_typ\n.temp 27\n.param vdd=1.2\n{stand_in}\n{body}\n.end\n")
+    names = {"load": ["vref_step_mv"], "tempco": ["drift_ppm_per_c", "vbg_mean"]}[bench]
+    return sizing.simulate(text, names)
+
+
+@pytest.mark.parametrize("step", ["20u", "-20u"])
+def test_the_load_bench_reads_the_deviation_in_either_sign(tmp_path, step):
+    found = bench_with("load", STAND_IN["load"], tmp_path,
+                       [("Iload vref 0 pwl(0 0 1u 0 1.0001u 20u)", f"Iload vref 0 pwl(0 0 1u 0 1.0001u {step})")])
+    assert found["vref_step_mv"] == pytest.approx(20.0, abs=0.2)
+
+
+def test_the_tempco_bench_reads_a_linear_drift_as_its_slope(tmp_path):
+    found = bench_with("tempco", STAND_IN["tempco"], tmp_path)
+    # spread 0.7 x 100e-6 x 165 over the mean at 42.5 C, per 165 C
+    mean = 0.7 * (1 + 100e-6 * 15.5)
+    assert found["vbg_mean"] == pytest.approx(mean, rel=1e-4)
+    assert found["drift_ppm_per_c"] == pytest.approx(0.7 * 100e-6 * 165 / mean / 165 * 1e6, rel=1e-3)
