@@ -64,7 +64,7 @@ def test_each_bench_places_the_cell_once(bench):
     assert len(re.findall(r"^XDUT vdd 0 vref iref ibias vbg gw_bandgap$", deck, re.M)) == 1
 
 
-# the benches' own measures, on stand-ins for the cell whose answers are known by hand
+# the benches' own measures, on stand-ins for the cell whose answers the tests work out
 
 STAND_IN = {
     # VREF held at 1 V through 1 kohm: a 20 uA step settles 20 mV away from where it started

@@ -1,8 +1,8 @@
+from .. import bandgap_sizing
 from ..primitives.base import TEMPLATES
 from ..primitives.mos import MosMirror
 from ..primitives.npn_array import NpnArray
 from ..primitives.resistor_pair import ResistorPair
-from .. import bandgap_sizing
 
 PORTS = ("VDD", "VSS", "VREF", "IREF", "IBIAS", "VBG")
 
@@ -56,6 +56,7 @@ def primitives(sizes=SIZES, kit=None):
         nmos("gw_bandgap_sinks", (1, 2), ["BAB"]),
         nmos("gw_bandgap_standing", (4, 2), ["AABBAA"]),
     ]
+
 
 def bandgap_spice(sizes=SIZES):
     """Every subcircuit of gw_bandgap, then gw_bandgap itself."""
