@@ -57,7 +57,9 @@ at bcs and wcs, -40 C and 125 C (``tests/test_bandgap_sizing.py``).
 
 Every rppd is the same segment, so each ratio is a segment count and the heads scale with the bodies. Both pairs
 are drawn by ``ResistorPair`` and pass its geometry check (``draw`` and ``check`` at ``7ffcb57`` and the working
-tree). ``gw_bandgap_ptat`` is 34.0 um by 36.9 um, and ``gw_bandgap_ctat`` is 83.4 um by 36.9 um.
+tree). ``gw_bandgap_ptat`` is 34.0 um by 36.9 um, and ``gw_bandgap_ctat`` is 83.4 um by 36.9 um. The sizing
+pairs R1 with the ``VBG`` section in the table above; the schematic (section "Schematic") draws the same segments
+with R1 in a pair of its own and the ``VBG`` section split at the replica's tap, and its mirror devices are its own.
 
 Delta-Vbe
 ~~~~~~~~~

@@ -17,7 +17,9 @@ geometry check that reads the GDS and proves the matching structure is really dr
 `doc/primitives.rst` gives each primitive's ports, layout and measured figures. `doc/gw_channel.rst` holds the
 counting channel: the link as its study chose it (conveyors, folded link, decision stage, the `VREF` window and the
 threshold budget), the channel schematic `gw_channel` (`gumwood/templates/channel.spice.j2`), its benches and its
-rows at every corner. The reference follows. Open work is listed in `signoff/pending`.
+rows at every corner. `doc/gw_bandgap.rst` holds the reference: its sizing (`gumwood/bandgap_sizing.py`), the
+schematic `gw_bandgap` (`gumwood/templates/bandgap.spice.j2`), its benches and its rows at every corner. Open work is
+listed in `signoff/pending`.
 
 ## Use
 
