@@ -1114,12 +1114,17 @@ def train_text(values, weak=False):
     return text + (f", {crossing_runs.figure_text('weak_counts', values.get('weak_counts'))} weak" if weak else "")
 
 
-# the rows that the in-channel benches hold: (row, bench, figure, largest value met)
-KEPT_ROWS = (("count_5u", "pulse5u", "missed", 0), ("extra_5u", "pulse5u", "extra", 0),
-             ("delay_5u", "pulse5u", "delay_ps", 600), ("out_levels", "pulse5u", "weak_counts", 0),
-             ("count_alternating", "alt125", "missed", 0), ("extra_alternating", "alt125", "extra", 0),
-             ("delay_alternating", "alt125", "delay_ps", 600), ("wired_missed_5u", "pulse5u_wired", "missed", 0),
-             ("wired_extra_5u", "pulse5u_wired", "extra", 0), ("wired_delay_5u", "pulse5u_wired", "delay_ps", 600))
+# the rows that the in-channel benches hold, in the order the section names them
+KEPT_ROWS = ("count_5u", "extra_5u", "delay_5u", "out_levels", "count_alternating", "extra_alternating",
+             "delay_alternating", "wired_missed_5u", "wired_extra_5u", "wired_delay_5u")
+
+
+def kept_rows(config=CONFIG):
+    """[(row, bench, figure, max)] of KEPT_ROWS as the configuration writes them."""
+    found = {row["name"]: row for row in crossing_runs.load(config)["spec"]}
+    if missing := [name for name in KEPT_ROWS if name not in found or "max" not in found[name]]:
+        raise StudyError(f"{config} has no row with a max for {', '.join(missing)}")
+    return [(name, *found[name]["figure"].split("."), found[name]["max"]) for name in KEPT_ROWS]
 
 
 def meets_row(value, limit):
@@ -1127,10 +1132,10 @@ def meets_row(value, limit):
     return isinstance(value, (int, float)) and value <= limit
 
 
-def lost_rows(today, entry):
+def lost_rows(today, entry, rows=None):
     """[(row, [corners])] that today's channel meets and the entry misses, in KEPT_ROWS order."""
     found = []
-    for row, bench, figure, limit in KEPT_ROWS:
+    for row, bench, figure, limit in rows or kept_rows():
         corners = [corner for corner in LOCKED if meets_row(today["benches"][bench][corner].get(figure), limit)
                    and not meets_row(entry["benches"][bench][corner].get(figure), limit)]
         if corners:

@@ -321,3 +321,18 @@ def test_the_section_names_what_each_route_loses():
     assert "a route loses delay_5u at ss_cold." in text
     text = "\n".join(decision.in_channel_section({"diode_loaded_4": route}))
     assert "Today's channel was not run" in text
+
+
+def test_the_kept_rows_are_read_from_the_configuration_with_their_limits():
+    rows = {name: (bench, figure, limit) for name, bench, figure, limit in decision.kept_rows()}
+    assert rows["delay_alternating"] == ("alt125", "delay_ps", 600)
+    assert rows["out_levels"] == ("pulse5u", "weak_counts", 0)
+    assert rows["wired_missed_5u"] == ("pulse5u_wired", "missed", 0)
+    assert list(rows) == list(decision.KEPT_ROWS)
+
+
+def test_a_configuration_without_a_kept_row_fails(tmp_path):
+    config = tmp_path / "channel.toml"
+    config.write_text('[[spec]]\nname = "count_5u"\nfigure = "pulse5u.missed"\nmax = 0\n')
+    with pytest.raises(decision.StudyError, match="extra_5u"):
+        decision.kept_rows(config)
