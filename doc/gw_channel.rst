@@ -466,6 +466,16 @@ feeds ``gw_channel`` from the corner's supply, holds ``VREF`` at Vbe of an npn13
      - ``pulse5u`` with ``IREF`` raised from 2.5 uA by the threshold Monte Carlo's abs(mean) + 3 sigma at ss_hot,
        from ``benches/margin_5u.toml``
      - the same as ``pulse5u``, and ``errors``, missed plus extra
+   * - ``held``
+     - the detector current stepped to a held level (30 uA, 125 uA, 1.25 mA) with a 300 ps edge at 2 ns, held
+       to 20 ns
+     - ``g_swing_mv``, the peak to peak of the detector's Q2 collector ``g`` from 12 to 20 ns, and
+       ``out_edges``, the edges of ``OUT`` through half the supply after its first rise, from ``gumwood.held``
+   * - ``clamp_loop``
+     - DC inputs from 0 to 1.25 mA (0, 5, 10, 15, 20, 25, 30, 40, 60, 125, 250 and 500 uA, 1.25 mA), the
+       detector conveyor's loop broken between ``g`` and every gate on it
+     - ``phase_margin_deg``, the least phase margin over the inputs, with its ``crossover_hz`` and
+       ``level_ua``, from ``gumwood.clamp_loop``
    * - ``threshold``
      - DC sweep of ``IN`` from 0 to 12 uA in 20 nA steps
      - ``error_ua``, the input at which ``OUT`` first rises through half the supply, less 2.5 uA
@@ -501,6 +511,17 @@ and lists each pulse's count against its peak in ``post.log``.
 The project's own rows are in ``signoff/channel.toml``. ``rin_agreement`` holds the three input resistances within
 15 % of VT/IC, which leaves room for the rb/beta, emitter and sink terms that VT/IC leaves out and still catches a
 factor of two. ``out_levels`` and ``out_levels_alternating`` hold the weak counts at zero.
+
+A held input must find a static state, because the transfer row's DC sweep finds an equilibrium whether it is
+stable or not. ``held_swing`` holds the swing of ``g`` within 10 mV and ``held_edges`` holds ``OUT`` to its one
+rise. ``gumwood.clamp_loop`` opens the loop in a copy of the netlist: every MOS gate on the detector conveyor's
+``g`` moves to a node ``gl``, a series source joins ``gl`` to ``g`` and a current source feeds ``g``. At each DC
+input one AC run injects the voltage and one the current, and Middlebrook's combination of the two loop gains,
+(Tv Ti - 1) / (Tv + Ti + 2), is the loop gain, since neither injection alone sees the gates' loading near 1 GHz.
+The margin is read at every fall of the loop gain through one between 1 kHz and 100 GHz, within -180 to 180
+degrees, and ``clamp_loop_margin`` holds the least of them at 45 degrees. ``tests/test_clamp_loop.py`` runs the
+same control lines on a loop of known gain whose load side is not a high impedance and matches its hand-worked
+margin within 0.5 degrees.
 
 Wiring allowance
 ~~~~~~~~~~~~~~~~
