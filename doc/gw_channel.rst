@@ -351,7 +351,8 @@ the link's instances as nets of the top cell, so that every probed net (``CD``, 
    * - ``VDD``, ``VSS``
      - supply and ground
    * - ``IN``
-     - detector node; the detector draws its current out of it
+     - detector node; the detector draws its current out of it. The rows hold with 0.3 pF from ``IN`` to
+       ``VSS``, detector and pad together. More capacitance slows the input pole and loses 5 uA pulses.
    * - ``IREF``
      - reference conveyor input; 2.5 uA is drawn out of it
    * - ``VREF``
