@@ -324,4 +324,7 @@ lone = lone_sequence()
 SEQUENCES = {sequence.name: sequence for sequence in (recovery, tail, lone)}
 RANDOM_SEEDS = (1, 2, 3, 4, 5)
 RANDOM_TRAINS = {train.name: train for train in map(random_train, RANDOM_SEEDS)}
-STIMULI = TRAINS | SEQUENCES | RANDOM_TRAINS
+
+# the 5 uA train, long enough to show misses under the channel's own noise (gumwood.noise)
+pulse5u_48 = Train("pulse5u_48", (5e-6,) * 48)
+STIMULI = TRAINS | SEQUENCES | RANDOM_TRAINS | {pulse5u_48.name: pulse5u_48}

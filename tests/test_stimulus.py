@@ -203,7 +203,7 @@ def test_tail_covers_two_fall_times_and_three_amplitudes():
 
 def test_every_stimulus_is_written(tmp_path):
     assert set(stimulus.STIMULI) == {"pulse5u", "alt125", "alt1m25", "recovery", "tail", "lone", "random_1", "random_2",
-                                     "random_3", "random_4", "random_5"}
+                                     "random_3", "random_4", "random_5", "pulse5u_48"}
     for name, listed in stimulus.STIMULI.items():
         assert listed.write(tmp_path).name == f"{name}.stimulus.csv"
 
