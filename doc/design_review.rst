@@ -338,6 +338,14 @@ that survive are drawn and run in part two, so each finding below is measured he
        ff_lowv_hot_typ and ff_wcs_hot and 8 extra at ff_lowv_hot_bcs, and ``lone`` 17 to 23 extra at every
        crossing. The crossing rows are in ``signoff/channel_crossings.toml`` (below) and listed in
        ``signoff/pending``.
+   * - D6
+     - A held input of 30 uA to 1.25 mA makes the clamp loop oscillate near 1 GHz.
+     - A held-input bench and a broken-loop bench; the loop is not yet mended.
+     - ``held_swing``, ``held_edges``, ``clamp_loop_margin``; ``tests/test_held.py``, ``tests/test_clamp_loop.py``.
+   * - D7
+     - With its own noise the channel misses 5 uA pulses at ss_hot.
+     - A noise bench, and the 5 uA train with that noise added at ``IN``; not yet mended.
+     - ``noise_missed_5u`` and the noise rows; ``tests/test_noise.py``.
 
 Part two drew the routes and ran them (``doc/reports/decision_study.rst``: the attempts screened at ``3d6bd62`` to
 ``7574359``, and diode loaded 4 run whole at ``3d6bd62``, self-biased 3 and bounded 3 at ``7c80810``, with the parts

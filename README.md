@@ -88,6 +88,10 @@ alone:
 | `python -m gumwood.delay LIST PATH` | post script of the `delay` benches: each stage's delay and the input pole |
 | `python -m gumwood.vbc FILE` | post script of the `vbc_*` benches: the largest forward VBC of each npn13G2 |
 | `python -m gumwood.margin search --corner ss_hot --out DIR` | the largest `IREF` at which every 5 uA pulse is still counted |
+| `python -m gumwood.held FILE` | post script of the `held` bench: the swing of the detector's Q2 collector over the last 8 ns of a held input, and the edges of `OUT` after its first rise |
+| `python -m gumwood.clamp_loop` | command of the `clamp_loop` bench: the detector conveyor's loop broken at Q2's collector, and its least phase margin over DC inputs from 0 to 1.25 mA |
+| `python -m gumwood.noise density` | command of the `noise` bench: `.noise` of `DD` - `DR` at the switching point and its density referred to `IN` |
+| `python -m gumwood.noise train LIST` | command of the `pulse5u_noisy` bench: `pulse5u_48`, 48 pulses of 5 uA, with a current of that density added at `IN` from the row's `noise_seed` |
 
 `make sizing` prints the channel's paper calculation from `gumwood/sizing.py` and the reference's from
 `gumwood/bandgap_sizing.py`. `make schematics` also writes `build/spice/gw_bandgap.spice`, the reference
