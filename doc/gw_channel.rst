@@ -1044,8 +1044,12 @@ out.
      - 8.2 / 15.1 / 26.6 / 147
      - 7.6 / 12.4 / 16.9 / 32.6
 
-The density rises above about 30 MHz because the input pole filters the detector's path and not the regulated
-cascode's own noise. With that noise the 5 uA train misses 2 of 48 pulses at ss_hot with seed 1
+Referred to ``IN`` the density rises above about 30 MHz because the gain from ``IN`` to ``DD`` - ``DR`` falls
+(11.6 kohm at DC, 5.5 kohm at 1 GHz and 87 ohm at 3 GHz at ss_hot), not because ``DD`` - ``DR`` is noisier there.
+Most of the noise lies from 300 MHz to 1 GHz, within the 5 uA pulse's own band. A ``.noise`` run of the same deck
+with each device's total, run apart and not kept as a bench, puts 43 % of the noise power at ss_hot in the fold
+sources and 35 % in the sinks, most of it the induced gate noise of their long channels, 10 % in the regulated
+cascodes and under 0.2 % in the clamps. With that noise the 5 uA train misses 2 of 48 pulses at ss_hot with seed 1
 (``noise_missed_5u``, unmet and listed in ``signoff/pending``) and 7 of 48 with seed 2 (the stretch row
 ``noise_missed_5u_score``), with no extra or quiet count, and the added current gives 1.050 times the spread that
 ``.noise`` predicts. A 5 uA pulse clears the switching point by too little for 0.5 uA rms: without noise the 5 uA

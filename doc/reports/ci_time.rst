@@ -35,6 +35,15 @@ starts that many jobs on the two.
      - 26.2 min (1571 s)
      -
 
+The held-input, clamp-loop and noise rows added the ``held`` bench (twelve 20 ns transients), ``clamp_loop``
+(four runs of thirteen operating points with two AC sweeps each), ``noise`` (four DC sweeps and ``.noise`` runs)
+and ``pulse5u_noisy`` (two 117 ns trains at ss_hot) to the channel. ``.ci/run`` on a fresh clone of ``cd23830``,
+pinned to two cores as above with an empty ``HOME``, was green in 47.4 min (2845 s): pytest 1.8 min (107 s, 888
+tests), primitives 41 s, the channel 33.1 min (1983 s), the crossings 10.3 min (615 s) and the reference 69 s.
+Another simulation shared those two cores for most of the channel's run, and the crossings, whose runs did not
+change, took 615 s against 409 s before, so these minutes are high. In that run the new benches' files are dated
+about 130 s for the twelve ``held`` runs, 17 s for ``clamp_loop`` and 160 s for ``noise`` and ``pulse5u_noisy``.
+
 The second round's rows added the ``vbc_rest`` bench (four operating points), ``pulse5u_margin`` (one train at
 ss_hot) and the VBC columns of ``recovery``, ``tail`` and ``lone`` to the channel, whose run went from 17.9 to 17.6
 minutes, within the spread of earlier runs. The crossing rows took 6.3 minutes against the 4.6 to 6.1 minutes priced
