@@ -6,9 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
-
 from .loop import unwrapped
+from .noise import fixture
 from .wrdata import WaveformError, read_table
 
 # DC inputs of the sweep, in A; the clamps take over above the fold's 20 uA surplus
@@ -71,18 +70,17 @@ def control(levels=LEVELS, sweep=SWEEP, path="xdut.xcd", node=NODE):
 
 def deck(header, cells, levels=LEVELS, sweep=SWEEP, benches="benches"):
     """The AC deck on the channel's own testbench fixture, with the detector current as iin."""
-    environment = Environment(loader=FileSystemLoader(benches), undefined=StrictUndefined, trim_blocks=True,
-                              lstrip_blocks=True)
-    fixture = environment.from_string('{% import "channel.j2" as channel %}'
-                                      '{{ channel.fixture(input="Iin in 0 dc 0") }}').render()
     lines = ["clamp loop: the detector conveyor's loop broken at Q2's collector", f".include {header}",
-             f".include {cells}", fixture]
+             f".include {cells}", fixture("Iin in 0 dc 0", benches)]
     return "\n".join(lines + control(levels, sweep) + [".end", ""])
 
 
 def simulate(folder, text, levels):
     """Runs the deck text in folder; {level: ([(margin, crossover)], low-frequency gain in dB)}."""
     folder = Path(folder)
+    for index in range(len(levels)):
+        for kind in "vi":
+            (folder / f"{kind}_{index}.txt").unlink(missing_ok=True)
     (folder / "clamp_loop.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "clamp_loop.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "clamp_loop.log").write_text(done.stdout + done.stderr)

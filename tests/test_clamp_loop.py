@@ -159,7 +159,7 @@ IZ VSS g dc 0 ac 0
 
 
 def toy_margin():
-    """Phase margin of TOY worked by hand: gm / (yd + yl) times the follower's pole, by bisection."""
+    """Phase margin of TOY from its own formula, gm / (yd + yl) times the follower's pole, by bisection."""
     def loop(f):
         s = 2j * math.pi * f
         return 10e-3 / ((1e-4 + s * 0.1e-12) + (5e-4 + s * 1e-12)) / (1 + s * 1e3 * 1e-12)
@@ -182,7 +182,9 @@ def test_the_deck_s_injections_give_the_hand_calculated_loop(tmp_path):
     assert found[0][1] == pytest.approx(20 * math.log10(10e-3 / 6e-4), abs=0.05)
 
 
-def test_a_deck_that_writes_nothing_fails(tmp_path):
+def test_a_deck_that_writes_nothing_fails_even_with_an_earlier_run_s_files_left(tmp_path):
+    (tmp_path / "v_0.txt").write_text(" frequency tv_re tv_im\n 1 2 0\n 2 0.5 0\n")
+    (tmp_path / "i_0.txt").write_text(" frequency ti_re ti_im\n 1 1e9 0\n 2 1e9 0\n")
     text = TOY + ".control\nop\n.endc\n.end\n"
     with pytest.raises(WaveformError, match="missing"):
         clamp_loop.simulate(tmp_path, text, (0,))
