@@ -29,6 +29,11 @@ SIZES |= {
     "deep_clamp": link.CHOSEN["clamp"],
 }
 
+# the emitter sinks at half the link study's length and width, the same W/L in the same four fingers: a quarter of
+# the gate area, whose induced gate noise and drain capacitance on IN were a third of the channel's noise at ss_hot
+# (doc/gw_channel.rst, Noise)
+SIZES |= {"sink": {"w": 80, "l": 4, "ng": 4}}
+
 # buffers, output stage and inverter chain; each tail is a number of 4/2 pieces, each two 2/2 fingers of the VBT
 # diode
 TAIL_FINGER = {"w": 2, "l": 2}
