@@ -374,10 +374,11 @@ loses ``delay_alternating``, ``out_levels`` and ``wired_missed_5u`` at ss_hot, r
 findings' rows stand on the channel as it is, each run by ``signoff run`` at ``c3013ea`` and listed in
 ``signoff/pending`` while unmet:
 
-- **D1.** ``margin_5u`` runs ``pulse5u`` at ss_hot with ``IREF`` at 4.95 uA, 2.5 uA raised by the channel's
-  abs(mean) + 3 sigma there (``benches/margin_5u.toml``); all 16 pulses are missed. ``tests/test_margin.py`` reads
-  the bench's ``IREF`` against the Monte Carlo table of ``doc/reports/decision_study.rst`` it came from, and
-  refuses a missing or garbled figure file.
+- **D1.** ``margin_5u`` runs ``pulse5u`` at ss_hot with ``IREF`` at 5.06 uA, 2.5 uA raised by the channel's
+  abs(mean) + 3 sigma there (``benches/margin_5u.toml``; 4.95 uA before the sinks were made smaller for issue 34);
+  all 16 pulses are missed. ``tests/test_margin.py`` reads the bench's ``IREF`` against the Monte Carlo table of
+  ``doc/gw_channel.rst`` (section "Noise") that names the run it came from, and refuses a missing or garbled figure
+  file.
 - **D3.** The stretch row ``threshold_budget`` prints the threshold's samples against the 1.0 uA budget.
 - **D4.** ``vbc_rest``, ``vbc_peak_recovery``, ``vbc_peak_tail`` and ``vbc_peak_lone``: 0.480 to 0.593 V at rest
   and up to 0.985 V in the transients. ``tests/test_vbc.py`` compares the ``vbc_rest`` figures at ss_hot with the

@@ -1055,6 +1055,22 @@ cascodes and under 0.2 % in the clamps. With that noise the 5 uA train misses 2 
 ``.noise`` predicts. A 5 uA pulse clears the switching point by too little for 0.5 uA rms: without noise the 5 uA
 peak at Q1's collector is 3.32 uA at ss_hot (design review D1). The circuit is not yet mended.
 
+``margin_5u`` takes its reference current from a threshold Monte Carlo of 200 samples at ss_hot on today's netlist.
+
+.. list-table:: Threshold Monte Carlo at ss_hot, 200 samples, signoff sim signoff/channel.toml threshold --samples 200 --seed 5000 at 220e6ff
+   :header-rows: 1
+
+   * - corner
+     - mean
+     - sigma
+     - abs(mean) + 3 sigma
+     - samples that never switch
+   * - ss_hot
+     - -0.261 uA
+     - 0.767 uA
+     - 2.562 uA
+     - 1 of 200
+
 Repair of the decision path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1444,9 +1460,10 @@ in ``signoff/pending`` with its figure.
   transients the detector's Q1 reaches 0.808 to 0.985 V as the 1.25 mA pulses pass. No route of the study touches
   the conveyors.
 - ``margin_5u`` (design review D1): ``pulse5u`` at ss_hot with ``IREF`` raised from 2.5 uA by abs(mean) + 3 sigma
-  of the 200-sample threshold Monte Carlo there, 0.27 + 3 x 0.73 uA (``benches/margin_5u.toml``, from ``make
-  decision-study`` at ``9f87580``, whose netlist is today's), so ``IREF`` is 4.95 uA. Every pulse is missed: the
-  5 uA peak at Q1's collector is 3.32 uA, and the count margin of the study is -1.60 uA.
+  of the 200-sample threshold Monte Carlo there, 0.261 + 3 x 0.767 uA (``benches/margin_5u.toml``, from the run
+  that section "Noise" names, whose netlist is today's), so ``IREF`` is 5.06 uA. Every pulse is missed. With the
+  sinks of the link study, at ``9f87580``, the Monte Carlo gave 0.27 + 3 x 0.73 uA and ``IREF`` 4.95 uA, the 5 uA
+  peak at Q1's collector was 3.32 uA, and the count margin of the decision study was -1.60 uA.
 - ``threshold_budget`` and ``delay_budget``: stretch rows that print the two budgets of the decision path with their
   figures and gate nothing. The threshold budget reads the ``threshold`` row's 40 samples against 1.0 uA and has
   no figure while 2 samples at ff_cold never switch; the delay budget is 851.3 ps against 450 ps at ss_hot with the

@@ -232,21 +232,26 @@ def test_a_missing_or_garbled_figure_file_fails(tmp_path, text, words):
         margin.raised_reference(path)
 
 
-def test_the_margin_bench_takes_the_monte_carlo_of_the_decision_study():
-    """The rendered bench's IREF against the channel's threshold Monte Carlo at ss_hot as the decision study's report
-    gives it: 2.5 uA + abs(mean) + 3 sigma, within the report's rounding; the study's channel is today's netlist."""
+def test_the_margin_bench_takes_the_monte_carlo_of_the_channel_document():
+    """The rendered bench's IREF against the channel's 200-sample threshold Monte Carlo at ss_hot as the channel's
+    document gives it: 2.5 uA + abs(mean) + 3 sigma, within the document's rounding, from the run that the figure file
+    names."""
+    import tomllib
     from pathlib import Path
 
     from gumwood.cli import render_bench
 
-    corner, iref_ua = margin.raised_reference(Path("benches/margin_5u.toml"))
-    report = Path("doc/reports/decision_study.rst").read_text()
-    section = report[report.index("Today's channel\n---------------\n"):]
-    section = section[section.index("Threshold Monte Carlo\n"):section.index("Threshold budget by sensitivity\n")]
-    cells = re.search(rf"^   \* - {corner}\n((?:     - .*\n){{6}})", section, re.M)[1]
-    mean, sigma, _, total = [value.strip() for value in re.findall(r"- (.*)", cells)][:4]
-    assert "9f87580" in section and corner == "ss_hot"
-    assert iref_ua == pytest.approx(2.5 + abs(float(mean)) + 3 * float(sigma), abs=0.005)
-    assert iref_ua == pytest.approx(2.5 + float(total), abs=0.006)
+    path = Path("benches/margin_5u.toml")
+    corner, iref_ua = margin.raised_reference(path)
+    run = tomllib.loads(path.read_text())["run"]
+    document = Path("doc/gw_channel.rst").read_text()
+    caption = re.search(r"^\.\. list-table:: Threshold Monte Carlo at ss_hot, 200 samples, (.*)$", document, re.M)
+    assert caption and caption[1] == run
+    table = document[caption.end():document.index("\n\n", document.index(f"   * - {corner}\n", caption.end()))]
+    cells = re.search(rf"^   \* - {corner}\n((?:     - .*\n?){{4}})", table, re.M)[1]
+    mean, sigma, total = [float(value.split()[0]) for value in re.findall(r"- (.*)", cells)][:3]
+    assert corner == "ss_hot"
+    assert iref_ua == pytest.approx(2.5 + abs(mean) + 3 * sigma, abs=0.005)
+    assert iref_ua == pytest.approx(2.5 + total, abs=0.006)
     deck = render_bench("pulse5u_margin", corner=corner, iref_ua=iref_ua)
     assert re.search(r"^Iref iref 0 (\S+)u$", deck, re.M)[1] == f"{iref_ua:.4f}"
