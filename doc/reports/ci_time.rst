@@ -43,6 +43,9 @@ tests), primitives 41 s, the channel 33.1 min (1983 s), the crossings 10.3 min (
 Another simulation shared those two cores for most of the channel's run, and the crossings, whose runs did not
 change, took 615 s against 409 s before, so these minutes are high. In that run the new benches' files are dated
 about 130 s for the twelve ``held`` runs, 17 s for ``clamp_loop`` and 160 s for ``noise`` and ``pulse5u_noisy``.
+``.ci/run`` on a fresh clone of ``85b711e``, whose runs are those of ``cd23830``, pinned to two cores with nothing
+else running and an empty ``HOME``, was green with ``make test`` in 39.1 min (2347 s): pytest 100 s, primitives
+40 s, the channel 26.5 min (1591 s), the crossings 8.8 min (527 s) and the reference 60 s.
 
 The second round's rows added the ``vbc_rest`` bench (four operating points), ``pulse5u_margin`` (one train at
 ss_hot) and the VBC columns of ``recovery``, ``tail`` and ``lone`` to the channel, whose run went from 17.9 to 17.6
