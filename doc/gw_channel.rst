@@ -1092,6 +1092,41 @@ of the threshold's spread. The folds stay at 80/4: at 40/2 they lose ``tail_miss
      - 16 to 16
      -
 
+``make sizing`` sizes the channel from ``gumwood.blocks.channel`` (before the sinks changed it took the link study's
+sizes). For the sinks alone it gives the figures below, with the 160/8 sinks at ``4ae5037`` and the 80/4 sinks at
+the commit that made it read the channel. The input pole is the sizing code's, from VT/IC and the 0.3 pF with the
+sink's drain capacitance at 0.27 V, and the 3 sigma is its Pelgrom figure for the pair of sinks, twice the 160/8
+figure. The threshold Monte Carlo moves by less: its sigma changes by -0.03 to +0.12 uA (table above).
+
+.. list-table:: Emitter sinks by the sizing code, 160/8 against 80/4
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - sink drain capacitance, fF
+     - 106 / 53
+     - 106 / 53
+     - 112 / 55
+     - 106 / 53
+   * - input pole, ps
+     - 105 / 91
+     - 82 / 71
+     - 141 / 122
+     - 81 / 71
+   * - 5 uA peak at Q1's collector, uA
+     - 4.14 / 4.28
+     - 4.38 / 4.49
+     - 3.79 / 3.97
+     - 4.38 / 4.49
+   * - the pair of sinks at 3 sigma, uA
+     - 0.69 / 1.38
+     - 0.86 / 1.71
+     - 0.51 / 1.01
+     - 0.88 / 1.74
+
 ``margin_5u`` takes its reference current from a threshold Monte Carlo of 200 samples at ss_hot on today's netlist.
 
 .. list-table:: Threshold Monte Carlo at ss_hot, 200 samples, signoff sim signoff/channel.toml threshold --samples 200 --seed 5000 at 220e6ff

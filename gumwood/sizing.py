@@ -320,8 +320,8 @@ class Design:
 
 
 def chosen_design():
-    """The folded link of doc/gw_channel.rst, from gumwood.blocks.link."""
-    from .blocks.link import CHOSEN
+    """The folded link of gw_channel, with the sizes of gumwood.blocks.channel."""
+    from .blocks.channel import SIZES as CHOSEN
 
     bias = 100e-6
     fold_current = 1e6 * bias * CHOSEN["fold_over_sink"]
