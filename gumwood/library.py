@@ -6,7 +6,11 @@ from .primitives.rings import GuardRing
 
 
 def cells(kit=None):
-    """The primitives' test cells, as signed off in signoff/primitives.toml."""
+    """The primitives' test cells, as signed off in signoff/primitives.toml; the two sink cells hold the channel's
+    emitter sinks, a unit of half a side in half its fingers, as gumwood.blocks.link draws them."""
+    from .blocks.channel import SIZES
+
+    sink = {"w": SIZES["sink"]["w"] / 2, "l": SIZES["sink"]["l"], "fingers": SIZES["sink"]["ng"] // 2}
     return [
         NpnArray("gw_npn_1x1", ratio=(1, 1), kit=kit),
         NpnArray("gw_npn_1x8", ratio=(1, 8), kit=kit),
@@ -20,8 +24,7 @@ def cells(kit=None):
         CapArray("gw_cmim_1x1", ratio=(1, 1), side=4, width=5.0, length=5.0, kit=kit),
         ResistorPair("gw_rppd_1x1", ratio=(1, 1), segments=2, width=1.0, length=4.0, kit=kit),
         ResistorPair("gw_rppd_1x4", ratio=(1, 4), segments=1, width=1.0, length=4.0, kit=kit),
-        MosMirror("gw_nsink_1x1", "nmos", ratio=(1, 1), w=80, l=8, fingers=2, style="common centroid",
-                  apart=("D1", "D2"), current=100e-6, kit=kit),
-        MosMirror("gw_nsink_1x1_row", "nmos", ratio=(1, 1), w=80, l=8, fingers=2, apart=("D1", "D2"), current=100e-6,
-                  kit=kit),
+        MosMirror("gw_nsink_1x1", "nmos", ratio=(1, 1), **sink, style="common centroid", apart=("D1", "D2"),
+                  current=100e-6, kit=kit),
+        MosMirror("gw_nsink_1x1_row", "nmos", ratio=(1, 1), **sink, apart=("D1", "D2"), current=100e-6, kit=kit),
     ]
