@@ -1094,7 +1094,7 @@ of the threshold's spread. The folds stay at 80/4: at 40/2 they lose ``tail_miss
 
 ``make sizing`` sizes the channel from ``gumwood.blocks.channel`` (before the sinks changed it took the link study's
 sizes). For the sinks alone it gives the figures below, with the 160/8 sinks at ``4ae5037`` and the 80/4 sinks at
-the commit that made it read the channel. The input pole is the sizing code's, from VT/IC and the 0.3 pF with the
+``44719ba``, the commit that made it read the channel. The input pole is the sizing code's, from VT/IC and the 0.3 pF with the
 sink's drain capacitance at 0.27 V, and the 3 sigma is its Pelgrom figure for the pair of sinks, twice the 160/8
 figure. The threshold Monte Carlo moves by less: its sigma changes by -0.03 to +0.12 uA (table above).
 

@@ -260,8 +260,9 @@ Measured rows
 -------------
 
 ``signoff run signoff/primitives.toml`` at commit ``ab9e7ae`` gives the following figures on the extracted test
-cells, and at ``0076453`` those of the two sink cells, redrawn there with the channel's 40/4 units (``build/signoff/primitives/spec/values.csv`` and the benches' run logs of that run). ``npn_ratio`` is out
-of reach, as ``doc/reports/npn_ratio.rst`` shows.
+cells, and at ``0076453`` those of the two sink cells, redrawn there with the channel's 40/4 units
+(``build/signoff/primitives/spec/values.csv`` and the benches' run logs of each run). ``npn_ratio`` is out of
+reach, as ``doc/reports/npn_ratio.rst`` shows.
 
 .. list-table::
    :header-rows: 1

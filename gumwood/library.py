@@ -7,10 +7,11 @@ from .primitives.rings import GuardRing
 
 def cells(kit=None):
     """The primitives' test cells, as signed off in signoff/primitives.toml; the two sink cells hold the channel's
-    emitter sinks, a unit of half a side in half its fingers, as gumwood.blocks.link draws them."""
+    emitter sinks in the units that gumwood.blocks.link draws them in."""
     from .blocks.channel import SIZES
+    from .blocks.link import unit
 
-    sink = {"w": SIZES["sink"]["w"] / 2, "l": SIZES["sink"]["l"], "fingers": SIZES["sink"]["ng"] // 2}
+    sink = unit("gw_nsink_1x1", SIZES["sink"])
     return [
         NpnArray("gw_npn_1x1", ratio=(1, 1), kit=kit),
         NpnArray("gw_npn_1x8", ratio=(1, 8), kit=kit),

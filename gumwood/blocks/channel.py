@@ -30,8 +30,8 @@ SIZES |= {
 }
 
 # the emitter sinks at half the link study's length and width, the same W/L in the same four fingers: a quarter of
-# the gate area, whose induced gate noise and drain capacitance on IN were a third of the channel's noise at ss_hot
-# (doc/gw_channel.rst, Noise)
+# the gate area; the 160/8 sinks gave a third of the channel's noise power at ss_hot, most of it their induced gate
+# noise, and their drain capacitance slowed the input pole (doc/gw_channel.rst, Noise)
 SIZES |= {"sink": {"w": 80, "l": 4, "ng": 4}}
 
 # buffers, output stage and inverter chain; each tail is a number of 4/2 pieces, each two 2/2 fingers of the VBT

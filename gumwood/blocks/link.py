@@ -34,13 +34,18 @@ CHOSEN = {
 SEGMENTS = 4
 
 
+def unit(name, device):
+    """MosMirror's w, l and fingers of one unit when each side of a 1:1 mirror of device is two units."""
+    if device["ng"] % 2:
+        raise ValueError(f"{name}: {device['ng']} fingers don't split into two units")
+    return {"w": device["w"] / 2, "l": device["l"], "fingers": device["ng"] // 2}
+
+
 def primitives(sizes=CHOSEN, kit=None):
     """The matched parts as library primitives: each side of a 1:1 mirror is two units, AB over BA."""
     def mirror(name, kind, device, current, apart=None):
-        if device["ng"] % 2:
-            raise ValueError(f"{name}: {device['ng']} fingers don't split into two units")
-        return MosMirror(name, kind, ratio=(1, 1), w=device["w"] / 2, l=device["l"], fingers=device["ng"] // 2,
-                         style="common centroid", apart=apart, current=current, kit=kit)
+        return MosMirror(name, kind, ratio=(1, 1), **unit(name, device), style="common centroid", apart=apart,
+                         current=current, kit=kit)
 
     def pair(name, resistor):
         return ResistorPair(name, ratio=(1, 1), segments=SEGMENTS, width=resistor["w"],
