@@ -26,7 +26,8 @@ class ClampLoopError(ValueError):
 
 def opened(netlist, cell=CELL, node=NODE):
     """The netlist with the loop broken at node of cell: every MOS gate on node moves to node l, a series source
-    VZ joins the two sides and a current source IZ feeds the driven side, each with an AC magnitude of zero."""
+    VZ joins the two sides and a current source IZ feeds the driven side, each with an AC magnitude of zero. A MOS
+    diode on node (gate and drain there) is part of the node's load, so it stays on the driven side."""
     found = re.search(rf"^\.subckt {cell} .*?^\.ends {cell}$", netlist, re.M | re.S)
     if not found:
         raise ClampLoopError(f"the netlist holds no {cell} subcircuit")
@@ -34,9 +35,13 @@ def opened(netlist, cell=CELL, node=NODE):
     for line in found[0].splitlines():
         words = line.split()
         if words and words[0][0] in "xX" and node in words[1:-1]:
-            if len(words) > 5 and words[5] in MOS and words[2] == node:
-                if node in (words[1], words[3], words[4]):
-                    raise ClampLoopError(f"{words[0]} of {cell} has its gate and another terminal on {node}")
+            gate = len(words) > 5 and words[5] in MOS and words[2] == node
+            if gate and node in (words[3], words[4]):
+                terminals = "gate, drain" if words[1] == node else "gate"
+                raise ClampLoopError(f"{words[0]} of {cell} has its {terminals} and another terminal on {node}")
+            if gate and words[1] == node:
+                others.append(words[0])
+            elif gate:
                 words[2] = f"{node}l"
                 gates.append(words[0])
                 line = " ".join(words)

@@ -111,12 +111,21 @@ def test_the_loop_is_broken_between_q2_and_every_gate_on_it():
     assert " gl " not in reference and "VZ" not in reference
 
 
-def test_a_netlist_without_the_conveyor_or_with_a_gate_on_g_and_its_drain_fails():
+def test_a_mos_diode_on_g_stays_on_the_driven_side():
+    text = channel.channel_spice().replace("XMB k g VSS VSS", "XMB g g VSS VSS")
+    detector = re.search(r"^\.subckt gw_conveyor_detector .*?^\.ends", clamp_loop.opened(text), re.M | re.S)[0]
+    assert "\nXMB g g VSS VSS " in detector
+    assert "\nXMC D gl " in detector and "\nXMP k gl " in detector
+
+
+def test_a_netlist_without_the_conveyor_or_with_a_gate_on_g_and_its_source_fails():
     text = channel.channel_spice()
     with pytest.raises(ClampLoopError, match="no gw_conveyor_detector"):
         clamp_loop.opened(text.replace(".subckt gw_conveyor_detector ", ".subckt other "))
-    with pytest.raises(ClampLoopError, match="gate and another terminal"):
-        clamp_loop.opened(text.replace("XMB k g VSS", "XMB g g VSS"))
+    with pytest.raises(ClampLoopError, match="has its gate and another terminal"):
+        clamp_loop.opened(text.replace("XMB k g VSS", "XMB k g g"))
+    with pytest.raises(ClampLoopError, match="gate, drain and another terminal"):
+        clamp_loop.opened(text.replace("XMB k g VSS", "XMB g g g"))
     with pytest.raises(ClampLoopError, match="nothing of"):
         clamp_loop.opened(re.sub(r"^(XQ2_\d|XML) g ", r"\1 h ", text, flags=re.M))
 
