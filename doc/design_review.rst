@@ -340,7 +340,8 @@ that survive are drawn and run in part two, so each finding below is measured he
        ``signoff/pending``.
    * - D6
      - A held input of 30 uA to 1.25 mA makes the clamp loop oscillate near 1 GHz.
-     - A held-input bench and a broken-loop bench; the loop is not yet mended.
+     - A held-input bench and a broken-loop bench. Not mended: each attempt, listed in ``signoff/pending``,
+       fails a held, margin, count or delay row, or leaks into ``C`` at rest.
      - ``held_swing``, ``held_edges``, ``clamp_loop_margin``; ``tests/test_held.py``, ``tests/test_clamp_loop.py``.
    * - D7
      - With its own noise the channel misses 5 uA pulses at ss_hot.

@@ -46,6 +46,11 @@ about 130 s for the twelve ``held`` runs, 17 s for ``clamp_loop`` and 160 s for 
 ``.ci/run`` on a fresh clone of ``85b711e``, whose runs are those of ``cd23830``, pinned to two cores with nothing
 else running and an empty ``HOME``, was green with ``make test`` in 39.1 min (2347 s): pytest 100 s, primitives
 40 s, the channel 26.5 min (1591 s), the crossings 8.8 min (527 s) and the reference 60 s.
+With the 80/4 emitter sinks (``220e6ff``) and the same benches, two later fresh clones, pinned to two cores with
+nothing else running and an empty ``HOME``, were green with ``make test`` in 46.6 min (2794 s) at ``d4fdc26`` and
+48.4 min (2903 s) at ``c19ae4d``: pytest 105 s and 112 s, primitives 42 s and 47 s, the channel 1965 s and 2083
+s, the crossings 578 s and about 600 s, the reference 76 s and 63 s. The channel's run has grown by 374 s and 492
+s over the run at ``85b711e``, and the cause has not been found.
 
 The second round's rows added the ``vbc_rest`` bench (four operating points), ``pulse5u_margin`` (one train at
 ss_hot) and the VBC columns of ``recovery``, ``tail`` and ``lone`` to the channel, whose run went from 17.9 to 17.6
