@@ -49,8 +49,11 @@ else running and an empty ``HOME``, was green with ``make test`` in 39.1 min (23
 With the 80/4 emitter sinks (``220e6ff``) and the same benches, two later fresh clones, pinned to two cores with
 nothing else running and an empty ``HOME``, were green with ``make test`` in 46.6 min (2794 s) at ``d4fdc26`` and
 48.4 min (2903 s) at ``c19ae4d``: pytest 105 s and 112 s, primitives 42 s and 47 s, the channel 1965 s and 2083
-s, the crossings 578 s and about 600 s, the reference 76 s and 63 s. The channel's run has grown by 374 s and 492
-s over the run at ``85b711e``, and the cause has not been found.
+s, the crossings 578 s and about 600 s, the reference 76 s and 63 s. At ``2db2c18``, with the same netlist and
+benches, ``make test`` took 32.1 min (1926 s): pytest 89 s, primitives 35 s, the channel 1275 s, the crossings
+451 s and the reference 54 s; other simulations ran on the remaining cores for about the first four minutes of
+the channel's run. The channel's run has thus taken 1275 s to 2083 s on two cores with the same benches, and
+the cause of that spread has not been found.
 
 The second round's rows added the ``vbc_rest`` bench (four operating points), ``pulse5u_margin`` (one train at
 ss_hot) and the VBC columns of ``recovery``, ``tail`` and ``lone`` to the channel, whose run went from 17.9 to 17.6
