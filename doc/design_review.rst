@@ -345,8 +345,8 @@ that survive are drawn and run in part two, so each finding below is measured he
      - ``held_swing``, ``held_edges``, ``clamp_loop_margin``; ``tests/test_held.py``, ``tests/test_clamp_loop.py``.
    * - D7
      - With its own noise the channel misses 5 uA pulses at ss_hot.
-     - A noise bench, and the 5 uA train with that noise added at ``IN``; emitter sinks of a quarter the gate
-       area miss none of 48 at ss_hot with seed 1 (2 before).
+     - A noise bench, and the 5 uA train with that noise added at ``IN`` from two seeds at ss_hot and at
+       ff_bcs_hot; each misses 1 of 48 with seed 2. Not mended.
      - ``noise_missed_5u`` and the noise rows; ``tests/test_noise.py``.
 
 Part two drew the routes and ran them (``doc/reports/decision_study.rst``: the attempts screened at ``3d6bd62`` to

@@ -1055,10 +1055,11 @@ each device's total, run apart and not kept as a bench, put 43 % of the noise po
 and 35 % in the sinks, most of it the induced gate noise of their long channels, 10 % in the regulated cascodes and
 under 0.2 % in the clamps. The smaller sinks take ``DD`` - ``DR`` at ss_hot from 5.91 to 5.47 mV rms and the
 density at 3 GHz there from 147 to 105 pA/rtHz (signoff runs at ``a5a8ca4`` and ``4ae5037``). With that noise the
-5 uA train misses none of 48 pulses at ss_hot with seed 1 (``noise_missed_5u``) and 1 of 48 with seed 2 (the stretch
-row ``noise_missed_5u_score``), with no extra or quiet count, and the added current gives 1.055 times the spread
-that ``.noise`` predicts. The 5 uA pulse still clears the switching point by little: another seed misses a pulse,
-and ``margin_5u`` misses all 16.
+5 uA train misses none of 48 pulses at ss_hot with seed 1 and 1 of 48 with seed 2, so ``noise_missed_5u`` fails,
+and at ff_bcs_hot (ff, 1.26 V, 125 C, bcs passives and HBT) none with seed 1 and 1 with seed 2, so
+``crossing_noise_missed_5u`` fails too. No run gives an extra or quiet count, and the added current gives 1.004 to
+1.055 times the spread that ``.noise`` predicts. The 5 uA pulse clears the switching point by little, and
+``margin_5u`` misses all 16.
 
 The sinks' smaller drain capacitance on ``IN`` shortens the input pole, and their smaller area widens their share
 of the threshold's spread. The folds stay at 80/4: at 40/2 they lose ``tail_missed`` at ss_cold.
