@@ -35,6 +35,7 @@ STAGES = {
     "gw_buffer": "buffer",
     "gw_output_stage": "output stage",
     "gw_channel_decap": "decoupling",
+    "gw_reference_filter": "reference filter",
 }
 
 # devices placed in gw_decision itself

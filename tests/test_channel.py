@@ -53,6 +53,17 @@ def test_the_decoupling_is_two_picofarads():
     assert side ** 2 * unit == pytest.approx(2000, rel=0.05)
 
 
+def test_the_reference_filter_is_a_picofarad_on_dr_alone(netlist):
+    # the kit's typical cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of perimeter
+    side, width = channel.FILTER["side"], channel.FILTER["width"]
+    unit = 1.5 * width ** 2 + 0.04 * 4 * width
+    assert side ** 2 * unit == pytest.approx(950, rel=0.05)
+
+    # one filter, both top plates on DR: DD, which carries the pulse, has none
+    filters = [fields for fields in instances(subcircuits(netlist)["gw_channel"]) if fields[-1] == "gw_reference_filter"]
+    assert filters == [["XFILTER", "DR", "DR", "VSS", "gw_reference_filter"]]
+
+
 def test_the_q2_fault_halves_only_the_detector(tmp_path):
     root = tmp_path / "copy"
     shutil.copytree("gumwood/templates", root / "gumwood" / "templates")
@@ -101,11 +112,11 @@ def test_both_conveyors_carry_the_mirrored_clamp_and_the_deep_clamp(netlist):
     for name in ("gw_conveyor_detector", "gw_conveyor_reference"):
         found = {fields[0]: fields for fields in instances(cells[name])}
 
-        # the small clamp is a 2:1 mirror of the diode on k, at the same length
+        # the small clamp is a 1.5:1 mirror of the diode on k, at the same length
         assert found["XMD"][1:5] == ["k", "k", "VDD", "VDD"]
         assert found["XMCL"][1:3] == ["C", "k"]
         widths = [float(found[name][6].removeprefix("w=").removesuffix("u")) for name in ("XMCL", "XMD")]
-        assert widths[0] == 2 * widths[1] and found["XMCL"][7] == found["XMD"][7]
+        assert widths[0] == 1.5 * widths[1] and found["XMCL"][7] == found["XMD"][7]
 
         # the common gate's well is its source
         assert found["XMC"][1:5] == ["D", "g", "C", "C"]

@@ -15,24 +15,30 @@ SIZES = link.CHOSEN | {
     "resistor_load": {"w": 1.5, "l": 21.6},
 }
 
-# the clamp split in two (doc/gw_channel.rst, repair of the decision path): a small clamp mirrored 2:1 from a
+# the clamp split in two (doc/gw_channel.rst, repair of the decision path): a small clamp mirrored 1.5:1 from a
 # diode on k, and the study's 40 um clamp behind an inverter that trips only near VDD; the common gate sits in a
-# well of its own on C, which lowers its threshold and keeps Q2 out of saturation at rest at ss_hot
+# well of its own on C, which lowers its threshold and keeps Q2 out of saturation at rest at ss_hot. A 2:1 clamp
+# drives C past its rest after a large pulse, and the ring that follows counts a second time (section "Noise")
 SIZES |= {
     "common_gate": link.CHOSEN["common_gate"] | {"own_well": True},
     "clamp_driver": {"w": 1.5, "l": 0.13},
     "clamp_pullup": {"w": 0.5, "l": 0.5},
     "clamp_diode": {"w": 5, "l": 0.13},
-    "clamp": {"w": 10, "l": 0.13, "ng": 2},
+    "clamp": {"w": 7.5, "l": 0.13, "ng": 2},
     "deep_clamp_driver": {"w": 0.2, "l": 1},
     "deep_clamp_pullup": {"w": 4, "l": 0.13},
     "deep_clamp": link.CHOSEN["clamp"],
 }
 
-# the emitter sinks at half the link study's length and width, the same W/L in the same four fingers: a quarter of
-# the gate area; the 160/8 sinks gave a third of the channel's noise power at ss_hot, most of it their induced gate
-# noise, and their drain capacitance slowed the input pole (doc/gw_channel.rst, Noise)
-SIZES |= {"sink": {"w": 80, "l": 4, "ng": 4}}
+# the emitter sinks at 3/8 of the link study's length and width, the same W/L in the same four fingers: their
+# induced gate noise grows with the gate area, and their drain capacitance slows the input pole; a smaller gate
+# widens their share of the threshold's spread (doc/gw_channel.rst, Noise)
+SIZES |= {"sink": {"w": 60, "l": 3, "ng": 4}}
+
+# DR's filter, 0.95 pF of cap_cmim to VSS from the kit's typical area and perimeter terms: the reference conveyor
+# carries only the 2.5 uA of IREF, so the noise of its fold, sink and devices, about half of the channel's, is
+# filtered above about 15 MHz, while DD carries the pulse (doc/gw_channel.rst, Noise)
+FILTER = {"side": 2, "width": 12.5, "length": 12.5}
 
 # buffers, output stage and inverter chain; each tail is a number of 4/2 pieces, each two 2/2 fingers of the VBT
 # diode
@@ -49,12 +55,13 @@ DECOUPLING = {"side": 4, "width": 9.2, "length": 9.2}
 
 def primitives(sizes=SIZES, comparator=COMPARATOR, kit=None):
     decoupling = CapArray("gw_channel_decap", ratio=(1, 1), kit=kit, **DECOUPLING)
+    filtering = CapArray("gw_reference_filter", ratio=(1, 1), kit=kit, **FILTER)
     load = comparator["buffer"].get("load")
     if load is None:
-        return link.primitives(sizes, kit) + [decoupling]
+        return link.primitives(sizes, kit) + [decoupling, filtering]
     loads = ResistorPair("gw_buffer_loads", ratio=(1, 1), segments=link.SEGMENTS, width=load["w"],
                          length=load["l"] / link.SEGMENTS, kit=kit)
-    return link.primitives(sizes, kit) + [loads, decoupling]
+    return link.primitives(sizes, kit) + [loads, decoupling, filtering]
 
 
 def channel_spice(sizes=SIZES, comparator=COMPARATOR, variant=None):

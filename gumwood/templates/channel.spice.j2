@@ -1,6 +1,6 @@
 {#
   gw_channel: the link of channel_link.spice.j2, two differential buffers, an output stage, the inverter chain to
-  OUT and the VREF decoupling; every bias comes from IBIAS
+  OUT, the VREF decoupling and the DR filter; every bias comes from IBIAS
 #}
 {% import "channel_link.spice.j2" as link with context %}
 {{ link.subcircuits() }}
@@ -83,4 +83,7 @@ XIP{{ loop.index }} {{ output }} {{ input }} VDD VDD sg13_lv_pmos w={{ size.p }}
 {% endfor %}
 
 XDECAP VREF VREF VSS gw_channel_decap
+
+* the reference conveyor's D node filtered to VSS: it carries no pulse
+XFILTER DR DR VSS gw_reference_filter
 .ends gw_channel
