@@ -1130,7 +1130,7 @@ figure. The threshold Monte Carlo moves by less: its sigma changes by -0.03 to +
 
 ``margin_5u`` takes its reference current from a threshold Monte Carlo of 200 samples at ss_hot on today's netlist.
 
-.. list-table:: Threshold Monte Carlo at ss_hot, 200 samples, signoff sim signoff/channel.toml threshold --samples 200 --seed 5000 at 220e6ff
+.. list-table:: Threshold Monte Carlo at ss_hot, 200 samples, signoff sim signoff/channel.toml threshold --samples 200 --seed 5000 at 5ac735f
    :header-rows: 1
 
    * - corner
@@ -1139,10 +1139,10 @@ figure. The threshold Monte Carlo moves by less: its sigma changes by -0.03 to +
      - abs(mean) + 3 sigma
      - samples that never switch
    * - ss_hot
-     - -0.261 uA
-     - 0.767 uA
-     - 2.562 uA
-     - 1 of 200
+     - -0.248 uA
+     - 0.789 uA
+     - 2.614 uA
+     - 2 of 200
 
 Repair of the decision path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
