@@ -346,8 +346,14 @@ that survive are drawn and run in part two, so each finding below is measured he
    * - D7
      - With its own noise the channel misses 5 uA pulses at ss_hot.
      - A noise bench, and the 5 uA train with that noise added at ``IN`` from two seeds at ss_hot and at
-       ff_bcs_hot; each misses 1 of 48 with seed 2. Not mended.
-     - ``noise_missed_5u`` and the noise rows; ``tests/test_noise.py``.
+       ff_bcs_hot. A filter on ``DR``, sinks of 60/3 and a 1.5:1 mirrored clamp miss none.
+     - ``noise_missed_5u``, ``crossing_noise_missed_5u`` and the noise rows; ``tests/test_noise.py``,
+       ``tests/test_channel.py``.
+   * - D8
+     - Since the 80/4 sinks the alternating train at ff_bcs_hot misses its 5 uA pulses.
+     - The alternating rows at ff_bcs_hot. D7's 1.5:1 clamp counts them again; each 125 uA pulse's second count,
+       D6's ring, stays.
+     - ``crossing_missed_alternating``, ``crossing_extra_alternating``, listed in ``signoff/pending``.
 
 Part two drew the routes and ran them (``doc/reports/decision_study.rst``: the attempts screened at ``3d6bd62`` to
 ``7574359``, and diode loaded 4 run whole at ``3d6bd62``, self-biased 3 and bounded 3 at ``7c80810``, with the parts
@@ -376,19 +382,19 @@ loses ``delay_alternating``, ``out_levels`` and ``wired_missed_5u`` at ss_hot, r
 findings' rows stand on the channel as it is, each run by ``signoff run`` at ``c3013ea`` and listed in
 ``signoff/pending`` while unmet:
 
-- **D1.** ``margin_5u`` runs ``pulse5u`` at ss_hot with ``IREF`` at 5.06 uA, 2.5 uA raised by the channel's
-  abs(mean) + 3 sigma there (``benches/margin_5u.toml``; 4.95 uA before the sinks were made smaller for issue 34);
-  all 16 pulses are missed. ``tests/test_margin.py`` reads the bench's ``IREF`` against the Monte Carlo table of
-  ``doc/gw_channel.rst`` (section "Noise") that names the run it came from, and refuses a missing or garbled figure
-  file.
+- **D1.** ``margin_5u`` runs ``pulse5u`` at ss_hot with ``IREF`` at 5.11 uA, 2.5 uA raised by the channel's
+  abs(mean) + 3 sigma there (``benches/margin_5u.toml``); all 16 pulses are missed. ``tests/test_margin.py`` reads
+  the bench's ``IREF`` against the Monte Carlo table of ``doc/gw_channel.rst`` (section "Noise") that names the run
+  it came from, and refuses a missing or garbled figure file.
 - **D3.** The stretch row ``threshold_budget`` prints the threshold's samples against the 1.0 uA budget.
-- **D4.** ``vbc_rest``, ``vbc_peak_recovery``, ``vbc_peak_tail`` and ``vbc_peak_lone``: 0.480 to 0.593 V at rest
-  and up to 0.985 V in the transients. ``tests/test_vbc.py`` compares the ``vbc_rest`` figures at ss_hot with the
-  bench's own operating point: Q1's VBC with ``VREF`` less its collector, and Q2's with its common gate's Vsg, 0.498
-  V.
+- **D4.** ``vbc_rest``, ``vbc_peak_recovery``, ``vbc_peak_tail`` and ``vbc_peak_lone``: 0.488 to 0.597 V at rest and
+  up to 0.988 V in the transients (signoff run at ``7c06f85``). ``tests/test_vbc.py`` compares the ``vbc_rest``
+  figures at ss_hot with the bench's own operating point: Q1's VBC with ``VREF`` less its collector, and Q2's with
+  its common gate's Vsg, 0.498 V.
 - **D5.** The crossing rows on ``pulse5u``, ``alt125`` and ``lone`` at ff_lowv_hot_typ, ff_wcs_hot and ss_bcs_hot
-  stand in ``signoff/channel_crossings.toml``: 8 missed and 8 extra on ``alt125`` at both ff crossings, 17 to 21
-  extra lone counts and 676.4 ps on ``pulse5u`` at ss_bcs_hot. Their minutes are in ``doc/reports/ci_time.rst``.
+  stand in ``signoff/channel_crossings.toml``: 8 missed and 8 extra on ``alt125`` at both ff crossings, 18 to 24
+  extra lone counts and 606.6 ps on ``pulse5u`` at ss_bcs_hot (signoff run at ``7c06f85``). Their minutes are in
+  ``doc/reports/ci_time.rst``.
 
 Findings of the block layout review
 -----------------------------------
