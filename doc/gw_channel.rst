@@ -956,8 +956,9 @@ sizing that counts the 5 uA train at every corner, as the link study did, and th
 ss_hot stay open.
 
 The ``rin`` bench gives 278.5 ohm at 10 MHz at tt, and the three input resistances lie 5.4 % apart at tt and 4.9 %
-to 6.7 % at the other corners. The link study gave 277.2 ohm at 10 MHz and the sizing code 258.6 ohm at tt. The
-nonlinearity of Q1's collector current is 0.027 % to 0.051 %.
+to 6.7 % at the other corners. The link study gave 277.2 ohm at 10 MHz and the sizing code 258.6 ohm at tt. The DC
+sweep gives a nonlinearity of Q1's collector current of 0.027 % to 0.051 %, but above about 25 uA a held input
+oscillates (section "Held input and the clamp loop"), so the specification's static transfer row is unmet.
 
 Held input and the clamp loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
