@@ -1253,8 +1253,8 @@ with the source track between them, and each drain track runs only over its own 
      - unit
      - size with ring (um)
    * - ``gw_link_sinks``
-     - 80/8 in two 40 um fingers
-     - 76.0 x 90.6
+     - 30/3 in two 15 um fingers
+     - 36.1 x 40.7
    * - ``gw_link_folds``
      - 40/4 in four 10 um fingers
      - 80.3 x 31.8

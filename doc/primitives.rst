@@ -98,14 +98,14 @@ and ties A's gate to ``D2`` and B's gate to ``D1``. Its ports are ``D1 D2 S`` an
      - 269.7
    * - ``gw_nsink_1x1``
      - sg13_lv_nmos
-     - 40 / 4, 2
+     - 30 / 3, 2
      - D B A D over D A B D, ``apart`` D1 and D2
-     - 2232.6
+     - 1466.6
    * - ``gw_nsink_1x1_row``
      - sg13_lv_nmos
-     - 40 / 4, 2
+     - 30 / 3, 2
      - D A B B A D, ``apart`` D1 and D2
-     - 1902.0
+     - 1286.3
 
 The geometry check finds each unit as a diffusion crossed by gate fingers and names it by the net of its drain
 column, right of its first finger. It then requires the centroids of ``D1`` and ``D2`` within 10 nm of the centre
@@ -134,13 +134,14 @@ Without mismatch the ratio is 4 to within 0.01 % at every corner (see Measured r
 which is what a 2 um2 input unit gives. A mirror that must hold 1 % over mismatch needs units of about seven
 times that area.
 
-``gw_nsink_1x1`` holds the channel's sinks as the channel draws them, two 40/4 units a side in fingers of 20 um,
+``gw_nsink_1x1`` holds the channel's sinks as the channel draws them, two 30/3 units a side in fingers of 15 um,
 AB over BA with ``IN`` on ``D1`` and ``IREF`` on ``D2``; the units follow the channel's sizes
 (``gumwood.library``). ``gw_nsink_1x1_row`` holds the same units in one ABBA row
 beside it. The bench ``mirror_match`` drives each diode-connected from 100 uA and holds its output at the input's
 voltage. Both cells are extracted with wire resistance, and the project rows ``mirror_match_100u`` and
 ``mirror_match_100u_row`` hold the output within 0.1 % of the input. AB over BA is within 0.003 % at every corner
-(``signoff run`` at ``0076453``, with the 40/4 units, and at ``ab9e7ae`` with the 80/8 units of the link study).
+(``signoff run`` at ``f060a44``, with the 30/3 units, as at ``0076453`` with the 40/4 units and at ``ab9e7ae`` with
+the 80/8 units of the link study).
 With its port on the end trunk of the three source trunks (``signoff run`` at ``295752a``), the single row measured
 -0.18, -0.22, -0.13 and -0.23 % at tt, ss_cold, ss_hot and ff_cold, because the middle trunk carries the B units'
 current and the end trunks the A units', each through its own length of Metal4 and Metal5. With the port on the
@@ -260,7 +261,7 @@ Measured rows
 -------------
 
 ``signoff run signoff/primitives.toml`` at commit ``ab9e7ae`` gives the following figures on the extracted test
-cells, and at ``0076453`` those of the two sink cells, redrawn there with the channel's 40/4 units
+cells, and at ``f060a44`` those of the two sink cells, redrawn there with the channel's 30/3 units
 (``build/signoff/primitives/spec/values.csv`` and the benches' run logs of each run). ``npn_ratio`` is out of
 reach, as ``doc/reports/npn_ratio.rst`` shows.
 
@@ -279,18 +280,18 @@ reach, as ``doc/reports/npn_ratio.rst`` shows.
      - +0.0082 %
      - +0.0031 %
      - +0.0071 %
-   * - ``mirror_match_100u`` (``gw_nsink_1x1``), at ``0076453``
+   * - ``mirror_match_100u`` (``gw_nsink_1x1``), at ``f060a44``
      - within 0.1 %
-     - -0.0016 %
-     - -0.0016 %
+     - -0.0017 %
+     - -0.0017 %
      - -0.0013 %
      - -0.0021 %
-   * - ``mirror_match_100u_row`` (``gw_nsink_1x1_row``), at ``0076453``
+   * - ``mirror_match_100u_row`` (``gw_nsink_1x1_row``), at ``f060a44``
      - within 0.1 %
-     - +0.030 %
-     - +0.037 %
-     - +0.022 %
-     - +0.038 %
+     - +0.027 %
+     - +0.033 %
+     - +0.019 %
+     - +0.034 %
    * - ``resistor_ratio`` (``gw_rppd_1x4``)
      - within 1 %
      - +0.014 %
