@@ -55,6 +55,13 @@ benches, ``make test`` took 32.1 min (1926 s): pytest 89 s, primitives 35 s, the
 the channel's run. The channel's run has thus taken 1275 s to 2083 s on two cores with the same benches, and
 the cause of that spread has not been found.
 
+The noise rows' second seed at ss_hot added one ``pulse5u_noisy`` run to the channel, and the corner ``ff_bcs_hot``
+added ``alt125`` and ``pulse5u_noisy`` with two seeds to the crossings. With them, and with the filter on ``DR``, the
+60/3 sinks and the 1.5:1 clamp, ``.ci/run`` on a fresh clone of ``f060a44``, pinned to two cores with ``taskset -c
+2,3`` and an empty ``HOME``, was green with ``make test`` in 34.8 min (2088 s): pytest 94 s (890 tests), primitives
+36 s, the channel 1389 s, the crossings 490 s and the reference 54 s. A primitives run and the geometry checks used
+other cores for about two minutes during its first steps.
+
 The second round's rows added the ``vbc_rest`` bench (four operating points), ``pulse5u_margin`` (one train at
 ss_hot) and the VBC columns of ``recovery``, ``tail`` and ``lone`` to the channel, whose run went from 17.9 to 17.6
 minutes, within the spread of earlier runs. The crossing rows took 6.3 minutes against the 4.6 to 6.1 minutes priced
