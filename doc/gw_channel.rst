@@ -1208,18 +1208,18 @@ changes nothing that matters: the swings are hundreds of millivolts, and a hyste
 threshold is a few millivolts.
 
 The repair is therefore in the clamp. The small clamp (``XMCL``, 7.5/0.13 in two fingers) is a 1.5:1 mirror of a
-PMOS diode on its gate ``k`` (``XMD``, 5/0.13), driven by ``XMB`` (1.5/0.13) from ``g``, with a weak pull-up
-``XMP`` of 0.5/0.5. The diode holds ``k`` near ``VDD`` less a threshold, so the clamp carries 1.5 times the driver's
-current and no more, and it lets go as soon as ``g`` falls. The repair drew it at 10/0.13, a 2:1 mirror, and the
-figures of this section are of that clamp; the clamp is 1.5:1 since the filter on ``DR`` (section "Noise"). Alone it can't carry 1.25 mA, and the ``transfer``
-bench's nonlinearity rises to 21.6 % to 43.4 %. The deep clamp (``XMCX``, the study's 40/0.13 in four fingers)
-carries the rest behind its own inverter (``XMBX`` 0.2/1, ``XMPX`` 4/0.13), which trips only with ``g`` near
-``VDD``, when the small clamp has run out. With both clamps the alternating train is counted at every corner, but
-the 5 uA pulse after each 125 uA pulse is counted 681 ps after its peak at ss_hot, past the 600 ps that
-``delay_alternating`` held before. The common gate then goes into an n-well of its own on ``C``. That removes its
-body effect, so ``g`` rests higher and Q2 is no longer at the edge of saturation at rest at ss_hot, and the 5 uA
-delay at ss_hot falls from 924 ps to 774 ps and the alternating train's to 424 ps. The well adds its junction
-capacitance to ``C``, which the layout's extraction will show.
+PMOS diode on its gate ``k`` (``XMD``, 5/0.13), driven by ``XMB`` (1.5/0.13) from ``g``, with a weak pull-up ``XMP``
+of 0.5/0.5. The diode holds ``k`` near ``VDD`` less a threshold, so the clamp carries 1.5 times the driver's current
+and no more, and it lets go as soon as ``g`` falls. The repair drew it at 10/0.13, a 2:1 mirror, and the figures of
+this section are of that clamp; the clamp is 1.5:1 since the filter on ``DR`` (section "Noise"). Alone it can't
+carry 1.25 mA, and the ``transfer`` bench's nonlinearity rises to 21.6 % to 43.4 %. The deep clamp (``XMCX``, the
+study's 40/0.13 in four fingers) carries the rest behind its own inverter (``XMBX`` 0.2/1, ``XMPX`` 4/0.13), which
+trips only with ``g`` near ``VDD``, when the small clamp has run out. With both clamps the alternating train is
+counted at every corner, but the 5 uA pulse after each 125 uA pulse is counted 681 ps after its peak at ss_hot, past
+the 600 ps that ``delay_alternating`` held before. The common gate then goes into an n-well of its own on ``C``.
+That removes its body effect, so ``g`` rests higher and Q2 is no longer at the edge of saturation at rest at ss_hot,
+and the 5 uA delay at ss_hot falls from 924 ps to 774 ps and the alternating train's to 424 ps. The well adds its
+junction capacitance to ``C``, which the layout's extraction will show.
 
 The chosen design keeps every row that the first schematic met, meets ``count_alternating`` and ``extra_alternating`` at every
 corner, and shortens ``delay_5u`` at ss_hot. The review's case 1 (a 5 uA pulse 2 ns after 30 or 50 uA) is counted

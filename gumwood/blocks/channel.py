@@ -17,8 +17,8 @@ SIZES = link.CHOSEN | {
 
 # the clamp split in two (doc/gw_channel.rst, repair of the decision path): a small clamp mirrored 1.5:1 from a
 # diode on k, and the study's 40 um clamp behind an inverter that trips only near VDD; the common gate sits in a
-# well of its own on C, which lowers its threshold and keeps Q2 out of saturation at rest at ss_hot. A 2:1 clamp
-# drives C past its rest after a large pulse, and the ring that follows counts a second time (section "Noise")
+# well of its own on C, which lowers its threshold and keeps Q2 out of saturation at rest at ss_hot. A stronger
+# clamp drives C past its rest after a large pulse, and with DR filtered the ring counts a second time (Noise)
 SIZES |= {
     "common_gate": link.CHOSEN["common_gate"] | {"own_well": True},
     "clamp_driver": {"w": 1.5, "l": 0.13},
