@@ -1262,6 +1262,9 @@ with the source track between them, and each drain track runs only over its own 
      - 12/2 in six 2 um fingers
      - 76.9 x 15.8
 
+The sinks' size is the bounding box of ``gw_nsink_1x1`` in ``build/gds`` after ``make layouts`` at ``f060a44``, a cell
+drawn with the same units.
+
 Every bias diode takes the finger of the devices it feeds, because the kit's model gives a narrow finger another
 current density at the same gate voltage (a 40 um sink finger against an 8 um diode gave 149 uA for 98.6 uA at tt
 in the review's deck). ``gumwood.blocks.link.check_fingers`` refuses a sizing that breaks this.
