@@ -2,7 +2,7 @@
 {# wiring allowance: IN to VSS and to IREF, and each compared node of the link and decision stage to VSS #}
 {% set WIRING = [("in", "in", "0", "10f"), ("in_iref", "in", "iref", "2.5f"), ("dd", "xdut.dd", "0", "5f"),
                  ("dr", "xdut.dr", "0", "5f"), ("op", "xdut.op", "0", "5f"), ("om", "xdut.om", "0", "5f")] %}
-{% macro fixture(reference="2.5u", input="Iin in 0 0", wired=False) %}
+{% macro fixture(reference="2.5u", input="Iin in 0 0", wired=False, bandgap_bias=False) %}
 Vdd vdd 0 {vdd}
 
 * VREF as the reference block holds it: Vbe of an npn13G2 of Nx = 4 at 100 uA, plus 0.27 V
@@ -13,7 +13,16 @@ Voffset offset 0 0.27
 
 * gw_bandgap draws IREF and IBIAS out of the channel
 Iref iref 0 {{ reference }}
+{% if bandgap_bias %}
+
+* IBIAS drawn by gw_bandgap itself, at the corner's own value; its VREF carries the channel's 2 pF and its IREF sits
+* at 0.3 V, as its dc bench holds them
+XREF vdd 0 vref_bg iref_bg ibias vbg gw_bandgap
+Cvref_bg vref_bg 0 2p
+Viref_bg iref_bg 0 0.3
+{% else %}
 Ibias ibias 0 10u
+{% endif %}
 
 * detector and pad, and the counter's input
 Cin in 0 0.3p

@@ -345,8 +345,9 @@ that survive are drawn and run in part two, so each finding below is measured he
      - ``held_swing``, ``held_edges``, ``clamp_loop_margin``; ``tests/test_held.py``, ``tests/test_clamp_loop.py``.
    * - D7
      - With its own noise the channel misses 5 uA pulses at ss_hot.
-     - A noise bench, and the 5 uA train with that noise added at ``IN`` from two seeds at ss_hot and at
-       ff_bcs_hot. A filter on ``DR``, sinks of 60/3 and a 1.5:1 mirrored clamp miss none.
+     - A noise bench, and the 5 uA train with that noise added at ``IN`` from eight seeds at ss_hot and two at
+       ff_bcs_hot. A filter on ``DR``, sinks of 60/3 and a 1.5:1 mirrored clamp cut the misses tenfold; one in 384
+       remains at ss_hot.
      - ``noise_missed_5u``, ``crossing_noise_missed_5u`` and the noise rows; ``tests/test_noise.py``,
        ``tests/test_channel.py``.
    * - D8
@@ -354,6 +355,11 @@ that survive are drawn and run in part two, so each finding below is measured he
      - The alternating rows at ff_bcs_hot. D7's 1.5:1 clamp counts them again; each 125 uA pulse's second count,
        D6's ring, stays.
      - ``crossing_missed_alternating``, ``crossing_extra_alternating``, listed in ``signoff/pending``.
+   * - D9
+     - With ``IBIAS`` from ``gw_bandgap``, 9.17 to 11.72 uA, the alternating train at ff_bcs_hot misses its 5 uA
+       pulses.
+     - The alternating train with ``gw_bandgap`` drawing ``IBIAS`` at every corner and crossing.
+     - ``bandgap_missed_alternating``, ``crossing_bandgap_missed_alternating`` and their extra rows.
 
 Part two drew the routes and ran them (``doc/reports/decision_study.rst``: the attempts screened at ``3d6bd62`` to
 ``7574359``, and diode loaded 4 run whole at ``3d6bd62``, self-biased 3 and bounded 3 at ``7c80810``, with the parts

@@ -352,7 +352,8 @@ to ``VSS`` (section "Noise").
    * - port
      - description
    * - ``VDD``, ``VSS``
-     - supply and ground
+     - supply and ground. The rows hold on a quiet supply. ``DR`` is filtered and ``DD`` is not, so a ``VDD`` step
+       of 10 mV in 100 ps, or of 20 mV in 10 ns, at zero input makes a count.
    * - ``IN``
      - detector node; the detector draws its current out of it. The rows hold with 0.3 pF from ``IN`` to
        ``VSS``, detector and pad together. More capacitance slows the input pole and loses 5 uA pulses.

@@ -15,7 +15,7 @@ from test_link import instances, subcircuits
 
 DEVICES = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 BENCHES = ("pulse5u", "alt125", "alt1m25", "recovery", "tail", "threshold", "transfer", "rin", "pulse5u_wired",
-           "alt125_wired")
+           "alt125_wired", "alt125_bandgap")
 
 
 @pytest.fixture(scope="module")
@@ -132,6 +132,17 @@ def test_the_link_study_keeps_its_single_clamp_and_common_gate():
     found = {fields[0]: fields for fields in instances(cells["gw_conveyor_detector"])}
     assert "XMCL" in found and not set(found) & {"XMD", "XMBX", "XMPX", "XMCX"}
     assert found["XMC"][4] == "VDD"
+
+
+def test_the_bandgap_bench_draws_ibias_through_gw_bandgap_alone():
+    deck = render_bench("alt125_bandgap")
+    assert re.search(r"^XREF vdd 0 vref_bg iref_bg ibias vbg gw_bandgap$", deck, re.M)
+    assert not re.search(r"^I\S* ibias ", deck, re.M | re.I)
+    assert re.search(r"^Ibias ibias 0 10u$", render_bench("alt125"), re.M)
+
+    # the same train, reference current and VREF as alt125
+    same = re.compile(r"^(?:Iin|Iref|Evref|Voffset|Ivbe) .*$", re.M)
+    assert len(same.findall(deck)) == 5 and same.findall(deck) == same.findall(render_bench("alt125"))
 
 
 def test_power_is_averaged_over_the_sixteen_periods():
