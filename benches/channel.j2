@@ -2,7 +2,7 @@
 {# wiring allowance: IN to VSS and to IREF, and each compared node of the link and decision stage to VSS #}
 {% set WIRING = [("in", "in", "0", "10f"), ("in_iref", "in", "iref", "2.5f"), ("dd", "xdut.dd", "0", "5f"),
                  ("dr", "xdut.dr", "0", "5f"), ("op", "xdut.op", "0", "5f"), ("om", "xdut.om", "0", "5f")] %}
-{% macro fixture(reference="2.5u", input="Iin in 0 0", wired=False, bandgap_bias=False) %}
+{% macro fixture(reference="2.5u", input="Iin in 0 0", wired=False, bandgap_bias=False, bias="10u") %}
 Vdd vdd 0 {vdd}
 
 * VREF as the reference block holds it: Vbe of an npn13G2 of Nx = 4 at 100 uA, plus 0.27 V
@@ -21,7 +21,7 @@ XREF vdd 0 vref_bg iref_bg ibias vbg gw_bandgap
 Cvref_bg vref_bg 0 2p
 Viref_bg iref_bg 0 0.3
 {% else %}
-Ibias ibias 0 10u
+Ibias ibias 0 {{ bias }}
 {% endif %}
 
 * detector and pad, and the counter's input

@@ -1058,8 +1058,9 @@ sinks are 60/3 in four fingers of 15 um, 3/8 of the link study's length and widt
 has less induced gate noise and less drain capacitance on ``IN``, and a larger share of the threshold's spread.
 
 ``DR`` does not follow the part of the detector conveyor's ring after a large pulse that reaches the reference side
-through the shared bias lines, so the ring reaches the decision stage alone. The mirrored clamp is 1.5:1 (section
-"Repair of the decision path") so that the ring stays small enough for every count row that the channel meets.
+through the shared bias lines, so the ring reaches the decision stage alone. The mirrored clamp is 1.25:1 on a 2 um
+driver (section "Repair of the decision path") so that the ring stays small enough for every count row that the
+channel meets.
 With today's noise the 5 uA train misses none of 48 pulses at ss_hot and at ff_bcs_hot (ff, 1.26 V, 125 C, bcs
 passives and HBT) with seeds 1 and 2 (``noise_missed_5u`` and ``crossing_noise_missed_5u``), with no extra or
 quiet count, and the added current gives 0.998 to 1.053 times the spread that ``.noise`` predicts (signoff runs at
@@ -1208,13 +1209,14 @@ lost; it also spends the threshold budget on a fold current 33 % larger. A cross
 changes nothing that matters: the swings are hundreds of millivolts, and a hysteresis of a fraction of the
 threshold is a few millivolts.
 
-The repair is therefore in the clamp. The small clamp (``XMCL``, 7.5/0.13 in two fingers) is a 1.5:1 mirror of a
-PMOS diode on its gate ``k`` (``XMD``, 5/0.13), driven by ``XMB`` (1.5/0.13) from ``g``, with a weak pull-up ``XMP``
-of 0.5/0.5. The diode holds ``k`` near ``VDD`` less a threshold, so the clamp carries 1.5 times the driver's current
-and no more, and it lets go as soon as ``g`` falls. The repair drew it at 10/0.13, a 2:1 mirror, and the figures of
-this section are of that clamp; the clamp is 1.5:1 since the filter on ``DR`` (section "Noise"). Alone it can't
-carry 1.25 mA, and the ``transfer`` bench's nonlinearity rises to 21.6 % to 43.4 %. The deep clamp (``XMCX``, the
-study's 40/0.13 in four fingers) carries the rest behind its own inverter (``XMBX`` 0.2/1, ``XMPX`` 4/0.13), which
+The repair is therefore in the clamp. The small clamp (``XMCL``, 7.5/0.13 in two fingers) is a 1.25:1 mirror of a
+PMOS diode on its gate ``k`` (``XMD``, 6/0.13), driven by ``XMB`` (2/0.13) from ``g``, with a weak pull-up ``XMP``
+of 0.5/0.5. The diode holds ``k`` near ``VDD`` less a threshold, so the clamp carries 1.25 times the driver's
+current and no more, and it lets go as soon as ``g`` falls. The repair drew it at 10/0.13 on a 5/0.13 diode and a
+1.5/0.13 driver, a 2:1 mirror, and the figures of this section are of that clamp. The filter on ``DR`` (section
+"Noise") and ``IBIAS`` from ``gw_bandgap`` (the Ports table of section "Channel schematic") set today's sizes.
+Alone it can't carry 1.25 mA, and the ``transfer`` bench's nonlinearity rises to 21.6 % to 43.4 %. The deep clamp
+(``XMCX``, the study's 40/0.13 in four fingers) carries the rest behind its own inverter (``XMBX`` 0.2/1, ``XMPX`` 4/0.13), which
 trips only with ``g`` near ``VDD``, when the small clamp has run out. With both clamps the alternating train is
 counted at every corner, but the 5 uA pulse after each 125 uA pulse is counted 681 ps after its peak at ss_hot, past
 the 600 ps that ``delay_alternating`` held before. The common gate then goes into an n-well of its own on ``C``.

@@ -112,11 +112,12 @@ def test_both_conveyors_carry_the_mirrored_clamp_and_the_deep_clamp(netlist):
     for name in ("gw_conveyor_detector", "gw_conveyor_reference"):
         found = {fields[0]: fields for fields in instances(cells[name])}
 
-        # the small clamp is a 1.5:1 mirror of the diode on k, at the same length
+        # the small clamp is a 1.25:1 mirror of the diode on k, at the same length, driven by 2 um from g
         assert found["XMD"][1:5] == ["k", "k", "VDD", "VDD"]
         assert found["XMCL"][1:3] == ["C", "k"]
         widths = [float(found[name][6].removeprefix("w=").removesuffix("u")) for name in ("XMCL", "XMD")]
-        assert widths[0] == 1.5 * widths[1] and found["XMCL"][7] == found["XMD"][7]
+        assert widths[0] == 1.25 * widths[1] and found["XMCL"][7] == found["XMD"][7]
+        assert found["XMB"][1:3] == ["k", "g"] and found["XMB"][6] == "w=2u"
 
         # the common gate's well is its source
         assert found["XMC"][1:5] == ["D", "g", "C", "C"]

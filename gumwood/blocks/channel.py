@@ -15,15 +15,17 @@ SIZES = link.CHOSEN | {
     "resistor_load": {"w": 1.5, "l": 21.6},
 }
 
-# the clamp split in two (doc/gw_channel.rst, repair of the decision path): a small clamp mirrored 1.5:1 from a
+# the clamp split in two (doc/gw_channel.rst, repair of the decision path): a small clamp mirrored 1.25:1 from a
 # diode on k, and the study's 40 um clamp behind an inverter that trips only near VDD; the common gate sits in a
 # well of its own on C, which lowers its threshold and keeps Q2 out of saturation at rest at ss_hot. A stronger
-# clamp drives C past its rest after a large pulse, and with DR filtered the ring counts a second time (Noise)
+# clamp drives C past its rest after a large pulse, and with DR filtered the ring counts a second time (Noise). With
+# the driver of 2 um and the diode of 6 um the 5 uA pulse after a 125 uA pulse is still counted on its own at ff,
+# 1.26 V, 125 C with IBIAS from 9.17 to 12.2 uA (doc/gw_channel.rst, the Ports table)
 SIZES |= {
     "common_gate": link.CHOSEN["common_gate"] | {"own_well": True},
-    "clamp_driver": {"w": 1.5, "l": 0.13},
+    "clamp_driver": {"w": 2, "l": 0.13},
     "clamp_pullup": {"w": 0.5, "l": 0.5},
-    "clamp_diode": {"w": 5, "l": 0.13},
+    "clamp_diode": {"w": 6, "l": 0.13},
     "clamp": {"w": 7.5, "l": 0.13, "ng": 2},
     "deep_clamp_driver": {"w": 0.2, "l": 1},
     "deep_clamp_pullup": {"w": 4, "l": 0.13},
