@@ -37,6 +37,11 @@ SIZES |= {
 # widens their share of the threshold's spread (doc/gw_channel.rst, Noise)
 SIZES |= {"sink": {"w": 60, "l": 3, "ng": 4}}
 
+# fold sources of 40/2, a quarter of the link study's gate in the same eight fingers at the same W/L, with a cap_cmim
+# of 4.5 x 4.5 um from each collector to VDD: the capacitance on C raises the noise at DD - DR, and the smaller folds
+# alone lose tailed 5 uA pulses at ss_hot (doc/gw_channel.rst, Noise)
+SIZES |= {"fold": {"w": 40, "l": 2, "ng": 8}, "collector_cap": {"w": 4.5, "l": 4.5}}
+
 # DR's filter, 0.95 pF of cap_cmim to VSS from the kit's typical area and perimeter terms: the reference conveyor
 # carries only the 2.5 uA of IREF, so the noise of its fold, sink and devices, about half of the channel's, is
 # filtered above about 15 MHz, while DD carries the pulse (doc/gw_channel.rst, Noise)

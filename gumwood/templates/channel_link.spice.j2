@@ -108,6 +108,11 @@ XM5 OM OP VSS VSS sg13_lv_nmos w={{ cross.w }}u l={{ cross.l }}u ng={{ cross.ng 
 XBIAS IBIAS VDD VSS VBN VBP VBL VBT gw_link_bias
 XSINKS IN IREF VBN VSS VSS gw_link_sinks
 XFOLDS CD CR VBP VDD VDD gw_link_folds
+{% if collector_cap is defined %}
+* a cap_cmim from each collector to VDD beside the small folds, which without it lose tailed 5 uA pulses at ss_hot
+XCCD CD VDD cap_cmim w={{ collector_cap.w }}u l={{ collector_cap.l }}u
+XCCR CR VDD cap_cmim w={{ collector_cap.w }}u l={{ collector_cap.l }}u
+{% endif %}
 XLOADS DD VSS DR VSS VSS gw_link_loads
 XCD IN VREF CD DD VDD VSS VBL gw_conveyor_detector
 XCR IREF VREF CR DR VDD VSS VBL gw_conveyor_reference
