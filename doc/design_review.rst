@@ -346,20 +346,22 @@ that survive are drawn and run in part two, so each finding below is measured he
    * - D7
      - With its own noise the channel misses 5 uA pulses at ss_hot.
      - A noise bench, and the 5 uA train with that noise added at ``IN`` from eight seeds at ss_hot and two at
-       ff_bcs_hot. A filter on ``DR``, sinks of 60/3 and a 1.5:1 mirrored clamp cut the misses tenfold; one in 384
-       remains at ss_hot.
+       ff_bcs_hot. A filter on ``DR``, sinks of 60/3, and folds of 40/2 with a cap_cmim on each collector miss none of
+       384 at ss_hot.
      - ``noise_missed_5u``, ``crossing_noise_missed_5u`` and the noise rows; ``tests/test_noise.py``,
        ``tests/test_channel.py``.
    * - D8
      - Since the 80/4 sinks the alternating train at ff_bcs_hot misses its 5 uA pulses.
-     - The alternating rows at ff_bcs_hot. D7's 1.5:1 clamp counts them again; each 125 uA pulse's second count,
+     - The alternating rows at ff_bcs_hot. D7's mend counts them again; each 125 uA pulse's second count,
        D6's ring, stays.
      - ``crossing_missed_alternating``, ``crossing_extra_alternating``, listed in ``signoff/pending``.
    * - D9
      - With ``IBIAS`` from ``gw_bandgap``, 9.17 to 11.72 uA, the alternating train at ff_bcs_hot misses its 5 uA
        pulses.
-     - The alternating train with ``gw_bandgap`` drawing ``IBIAS`` at every corner and crossing.
-     - ``bandgap_missed_alternating``, ``crossing_bandgap_missed_alternating`` and their extra rows.
+     - The alternating train with ``gw_bandgap`` drawing ``IBIAS`` at every corner and crossing. A 2 um clamp
+       driver on a 6 um diode counts them from 8.8 to 12.2 uA; ff_lowv_hot_typ and ff_wcs_hot still miss.
+     - ``bandgap_missed_alternating``, ``crossing_bandgap_missed_alternating`` and their extra rows, listed in
+       ``signoff/pending``.
 
 Part two drew the routes and ran them (``doc/reports/decision_study.rst``: the attempts screened at ``3d6bd62`` to
 ``7574359``, and diode loaded 4 run whole at ``3d6bd62``, self-biased 3 and bounded 3 at ``7c80810``, with the parts
@@ -388,18 +390,18 @@ loses ``delay_alternating``, ``out_levels`` and ``wired_missed_5u`` at ss_hot, r
 findings' rows stand on the channel as it is, each run by ``signoff run`` at ``c3013ea`` and listed in
 ``signoff/pending`` while unmet:
 
-- **D1.** ``margin_5u`` runs ``pulse5u`` at ss_hot with ``IREF`` at 5.11 uA, 2.5 uA raised by the channel's
+- **D1.** ``margin_5u`` runs ``pulse5u`` at ss_hot with ``IREF`` at 5.43 uA, 2.5 uA raised by the channel's
   abs(mean) + 3 sigma there (``benches/margin_5u.toml``); all 16 pulses are missed. ``tests/test_margin.py`` reads
   the bench's ``IREF`` against the Monte Carlo table of ``doc/gw_channel.rst`` (section "Noise") that names the run
   it came from, and refuses a missing or garbled figure file.
 - **D3.** The stretch row ``threshold_budget`` prints the threshold's samples against the 1.0 uA budget.
-- **D4.** ``vbc_rest``, ``vbc_peak_recovery``, ``vbc_peak_tail`` and ``vbc_peak_lone``: 0.488 to 0.597 V at rest and
-  up to 0.988 V in the transients (signoff run at ``7c06f85``). ``tests/test_vbc.py`` compares the ``vbc_rest``
+- **D4.** ``vbc_rest``, ``vbc_peak_recovery``, ``vbc_peak_tail`` and ``vbc_peak_lone``: 0.486 to 0.594 V at rest and
+  up to 0.987 V in the transients (signoff run at ``eb1c4a3``). ``tests/test_vbc.py`` compares the ``vbc_rest``
   figures at ss_hot with the bench's own operating point: Q1's VBC with ``VREF`` less its collector, and Q2's with
-  its common gate's Vsg, 0.498 V.
+  its common gate's Vsg, 0.500 V.
 - **D5.** The crossing rows on ``pulse5u``, ``alt125`` and ``lone`` at ff_lowv_hot_typ, ff_wcs_hot and ss_bcs_hot
-  stand in ``signoff/channel_crossings.toml``: 8 missed and 8 extra on ``alt125`` at both ff crossings, 18 to 24
-  extra lone counts and 606.6 ps on ``pulse5u`` at ss_bcs_hot (signoff run at ``7c06f85``). Their minutes are in
+  stand in ``signoff/channel_crossings.toml``: 8 missed and 8 extra on ``alt125`` at both ff crossings, 15 to 24
+  extra lone counts and 602.6 ps on ``pulse5u`` at ss_bcs_hot (signoff run at ``eb1c4a3``). Their minutes are in
   ``doc/reports/ci_time.rst``.
 
 Findings of the block layout review

@@ -20,7 +20,7 @@ SIZES = link.CHOSEN | {
 # well of its own on C, which lowers its threshold and keeps Q2 out of saturation at rest at ss_hot. A stronger
 # clamp drives C past its rest after a large pulse, and with DR filtered the ring counts a second time (Noise). With
 # the driver of 2 um and the diode of 6 um the 5 uA pulse after a 125 uA pulse is still counted on its own at ff,
-# 1.26 V, 125 C with IBIAS from 9.17 to 12.2 uA (doc/gw_channel.rst, the Ports table)
+# 1.26 V, 125 C with IBIAS from 8.8 to 12.2 uA (doc/gw_channel.rst, the Ports table)
 SIZES |= {
     "common_gate": link.CHOSEN["common_gate"] | {"own_well": True},
     "clamp_driver": {"w": 2, "l": 0.13},

@@ -55,7 +55,10 @@ specification and the project's rows at the four locked corners; `signoff/channe
 rows on `pulse5u`, `alt125` and `lone` at three crossings of the decision path study, in a file of their own because
 signoff runs every row that names no corners at every corner of its file. The `recovery`, `tail` and `lone` benches
 also print the largest forward VBC of every npn13G2 (`gumwood.vbc`), and `pulse5u_margin` runs `pulse5u` at ss_hot
-with `IREF` raised by the threshold Monte Carlo's abs(mean) + 3 sigma from `benches/margin_5u.toml`.
+with `IREF` raised by the threshold Monte Carlo's abs(mean) + 3 sigma from `benches/margin_5u.toml`. `alt125_bandgap`
+runs `alt125` with `gw_bandgap` drawing `IBIAS` at the corner's own value, so `gw_bandgap` is a cell of
+`signoff/channel_benches.toml` too. `alt125_ibias` and `pulse5u_ibias` take `IBIAS` from the parameter `ibias`
+(`signoff sim signoff/channel.toml alt125_ibias --at ibias=11.72u`); no row runs them.
 
 `make check` runs the geometry checks on the built cells. `make npn-study` runs the study behind
 `doc/reports/npn_ratio.rst`, and `make ring-study` the one behind `doc/reports/ring_contacts.rst`.
