@@ -1315,11 +1315,11 @@ in the review's deck). ``gumwood.blocks.link.check_fingers`` refuses a sizing th
      - 4/2 in two fingers, 10 uA
      - ``XMIN``, 10/2 in five fingers, 25 uA into the sink diode
    * - ``XMN``, ``VBN`` diode
-     - 40/8, one finger
+     - 15/3, one finger (40/8 with the 160/8 sinks)
      - the sinks (1:4), ``XMNF`` and the ``VBL`` and ``VBT`` copies
    * - ``XMFB``, ``VBP`` diode
-     - 20/4 in two 10 um fingers
-     - the folds (1:4), fed by ``XMNF`` of 48/8
+     - 10/2 in two 5 um fingers (20/4 with the 80/4 folds)
+     - the folds (1:4), fed by ``XMNF`` of 18/3
    * - ``XMDVBL``
      - 5/0.5 in five 1 um fingers
      - the boost loads, 8/0.5 in eight fingers

@@ -62,6 +62,13 @@ added ``alt125`` and ``pulse5u_noisy`` with two seeds to the crossings. With the
 36 s, the channel 1389 s, the crossings 490 s and the reference 54 s. A primitives run and the geometry checks used
 other cores for about two minutes during its first steps.
 
+The noise rows' eight seeds at ss_hot added six ``pulse5u_noisy`` runs to the channel, and ``alt125_bandgap``, the
+alternating train with ``gw_bandgap`` drawing ``IBIAS``, added a run at each of the four locked corners to the channel
+and at each of the four crossings to the crossings. With them, ``.ci/run`` on a fresh clone of ``6da6186``, pinned to
+two cores with ``taskset -c 2,3``, an empty ``HOME`` and nothing else running, was green with ``make test`` in 39.5
+min (2367 s): pytest 85 s (892 tests), primitives 33 s, the channel 1622 s, the crossings 556 s and the reference
+46 s.
+
 The second round's rows added the ``vbc_rest`` bench (four operating points), ``pulse5u_margin`` (one train at
 ss_hot) and the VBC columns of ``recovery``, ``tail`` and ``lone`` to the channel, whose run went from 17.9 to 17.6
 minutes, within the spread of earlier runs. The crossing rows took 6.3 minutes against the 4.6 to 6.1 minutes priced
