@@ -1248,8 +1248,8 @@ current and no more, and it lets go as soon as ``g`` falls. The repair drew it a
 1.5/0.13 driver, a 2:1 mirror, and the figures of this section are of that clamp. The filter on ``DR`` (section
 "Noise") and ``IBIAS`` from ``gw_bandgap`` (the Ports table of section "Channel schematic") set today's sizes.
 Alone it can't carry 1.25 mA, and the ``transfer`` bench's nonlinearity rises to 21.6 % to 43.4 %. The deep clamp
-(``XMCX``, the study's 40/0.13 in four fingers) carries the rest behind its own inverter (``XMBX`` 0.2/1, ``XMPX`` 4/0.13), which
-trips only with ``g`` near ``VDD``, when the small clamp has run out. With both clamps the alternating train is
+(``XMCX``, the study's 40/0.13 in four fingers) carries the rest behind its own inverter (``XMBX`` 0.2/1, ``XMPX``
+4/0.13), which trips only with ``g`` near ``VDD``, when the small clamp has run out. With both clamps the alternating train is
 counted at every corner, but the 5 uA pulse after each 125 uA pulse is counted 681 ps after its peak at ss_hot, past
 the 600 ps that ``delay_alternating`` held before. The common gate then goes into an n-well of its own on ``C``.
 That removes its body effect, so ``g`` rests higher and Q2 is no longer at the edge of saturation at rest at ss_hot,
