@@ -359,7 +359,8 @@ that survive are drawn and run in part two, so each finding below is measured he
      - With ``IBIAS`` from ``gw_bandgap``, 9.17 to 11.72 uA, the alternating train at ff_bcs_hot misses its 5 uA
        pulses.
      - The alternating train with ``gw_bandgap`` drawing ``IBIAS`` at every corner and crossing. A 2 um clamp
-       driver on a 6 um diode counts them from 8.8 to 12.2 uA; ff_lowv_hot_typ and ff_wcs_hot still miss.
+       driver on a 6 um diode counts them at each IBIAS tried from 8.8 to 12.2 uA; ff_lowv_hot_typ and ff_wcs_hot
+       still miss.
      - ``bandgap_missed_alternating``, ``crossing_bandgap_missed_alternating`` and their extra rows, listed in
        ``signoff/pending``.
 

@@ -364,7 +364,8 @@ and ``DR`` carries a filter to ``VSS`` (section "Noise").
      - common base of the conveyors, decoupled by ``gw_channel_decap``
    * - ``IBIAS``
      - 10 uA drawn out of the channel; every bias of the channel is mirrored from it. ``gw_bandgap`` draws 9.17
-       to 11.72 uA over the corners with the channel on the pin. ``pulse5u`` and ``alt125`` count every pulse with
+       to 11.72 uA over the eight corners with the channel on the pin (an operating point of the two cells pin to
+       pin at ``40520d9``, run apart and not kept). ``pulse5u`` and ``alt125`` count every pulse with
        no extra count at 8.8, 9.17, 10, 11.72 and 12.2 uA at tt, ss_cold, ss_hot, ff_cold and ss_bcs_hot, and
        ``pulse5u`` also at the three ff crossings at 125 C. There ``alt125`` counts every pulse with 8 extra counts
        at each of those values at ff_bcs_hot, and loses its eight 5 uA pulses at ff_lowv_hot_typ below 12.2 uA and
@@ -968,8 +969,8 @@ missed. At tt the mean lies within the 0.26 sigma that 40 samples resolve; at ss
 0.30 sigma off zero, and at ss_hot 0.42 sigma below it. On the 80/4 folds the same 40 seeds gave 1.19, 0.82, 0.85
 and 1.62 uA (signoff run at ``d141bcd``). The 200-sample Monte Carlo at ss_hot (section "Noise") gives 0.872 uA on
 the 40/2 folds against 0.789 uA on the 80/4 folds at ``5ac735f``, so the smaller folds widen the spread there, and
-these 40 samples read it low. With the link study's 160/8 sinks the samples gave 1.13, 0.60, 0.76 and 1.64 uA (signoff run
-at ``7df4965``).
+these 40 samples read it low. With the link study's 160/8 sinks the samples gave 1.13, 0.60, 0.76 and 1.64 uA
+(signoff run at ``7df4965``).
 
 The link study's spread at the decision output alone is 1.29 to 1.66 uA at 3 sigma (section "Threshold
 budget", 1.15 to 1.51 uA before the mirrors were redrawn). The buffers' own offset adds to it, because the decision stage's DC gain from the ``D`` nodes is below
